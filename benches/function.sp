@@ -1,0 +1,22 @@
+shutcal function: power-up, calibration with the logic acting, 32 decisions
+* The whole circuit from a supply ramp: reset is released, the logic calibrates
+* against vcmp - vcmn = +8 mV with the transistors deciding, and after ready
+* the comparator judges 32 inputs at +-2, +-10, +-100 and +-800 mV about that
+* +8 mV threshold, each four times, signs alternating. The post script
+* (benches/shutcal_meas.py function) counts wrong or unresolved decisions:
+* q must sit within 10% of the right rail before the next edge and the
+* flip-flop must hold it after that edge.
+.include $ROOT/cells/shutcal.spice
+.include $ROOT/benches/shutcal_fixture.inc
+.include $ROOT/benches/shutcal_logic.inc
+.model m_cal d_cosim simulation="$ROOT/build/shutcal_cal_cosim.so"
+
+.param vstart=0 tramp=10n tper=4n tclk0=1n
+* reset released in the low phase after edge 8
+.param trel={tclk0+8*tper+0.6*tper}
+* first test decision at edge 62 (ready is due at edge 58)
+.param k0=62 ndec=32
+.param vcm={vdd/2} vth=8m
+.param d0=2m d1=-800m d2=10m d3=-2m d4=100m d5=-10m d6=800m d7=-100m
+.include $ROOT/benches/decide_body.inc
+.end

@@ -1,0 +1,19 @@
+shutcal lowvdd: decisions at 10 mV after calibration, for a 0.95 V supply
+* The stretch row runs this at typical process, 27 C and 0.95 V. Power-up from
+* a supply ramp, calibration against vcmp - vcmn = 0 with the logic acting, then
+* 16 decisions at +-10 mV, signs alternating. The post script
+* (benches/shutcal_meas.py function) counts wrong or unresolved decisions.
+.include $ROOT/cells/shutcal.spice
+.include $ROOT/benches/shutcal_fixture.inc
+.include $ROOT/benches/shutcal_logic.inc
+.model m_cal d_cosim simulation="$ROOT/build/shutcal_cal_cosim.so"
+
+.param vstart=0 tramp=10n tper=4n tclk0=1n
+* reset released in the low phase after edge 8
+.param trel={tclk0+8*tper+0.6*tper}
+* first test decision at edge 62 (ready is due at edge 58)
+.param k0=62 ndec=16
+.param vcm={vdd/2} vth=0
+.param d0=10m d1=-10m d2=10m d3=-10m d4=10m d5=-10m d6=10m d7=-10m
+.include $ROOT/benches/decide_body.inc
+.end

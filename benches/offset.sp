@@ -1,0 +1,49 @@
+shutcal offset: raw offset before trim, V_trip(64) by bisection
+* Trim at code 64, cal = 0, inputs through 1 kOhm: the trip point at the pins
+* by bisection (benches/trip_bisect.ctl, the second decision of each run) to
+* 0.04 mV over +-150 mV. Code 64 sits half a step above midscale, so the mean
+* of offset_mv over samples is about +1/2 step; its sigma is the raw offset sigma.
+* DC start: the supply is up at t = 0, latches start from the operating point.
+.include $ROOT/cells/shutcal.spice
+.include $ROOT/benches/shutcal_fixture.inc
+.param vstart={vdd} tramp=10p tper=4n tclk0=0.5n
+.csparam vsup={vdd} tper={tper} tclk0={tclk0}
+
+v_inp inps 0 pwl(0 {vdd/2} 1 {vdd/2})
+v_inn inns 0 pwl(0 {vdd/2} 1 {vdd/2})
+v_cmp cmps 0 {vdd/2}
+v_cmn cmns 0 {vdd/2}
+* code 64
+v_ta0 ta0 0 0
+v_ta1 ta1 0 0
+v_ta2 ta2 0 0
+v_ta3 ta3 0 0
+v_ta4 ta4 0 0
+v_ta5 ta5 0 0
+v_ta6 ta6 0 {vdd}
+v_cala cala 0 0
+
+.option method=gear reltol=1e-4
+.save v(q)
+.control
+setplot const
+let bis_lo = -0.15
+let bis_hi = 0.15
+let bis_steps = 13
+let bis_vcm = vsup / 2
+let bis_vsup = vsup
+let bis_tstep = 10e-12
+let bis_tstop = tclk0 + tper + 1.9e-9
+set bis_p = v_inp
+set bis_n = v_inn
+set bis_out = q
+source $ROOT/benches/trip_bisect.ctl
+if bis_ok = 1
+  let offset_mv = bis_trip * 1000
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset: the trip point lies outside +-150 mV; no figure"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+"""Measurements of the shutcal benches, from what the decks write.
+
+A deck writes plan.txt (its timing and levels, one 'key value ...' line each)
+and wave.txt (ngspice wrdata with wr_singlescale and wr_vecnames: a header of
+vector names, then one row a time point). This module turns them into the
+figures the sign-off reads, printed as 'name = number'.
+
+    python3 benches/shutcal_meas.py BENCH [DIR]     DIR defaults to $SIGNOFF_DIR
+    BENCH: function, delay, energy, trim
+
+Any missing file, missing vector, garbled line or undecided result raises, so
+the bench fails instead of printing a stale or made-up figure.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A bench's output cannot be turned into a figure."""
+
+
+def read_plan(path):
+    """plan.txt -> {key: [float, ...]}; a line that does not parse raises."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no plan file {path}")
+    plan = {}
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                plan[words[0]] = [float(w) for w in words[1:]]
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: not 'key number ...': {line.strip()!r}")
+            if not plan[words[0]]:
+                raise MeasureError(f"{path}:{n}: key {words[0]} has no value")
+    return plan
+
+
+def plan_value(plan, key):
+    if key not in plan:
+        raise MeasureError(f"plan has no {key}")
+    return plan[key][0]
+
+
+def read_wave(path, needed=()):
+    """wave.txt -> {name: array}, the first column under 'time'."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no wave file {path}")
+    with open(path) as f:
+        names = f.readline().split()
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as e:
+            raise MeasureError(f"{path}: garbled data: {e}")
+    if not names or data.size == 0:
+        raise MeasureError(f"{path}: empty")
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    wave = {n: data[:, i] for i, n in enumerate(names)}
+    for n in needed:
+        if n not in wave:
+            raise MeasureError(f"{path}: no vector {n}")
+    if np.any(np.diff(wave["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return wave
+
+
+def value_at(wave, name, t):
+    tt = wave["time"]
+    if t < tt[0] or t > tt[-1]:
+        raise MeasureError(f"{name} asked at {t:g} s, outside the run {tt[0]:g}..{tt[-1]:g}")
+    return float(np.interp(t, tt, wave[name]))
+
+
+def crossings(t, y, level, rising=True):
+    """Times at which y crosses level upward (rising) or downward, interpolated."""
+    s = np.asarray(y) - level
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
+    return t0 + (t1 - t0) * (-s0) / (s1 - s0)
+
+
+def ready_cycles(wave, plan):
+    """Clock edges from the reset release up to the edge that raised ready.
+
+    Edges are the clock source's, at tclk0 + k*tper. None if ready never rose.
+    """
+    vdd = plan_value(plan, "vdd")
+    tper, tclk0, trel = (plan_value(plan, k) for k in ("tper", "tclk0", "trel"))
+    rises = crossings(wave["time"], wave["v(ready)"], vdd / 2, rising=True)
+    rises = rises[rises > trel]
+    if len(rises) == 0:
+        return None
+    t_ready = rises[0]
+    k_first = math.floor((trel - tclk0) / tper) + 1      # first edge after release
+    k_ready = math.floor((t_ready - tclk0) / tper)       # the edge that set ready
+    return k_ready - k_first + 1
+
+
+def code_at(wave, t, vdd, prefix="v(ta"):
+    """Trim code from the seven logic-side bit nodes at time t."""
+    code = 0
+    for b in range(7):
+        v = value_at(wave, f"{prefix}{b})", t)
+        if vdd * 0.1 < v < vdd * 0.9:
+            raise MeasureError(f"trim bit {b} undecided ({v:.3f} V) at {t:g} s")
+        code |= (v > vdd / 2) << b
+    return code
+
+
+def judge_decisions(wave, plan):
+    """Judge each test decision: the level of decision j is levels[j mod len].
+
+    Decision j is made at edge k0 + j. q must lie within 10% of the right rail
+    just before the next edge, and the flip-flop's Q just after it.
+    Returns a list of dicts with level, expected, q, qff and ok.
+    """
+    vdd = plan_value(plan, "vdd")
+    tper, tclk0 = plan_value(plan, "tper"), plan_value(plan, "tclk0")
+    k0, ndec = int(plan_value(plan, "k0")), int(plan_value(plan, "ndec"))
+    levels = plan.get("levels")
+    if not levels:
+        raise MeasureError("plan has no levels")
+    out = []
+    for j in range(ndec):
+        level = levels[j % len(levels)]
+        if level == 0:
+            raise MeasureError("a test level of 0 has no right answer")
+        expected = 1 if level > 0 else 0
+        te = tclk0 + (k0 + j) * tper
+        q = value_at(wave, "v(q)", te + tper - 0.1e-9)
+        qff = value_at(wave, "v(qff)", te + tper + 0.5e-9)
+
+        def right(v):
+            return v > 0.9 * vdd if expected else v < 0.1 * vdd
+        out.append(dict(level=level, expected=expected, q=q, qff=qff,
+                        ok=right(q) and right(qff)))
+    return out
+
+
+def function_figures(d):
+    plan = read_plan(os.path.join(d, "plan.txt"))
+    need = ["time", "v(q)", "v(qff)", "v(ready)"] + [f"v(ta{b})" for b in range(7)]
+    wave = read_wave(os.path.join(d, "wave.txt"), need)
+    vdd = plan_value(plan, "vdd")
+    tper, tclk0 = plan_value(plan, "tper"), plan_value(plan, "tclk0")
+    k0, ndec = int(plan_value(plan, "k0")), int(plan_value(plan, "ndec"))
+    cycles = ready_cycles(wave, plan)
+    lines = []
+    if cycles is None:
+        # never calibrated: every test decision counts as wrong
+        lines.append("note: ready never rose; every decision counts as wrong")
+        lines.append(f"wrong_decisions = {ndec}")
+        return lines
+    code = code_at(wave, tclk0 + k0 * tper, vdd)
+    res = judge_decisions(wave, plan)
+    wrong = sum(not r["ok"] for r in res)
+    lines.append("decisions: " + " ".join(
+        f"{r['level']*1e3:+g}mV:{'1' if r['q'] > vdd/2 else '0'}{'' if r['ok'] else '!'}"
+        for r in res))
+    lines.append(f"code = {code}")
+    lines.append(f"ready_cycles = {cycles}")
+    lines.append(f"wrong_decisions = {wrong}")
+    return lines
+
+
+FAIL_DELAY_NS = 1000.0      # printed when q does not follow its input: fails the row
+
+
+def delay_of_cycle(wave, vdd, t_edge, tper, rising):
+    """clk 50% (first rise after t_edge - tper/4) to q 50% in the expected direction.
+
+    None when q does not cross within that cycle.
+    """
+    t = wave["time"]
+    clk_up = crossings(t, wave["v(clk)"], vdd / 2, rising=True)
+    clk_up = clk_up[(clk_up > t_edge - tper / 4) & (clk_up < t_edge + tper / 2)]
+    if len(clk_up) == 0:
+        raise MeasureError(f"no clock edge near {t_edge:g} s")
+    tc = clk_up[0]
+    qx = crossings(t, wave["v(q)"], vdd / 2, rising=rising)
+    qx = qx[(qx > tc) & (qx < tc + tper)]
+    return float(qx[0] - tc) if len(qx) else None
+
+
+# decisions of the delay bench: -1, -1, +1, -1, +1, -1 mV about the trip point
+DELAY_PATTERN = (0, 0, 1, 0, 1, 0)
+
+
+def delay_figures(d):
+    plan = read_plan(os.path.join(d, "plan.txt"))
+    vdd = plan_value(plan, "vdd")
+    tper, tclk0 = plan_value(plan, "tper"), plan_value(plan, "tclk0")
+    codes = [int(c) for c in plan.get("codes", [])]
+    if not codes:
+        raise MeasureError("plan has no codes")
+    lines, worst, failed = [], 0.0, False
+    for c in codes:
+        trip = plan.get(f"trip_c{c}")
+        if not trip or len(trip) != 2:
+            raise MeasureError(f"plan has no trip point for code {c}")
+        if trip[1] != 1:
+            lines.append(f"note: code {c}: the trip point lies outside the bisection bracket")
+            failed = True
+            continue
+        wave = read_wave(os.path.join(d, f"delay_c{c}"), ["time", "v(clk)", "v(q)"])
+        for k in range(2, len(DELAY_PATTERN)):
+            rising = DELAY_PATTERN[k] == 1
+            dly = delay_of_cycle(wave, vdd, tclk0 + k * tper, tper, rising)
+            edge = "rise" if rising else "fall"
+            if dly is None:
+                lines.append(f"note: code {c} decision {k}: q did not {edge} at 1 mV overdrive")
+                failed = True
+                continue
+            lines.append(f"code {c} decision {k} ({edge}): {dly*1e9:.4f} ns")
+            worst = max(worst, dly * 1e9)
+        lines.append(f"trip_c{c}_mv = {trip[0]*1e3:.4f}")
+    lines.append(f"delay_ns = {FAIL_DELAY_NS if failed else round(worst, 4)}")
+    return lines
+
+
+FAIL_ENERGY_FJ = 1e6        # printed when q does not alternate: fails the row
+
+
+def integral(t, y, t0, t1):
+    """Trapezoidal integral of y over [t0, t1], the ends interpolated."""
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise MeasureError(f"integral over {t0:g}..{t1:g} s outside the run")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.sum(np.diff(tt) * (yy[1:] + yy[:-1]) / 2))
+
+
+def energy_figures(d):
+    """Energy per decision from the IP's supply current over `count` periods.
+
+    The decisions counted alternate: decision k is above the trip point for
+    odd k. Every counted decision must reach its rail, or the figure fails.
+    """
+    plan = read_plan(os.path.join(d, "plan.txt"))
+    vdd = plan_value(plan, "vdd")
+    tper, tclk0 = plan_value(plan, "tper"), plan_value(plan, "tclk0")
+    first, count = int(plan_value(plan, "first")), int(plan_value(plan, "count"))
+    trip = plan.get("trip")
+    if not trip or len(trip) != 2:
+        raise MeasureError("plan has no trip point")
+    lines = []
+    if trip[1] != 1:
+        lines.append("note: the trip point lies outside the bisection bracket")
+        lines.append(f"energy_fj = {FAIL_ENERGY_FJ:g}")
+        return lines
+    wave = read_wave(os.path.join(d, "energy"), ["time", "v(clk)", "v(q)", "i(v_vdd)"])
+    bad = 0
+    for k in range(first, first + count):
+        expected = k % 2
+        q = value_at(wave, "v(q)", tclk0 + (k + 1) * tper - 0.1e-9)
+        if not (q > 0.9 * vdd if expected else q < 0.1 * vdd):
+            bad += 1
+    t0, t1 = tclk0 + first * tper, tclk0 + (first + count) * tper
+    # the source's current runs into its + node: supplying is negative
+    e = -vdd * integral(wave["time"], wave["i(v_vdd)"], t0, t1) / count
+    lines.append(f"trip_mv = {trip[0]*1e3:.4f}")
+    if bad:
+        lines.append(f"note: {bad} of {count} decisions did not alternate")
+        lines.append(f"energy_fj = {FAIL_ENERGY_FJ:g}")
+    else:
+        lines.append(f"energy_fj = {e*1e15:.2f}")
+    return lines
+
+
+def read_column(path):
+    """A file of one header line and one number a line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no file {path}")
+    with open(path) as f:
+        rows = f.read().split("\n")[1:]
+    try:
+        vals = [float(r) for r in rows if r.strip()]
+    except ValueError as e:
+        raise MeasureError(f"{path}: garbled: {e}")
+    if not vals:
+        raise MeasureError(f"{path}: empty")
+    return np.array(vals)
+
+
+def stage1_difference(wave, vdd, t_edge, tper, level=0.6):
+    """dip - din when their mean first falls to level*vdd after t_edge."""
+    t = wave["time"]
+    dip, din = wave["v(x_dut.dip)"], wave["v(x_dut.din)"]
+    win = (t >= t_edge) & (t <= t_edge + tper / 2)
+    tw, cm = t[win], (dip[win] + din[win]) / 2
+    x = crossings(tw, cm, level * vdd, rising=False)
+    if len(x) == 0:
+        raise MeasureError(f"stage 1 never fell to {level} vdd after {t_edge:g} s")
+    return float(np.interp(x[0], t, dip) - np.interp(x[0], t, din))
+
+
+def trip_by_interpolation(va, da, vb, db):
+    """Input at which the stage-1 difference is zero, from two levels.
+
+    A larger input discharges dip faster, so d = dip - din must fall as the
+    input rises; anything else is a broken measurement.
+    """
+    if not vb > va:
+        raise MeasureError("level B must lie above level A")
+    if not db < da:
+        raise MeasureError(f"dip - din did not fall with the input ({da:g} -> {db:g})")
+    return va - da * (vb - va) / (db - da)
+
+
+def trim_figures(d):
+    plan = read_plan(os.path.join(d, "plan.txt"))
+    vdd = plan_value(plan, "vdd")
+    tper, tclk0 = plan_value(plan, "tper"), plan_value(plan, "tclk0")
+    first, ncode = int(plan_value(plan, "sweep_first")), int(plan_value(plan, "ncode"))
+    trips = {}
+    for c in (0, 63, 64, 127):
+        tr = plan.get(f"trip_c{c}")
+        if not tr or len(tr) != 2:
+            raise MeasureError(f"plan has no trip point for code {c}")
+        if tr[1] != 1:
+            raise MeasureError(f"code {c}: the trip point lies outside the bisection bracket")
+        trips[c] = tr[0]
+    need = ["time", "v(x_dut.dip)", "v(x_dut.din)"]
+    wa = read_wave(os.path.join(d, "sweep_-3e-3"), need)
+    wb = read_wave(os.path.join(d, "sweep_3e-3"), need)
+    la = read_column(os.path.join(d, "levels_-3e-3"))
+    lb = read_column(os.path.join(d, "levels_3e-3"))
+    if len(la) != ncode + first or len(lb) != ncode + first:
+        raise MeasureError("level files do not hold one level a decision")
+    v0 = np.empty(ncode)
+    for c in range(ncode):
+        k = c + first
+        te = tclk0 + k * tper
+        v0[c] = trip_by_interpolation(la[k], stage1_difference(wa, vdd, te, tper),
+                                      lb[k], stage1_difference(wb, vdd, te, tper))
+    t_fast = v0 - v0[64]
+    steps = np.diff(t_fast)
+    lines = []
+    for c in (0, 63, 127):
+        t_bis = trips[c] - trips[64]
+        lines.append(f"code {c}: T bisection {t_bis*1e3:+.3f} mV, sweep {t_fast[c]*1e3:+.3f} mV")
+    xcheck = max(abs((trips[c] - trips[64]) - t_fast[c]) for c in (0, 63, 127))
+    lines.append(f"crosscheck_mv = {xcheck*1e3:.4f}")
+    lines.append(f"step_63_64_mv = {(trips[64] - trips[63])*1e3:.4f}")
+    lines.append(f"step_end_low_mv = {steps[0]*1e3:.4f}")
+    lines.append(f"step_end_high_mv = {steps[-1]*1e3:.4f}")
+    lines.append(f"step_min_mv = {steps.min()*1e3:.4f}")
+    lines.append(f"range_pos_mv = {(trips[127] - trips[64])*1e3:.4f}")
+    lines.append(f"range_neg_mv = {(trips[64] - trips[0])*1e3:.4f}")
+    lines.append(f"step_max_mv = {np.abs(steps).max()*1e3:.4f}")
+    return lines
+
+
+def main(argv):
+    benches = {"function": function_figures, "delay": delay_figures,
+               "energy": energy_figures, "trim": trim_figures}
+    if len(argv) < 2 or argv[1] not in benches:
+        sys.stderr.write(__doc__)
+        return 2
+    d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    if not d:
+        sys.stderr.write("no run folder: give DIR or set SIGNOFF_DIR\n")
+        return 2
+    try:
+        lines = benches[argv[1]](d)
+    except MeasureError as e:
+        sys.stderr.write(f"shutcal_meas: {e}\n")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,18 @@
+* shutcal_input: integrating input stage (stage 1) of the double-tail comparator.
+* ck=0: dip and din precharged to vdd, tail off.
+* ck=1: the NMOS pair discharges dip (pair side xp) and din (pair side xn); a
+*       larger xp discharges dip faster. The tail is a small, long device that
+*       limits the current, so the pair stays in weak-to-moderate inversion at
+*       every corner (trim step spread, design review R8).
+* Junction areas: the kit computes as/ad/ps/pd from w and ng (as=0).
+.subckt shutcal_input xp xn dip din ck vdd vss
+* input pair: W*L = 1.2 um2 each -> sigma(dVth) 3.6 mV a device, 5.0 mV the pair;
+* W/L = 30 keeps it in weak-to-moderate inversion at the tail current
+xm1 dip xp tail vss sg13_lv_nmos w=6u l=0.2u ng=6
+xm2 din xn tail vss sg13_lv_nmos w=6u l=0.2u ng=6
+* clocked tail: current limit, about 60 uA at typ with ck at vdd
+xm0 tail ck vss vss sg13_lv_nmos w=1.0u l=0.3u ng=1
+* precharge: 1.2 ns of reset phase for about 45 fF -> small devices suffice
+xm3 dip ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm4 din ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+.ends shutcal_input
