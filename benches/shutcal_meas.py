@@ -7,7 +7,7 @@ vector names, then one row a time point). This module turns them into the
 figures the sign-off reads, printed as 'name = number'.
 
     python3 benches/shutcal_meas.py BENCH [DIR]     DIR defaults to $SIGNOFF_DIR
-    BENCH: function, delay, energy, trim
+    BENCH: function, delay, energy, trim, noise
 
 Any missing file, missing vector, garbled line or undecided result raises, so
 the bench fails instead of printing a stale or made-up figure.
@@ -364,9 +364,68 @@ def trim_figures(d):
     return lines
 
 
+def integration_time(wave, vdd, level=0.6):
+    """First ck 50% rise to the mean of dip and din falling to level*vdd."""
+    t = wave["time"]
+    ck_up = crossings(t, wave["v(x_dut.ck)"], vdd / 2, rising=True)
+    if len(ck_up) == 0:
+        raise MeasureError("ck never rose")
+    cm = (wave["v(x_dut.dip)"] + wave["v(x_dut.din)"]) / 2
+    fall = crossings(t, cm, level * vdd, rising=False)
+    fall = fall[fall > ck_up[0]]
+    if len(fall) == 0:
+        raise MeasureError(f"stage 1 never fell to {level} vdd")
+    return float(fall[0] - ck_up[0])
+
+
+def integrated_noise(f, density, t_int):
+    """sqrt(int S(f)^2 sinc^2(pi f T) df), S in V/sqrt(Hz): a window of T.
+
+    The integrator's transfer is sinc(pi f T) with unit DC gain, so white noise
+    of density S gives S / sqrt(2 T).
+    """
+    f, density = np.asarray(f, float), np.asarray(density, float)
+    if len(f) < 2 or np.any(np.diff(f) <= 0) or np.any(density < 0):
+        raise MeasureError("noise density is not a rising frequency list of non-negative values")
+    if t_int <= 0:
+        raise MeasureError("integration time must be positive")
+    x = np.pi * f * t_int
+    w = np.sinc(x / np.pi) ** 2          # numpy's sinc is sin(pi u)/(pi u)
+    y = density ** 2 * w
+    return float(np.sqrt(np.sum(np.diff(f) * (y[1:] + y[:-1]) / 2)))
+
+
+def noise_figures(d):
+    plan = read_plan(os.path.join(d, "plan.txt"))
+    vdd = plan_value(plan, "vdd")
+    wave = read_wave(os.path.join(d, "integ"), ["time", "v(x_dut.ck)", "v(x_dut.dip)", "v(x_dut.din)"])
+    t_int = integration_time(wave, vdd)
+    dens = read_density(os.path.join(d, "density"))
+    sigma = integrated_noise(dens[0], dens[1], t_int)
+    return [f"integration_ns = {t_int*1e9:.4f}",
+            f"density_1ghz_nv = {np.interp(1e9, dens[0], dens[1])*1e9:.3f}",
+            f"noise_mv = {sigma*1e3:.4f}"]
+
+
+def read_density(path):
+    """wrdata of inoise_spectrum: frequency and density columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no file {path}")
+    with open(path) as f:
+        names = f.readline().split()
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as e:
+            raise MeasureError(f"{path}: garbled data: {e}")
+    if data.size == 0 or data.shape[1] != 2 or len(names) != 2:
+        raise MeasureError(f"{path}: not two columns of frequency and density")
+    return data[:, 0], data[:, 1]
+
+
 def main(argv):
     benches = {"function": function_figures, "delay": delay_figures,
-               "energy": energy_figures, "trim": trim_figures}
+               "energy": energy_figures, "trim": trim_figures,
+               "noise": noise_figures}
     if len(argv) < 2 or argv[1] not in benches:
         sys.stderr.write(__doc__)
         return 2

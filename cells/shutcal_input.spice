@@ -7,12 +7,15 @@
 * Junction areas: the kit computes as/ad/ps/pd from w and ng (as=0).
 .subckt shutcal_input xp xn dip din ck vdd vss
 * input pair: W*L = 1.2 um2 each -> sigma(dVth) 3.6 mV a device, 5.0 mV the pair;
-* W/L = 30 keeps it in weak-to-moderate inversion at the tail current
+* W/L = 30: I/gm 55 mV at slow_cold to 111 mV at fast_hot, ratio 2.0 (R8: <= 2.6)
 xm1 dip xp tail vss sg13_lv_nmos w=6u l=0.2u ng=6
 xm2 din xn tail vss sg13_lv_nmos w=6u l=0.2u ng=6
-* clocked tail: current limit, about 60 uA at typ with ck at vdd
-xm0 tail ck vss vss sg13_lv_nmos w=1.0u l=0.3u ng=1
-* precharge: 1.2 ns of reset phase for about 45 fF -> small devices suffice
-xm3 dip ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm4 din ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* clocked tail: current limit, about 130 uA at typ and 46 uA at slow_cold (drains 0.2 V below vdd);
+* W = 1.4 um (was 1.0): dip reaches the latch release sooner, delay 1.08 ns at slow_cold,
+* and the latch-stage crowbar is shorter; I/gm at fast_hot rises 9 % (end trim step 1.11 mV)
+xm0 tail ck vss vss sg13_lv_nmos w=1.4u l=0.3u ng=1
+* precharge: about 2 ns of reset phase for about 45 fF -> 0.4 um suffices (was 0.6):
+* less ck load and less clock kick on dip/din
+xm3 dip ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+xm4 din ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 .ends shutcal_input

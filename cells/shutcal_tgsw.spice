@@ -30,7 +30,9 @@
 *     but it holds the series Ron under 4.5 kOhm over the whole rail there (peak at 0.65*vdd;
 *     a 2 um PMOS let it reach 7.6 kOhm) and cancels part of the NMOS overlap charge.
 *   Load on xp/xn from the cell: about 35 fF at typ (junctions 6.5, overlaps 13, the on gate's
-*     channel the rest), the same in both modes.
+*     channel the rest), the same in both modes. It does not slow the decision: with the
+*     input stage and latch of this project, 4 um / 2 um switches (17 fF, higher Ron) gave a
+*     slower ck-to-op delay at slow_cold (1.01 ns against 0.96 ns), as xp's kickback dip grows.
 *
 * Drivers: cal -> I1 -> n1 -> I4 -> cal_i, and cal -> TGD -> n2 -> I3 -> calb_i. TGD is an
 * always-on pass gate made of I1's two devices, so its delay tracks I1's over the corners and
@@ -71,7 +73,8 @@ XSPP xp cal_i inp vdd sg13_lv_pmos w=4u l=0.4u ng=2 m=1
 XSPN xn cal_i inn vdd sg13_lv_pmos w=4u l=0.4u ng=2 m=1
 * ---- shunt transmission gates (on at cal=1) ----
 * the series size: same Ron (mismatch) in both modes, same load on xp/xn; the mode term
-* adds the two gates' mismatch, sigma about 43 Ohm at slow_cold, 12 Ohm at typ
+* adds the two gates' mismatch, sigma about 43 Ohm at slow_cold, 12 Ohm at typ: with this
+* project's input stage about 0.03 mV and 0.05 mV input-referred (20 seeds, switch mismatch only)
 XHNP xp cal_i vcmp vss sg13_lv_nmos w=8u l=0.4u ng=1 m=1
 XHNN xn cal_i vcmn vss sg13_lv_nmos w=8u l=0.4u ng=1 m=1
 XHPP xp calb_i vcmp vdd sg13_lv_pmos w=4u l=0.4u ng=2 m=1

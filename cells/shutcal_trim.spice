@@ -13,7 +13,7 @@
 * its inversion onset, not its oxide capacitance, so that is second order here.
 * Junction areas: the kit computes as/ad/ps/pd from w and ng (as=0).
 .subckt shutcal_trim dip din t6 t5 t4 t3 t2 t1 t0 cal vdd vss
-* unit finger: W = 0.15 um (minimum), L = 0.25 um: Cu about 0.4 fF inverted
+* unit finger: W = 0.15 um (minimum), L = 0.18 um: Cu about 0.4 fF inverted; step 0.47 to 1.11 mV
 * bit 0: 1 unit a side; drivers sink the channel charge of 1 units (tau under 15 ps)
 xi0n tb0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xi0p tb0 t0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u

@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""calibrate: one mismatch sample's power-up calibration, in one ngspice session.
+
+A command bench (signoff/shutcal.toml): run once per corner and sample, from
+the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+SIGNOFF_VDD and SIGNOFF_SEED set. Steps:
+
+1. The noise deck (benches/noise.sp) at this corner gives sigma_n, the
+   input-referred noise estimate from .noise (its own ngspice run: noise does
+   not depend on the sample's mismatch to first order).
+2. One ngspice session on benches/calibrate_session.sp, this sample:
+   a. with the wrapper's override, V_trip(64) at the pins in normal mode
+      (raw_offset_mv), V_trip(63) (for the half step) and V_trip(64) in
+      calibration mode, with the input on vcmp - vcmn;
+      mode_term_mv = V_trip_cal(64) - (V_trip(64) - half step), the part of
+      the mode difference that is not the designed -1/2 step;
+   b. from a supply ramp (latches and logic as ngspice finds them) reset is
+      released and the logic calibrates with the transistors deciding, while a
+      seeded PWL of sigma_n drives vcmp - vcmn, one value a period, changing in
+      the reset phase; it stops at the edge that raises ready;
+   c. the code the logic found is frozen by the override and the residual is
+      found at the pins in normal mode by bisection to 0.04 mV.
+Prints residual_mv (magnitude), residual_signed_mv, ready_cycles, code,
+votes_disagreed, raw_offset_mv, mode_term_mv, sigma_n_mv.
+Exits non-zero when a simulation or a measurement fails.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import shutcal_meas as meas  # noqa: E402
+
+TPER, TCLK0 = 4e-9, 1e-9
+K_REL = 8                 # reset released in the low phase after edge 8
+TREL = TCLK0 + K_REL * TPER + 0.6 * TPER
+VOTES, BITS = 5, 7
+K_W0 = K_REL + 1          # edge w of code 64: the first edge after release
+K_READY = K_W0 + BITS * (VOTES + 2)
+K_STOP = K_READY + 3
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None:
+        raise SystemExit(f"calibrate: {name} is not set (run it through signoff)")
+    return v
+
+
+def deck_text(path, title, header, netlist):
+    with open(path) as f:
+        body = f.read()
+    lines = body.split("\n")
+    if path.endswith("noise.sp"):
+        lines = lines[1:]                       # a deck's title line goes
+    body = "\n".join(lines).replace("$ROOT", ROOT)
+    body = body.replace("\n.end\n", "\n").rstrip()
+    if body.endswith(".end"):
+        body = body[:-4]
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def run_ngspice(deck, d, name):
+    path = os.path.join(d, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    log = os.path.join(d, name + ".log")
+    with open(log, "w") as lf:
+        r = subprocess.run(["ngspice", "-b", path], cwd=d, stdout=lf, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if r.returncode != 0 or "\nError" in text or text.startswith("Error"):
+        sys.stderr.write(text[-3000:])
+        raise SystemExit(f"calibrate: ngspice failed in {name} (see {log})")
+    return text
+
+
+def bisect_block(tag, p, n, lo, hi, steps):
+    return f"""
+let bis_lo = {lo}
+let bis_hi = {hi}
+let bis_steps = {steps}
+set bis_p = {p}
+set bis_n = {n}
+source {ROOT}/benches/trip_bisect.ctl
+echo "{tag} $&bis_trip $&bis_ok" >> plan.txt
+"""
+
+
+def set_override(code, cal):
+    out = ["setplot const", f"alter v_ovr dc = vsup", f"alter v_calovr dc = {cal} * vsup"]
+    for b in range(7):
+        out.append(f"alter v_c{b} dc = {(code >> b) & 1} * vsup")
+    return "\n".join(out) + "\n"
+
+
+def session_control(vdd, noise):
+    """The control block: trip points, power-up calibration, residual."""
+    vcm = vdd / 2
+    c = [".control", "set wr_singlescale", "set wr_vecnames", "setplot const",
+         f"let vsup = {vdd}",
+         f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}",
+         "let bis_tstep = 10e-12", f"let bis_tstop = {TCLK0 + TPER + 1.9e-9}",
+         f'echo "vdd {vdd}" > plan.txt', f'echo "tper {TPER}" >> plan.txt',
+         f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
+         f'echo "kw0 {K_W0}" >> plan.txt', f'echo "votes {VOTES}" >> plan.txt']
+    # a. trip points with the override, DC supply, logic held in reset
+    c.append(set_override(64, 0) + bisect_block("trip_norm_64", "v_inp", "v_inn", -0.06, 0.06, 12))
+    c.append(set_override(63, 0) + bisect_block("trip_norm_63", "v_inp", "v_inn", -0.06, 0.06, 12))
+    c.append(set_override(64, 1) + bisect_block("trip_cal_64", "v_cmp", "v_cmn", -0.06, 0.06, 12))
+    # b. power-up: supply ramp, reset released at TREL, noise on vcmp - vcmn
+    c += ["setplot const", "alter v_ovr dc = 0", "alter v_calovr dc = 0"]
+    c += [f"alter v_c{b} dc = 0" for b in range(7)]
+    c += [f"alter v_vdd pwl = [ 0 0 10e-9 {vdd} ]", f"alter v_vddb pwl = [ 0 0 10e-9 {vdd} ]",
+          f"alter v_rst pwl = [ 0 0 {TREL} 0 {TREL + 50e-12} {vdd} ]"]
+    wp, wn = [0.0, vcm + noise[0] / 2], [0.0, vcm - noise[0] / 2]
+    for k in range(1, len(noise)):
+        t = TCLK0 + (k - 1) * TPER + TPER / 2 + 0.1e-9      # reset phase of cycle k-1
+        wp += [t, vcm + noise[k - 1] / 2, t + 50e-12, vcm + noise[k] / 2]
+        wn += [t, vcm - noise[k - 1] / 2, t + 50e-12, vcm - noise[k] / 2]
+    c.append("alter v_cmp pwl = [ " + " ".join(f"{x:.6e}" for x in wp) + " ]")
+    c.append("alter v_cmn pwl = [ " + " ".join(f"{x:.6e}" for x in wn) + " ]")
+    c += [f"tran 10p {TCLK0 + K_STOP * TPER}",
+          "wrdata powerup v(clk) v(q) v(ready) v(cala) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)",
+          "let last = length(v(ready)) - 1"]
+    # the found code, read at the end of the run, frozen by the override
+    c += ["setplot const", "let code = 0"]
+    for b in range(7):
+        c += [f"let tb = tran1.v(ta{b})[tran1.last]", f"if tb > vsup / 2", f"  let code = code + {1 << b}", "end"]
+    c += ["let rdy = tran1.v(ready)[tran1.last]", 'echo "code_end $&code $&rdy" >> plan.txt',
+          "destroy all", "setplot const",
+          f"alter v_vdd pwl = [ 0 {vdd} 1 {vdd} ]", f"alter v_vddb pwl = [ 0 {vdd} 1 {vdd} ]",
+          "alter v_rst pwl = [ 0 0 1 0 ]",
+          f"alter v_cmp pwl = [ 0 {vcm} 1 {vcm} ]", f"alter v_cmn pwl = [ 0 {vcm} 1 {vcm} ]",
+          "alter v_ovr dc = vsup", "alter v_calovr dc = 0", "let cv = code"]
+    for b in range(7):
+        c += ["let bit = cv - 2 * floor(cv / 2)", "let cv = floor(cv / 2)", f"alter v_c{b} dc = bit * vsup"]
+    # c. residual at the pins, normal mode
+    c.append(bisect_block("trip_final", "v_inp", "v_inn", -0.005, 0.005, 8))
+    c += [".endc", ".end"]
+    return "\n".join(c) + "\n"
+
+
+def votes_disagreed(wave, plan, code_bits_from_q=None):
+    """Votes that differ from their bit's majority, over the seven bits.
+
+    Bit b's code is written at edge w_b = kw0 + (6 - b) * (votes + 2); its votes
+    are the decisions of edges w_b + 1 .. w_b + votes, read just before the
+    next edge.
+    """
+    vdd = meas.plan_value(plan, "vdd")
+    tper, tclk0 = meas.plan_value(plan, "tper"), meas.plan_value(plan, "tclk0")
+    kw0, votes = int(meas.plan_value(plan, "kw0")), int(meas.plan_value(plan, "votes"))
+    total = 0
+    for i in range(7):
+        w = kw0 + i * (votes + 2)
+        dec = []
+        for j in range(1, votes + 1):
+            q = meas.value_at(wave, "v(q)", tclk0 + (w + j + 1) * tper - 0.1e-9)
+            if 0.1 * vdd < q < 0.9 * vdd:
+                raise meas.MeasureError(f"vote {j} of bit {6 - i} unresolved ({q:.3f} V)")
+            dec.append(q > vdd / 2)
+        ones = sum(dec)
+        total += min(ones, votes - ones)
+    return total
+
+
+def figures(d):
+    plan = meas.read_plan(os.path.join(d, "plan.txt"))
+    trips = {}
+    for k in ("trip_norm_64", "trip_norm_63", "trip_cal_64"):
+        v = plan.get(k)
+        if not v or len(v) != 2 or v[1] != 1:
+            raise meas.MeasureError(f"{k}: no trip point inside +-60 mV")
+        trips[k] = v[0]
+    half_step = (trips["trip_norm_64"] - trips["trip_norm_63"]) / 2
+    mode_term = trips["trip_cal_64"] - (trips["trip_norm_64"] - half_step)
+    need = ["time", "v(clk)", "v(q)", "v(ready)"] + [f"v(ta{b})" for b in range(7)]
+    wave = meas.read_wave(os.path.join(d, "powerup"), need)
+    lines = [f"raw_offset_mv = {trips['trip_norm_64']*1e3:.4f}",
+             f"half_step_mv = {half_step*1e3:.4f}",
+             f"mode_term_mv = {mode_term*1e3:.4f}"]
+    cycles = meas.ready_cycles(wave, plan)
+    if cycles is None:
+        lines.append("note: ready never rose; the residual is not measured")
+        lines.append(f"ready_cycles = {K_STOP - K_REL + 1}")
+        lines.append("residual_mv = 1000")
+        return lines
+    code_end = plan.get("code_end")
+    if not code_end or len(code_end) != 2:
+        raise meas.MeasureError("plan has no final code")
+    code = int(code_end[0])
+    lines.append(f"code = {code}")
+    lines.append(f"votes_disagreed = {votes_disagreed(wave, plan)}")
+    lines.append(f"ready_cycles = {cycles}")
+    fin = plan.get("trip_final")
+    if not fin or len(fin) != 2:
+        raise meas.MeasureError("plan has no residual")
+    if fin[1] != 1:
+        lines.append("note: the residual lies outside +-5 mV")
+        lines.append(f"residual_signed_mv = {'+' if fin[0] > 0 else '-'}5")
+        lines.append("residual_mv = 5")
+        return lines
+    lines.append(f"residual_signed_mv = {fin[0]*1e3:.4f}")
+    lines.append(f"residual_mv = {abs(fin[0])*1e3:.4f}")
+    return lines
+
+
+def main():
+    header, netlist, d = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    seed_s = os.environ.get("SIGNOFF_SEED", "")
+    seed = int(seed_s) if seed_s.strip() else 0
+    # 1. noise estimate at this corner
+    run_ngspice(deck_text(os.path.join(HERE, "noise.sp"), "shutcal calibrate: noise estimate",
+                          header, netlist), d, "noise")
+    nz = meas.noise_figures(d)
+    sigma = float([l for l in nz if l.startswith("noise_mv")][0].split("=")[1]) * 1e-3
+    # 2. the session; noise values: one a period from edge 0 to the ready edge
+    rng = np.random.default_rng(seed)
+    noise = rng.normal(0.0, sigma, K_READY + 1)
+    noise = np.concatenate((noise, np.zeros(1)))      # stops at ready
+    deck = deck_text(os.path.join(HERE, "calibrate_session.sp"), "shutcal calibrate session",
+                     header, netlist) + session_control(vdd, noise)
+    run_ngspice(deck, d, "session")
+    with open(os.path.join(d, "noise_seq.txt"), "w") as f:
+        f.write("noise_v\n" + "\n".join(f"{x:.6e}" for x in noise) + "\n")
+    try:
+        lines = figures(d)
+    except meas.MeasureError as e:
+        raise SystemExit(f"calibrate: {e}")
+    print(f"seed = {seed}")
+    print(f"sigma_n_mv = {sigma*1e3:.4f}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
