@@ -85,15 +85,21 @@ let bis_hi = {hi}
 let bis_steps = {steps}
 set bis_p = {p}
 set bis_n = {n}
+set bis_out = q
 source {ROOT}/benches/trip_bisect.ctl
 echo "{tag} $&bis_trip $&bis_ok" >> plan.txt
 """
 
 
-def set_override(code, cal):
-    out = ["setplot const", f"alter v_ovr dc = vsup", f"alter v_calovr dc = {cal} * vsup"]
+def step_to(src, level):
+    """A logic input that rises 10 ps into the transient, so d_cosim hears it."""
+    return f"alter {src} pwl = [ 0 0 10e-12 {level} 1 {level} ]"
+
+
+def set_override(code, cal, vdd):
+    out = ["setplot const", step_to("v_ovr", vdd), step_to("v_calovr", cal * vdd)]
     for b in range(7):
-        out.append(f"alter v_c{b} dc = {(code >> b) & 1} * vsup")
+        out.append(step_to(f"v_c{b}", ((code >> b) & 1) * vdd))
     return "\n".join(out) + "\n"
 
 
@@ -108,12 +114,12 @@ def session_control(vdd, noise):
          f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
          f'echo "kw0 {K_W0}" >> plan.txt', f'echo "votes {VOTES}" >> plan.txt']
     # a. trip points with the override, DC supply, logic held in reset
-    c.append(set_override(64, 0) + bisect_block("trip_norm_64", "v_inp", "v_inn", -0.06, 0.06, 12))
-    c.append(set_override(63, 0) + bisect_block("trip_norm_63", "v_inp", "v_inn", -0.06, 0.06, 12))
-    c.append(set_override(64, 1) + bisect_block("trip_cal_64", "v_cmp", "v_cmn", -0.06, 0.06, 12))
+    c.append(set_override(64, 0, vdd) + bisect_block("trip_norm_64", "v_inp", "v_inn", -0.06, 0.06, 12))
+    c.append(set_override(63, 0, vdd) + bisect_block("trip_norm_63", "v_inp", "v_inn", -0.06, 0.06, 12))
+    c.append(set_override(64, 1, vdd) + bisect_block("trip_cal_64", "v_cmp", "v_cmn", -0.06, 0.06, 12))
     # b. power-up: supply ramp, reset released at TREL, noise on vcmp - vcmn
-    c += ["setplot const", "alter v_ovr dc = 0", "alter v_calovr dc = 0"]
-    c += [f"alter v_c{b} dc = 0" for b in range(7)]
+    c += ["setplot const", step_to("v_ovr", 0), step_to("v_calovr", 0)]
+    c += [step_to(f"v_c{b}", 0) for b in range(7)]
     c += [f"alter v_vdd pwl = [ 0 0 10e-9 {vdd} ]", f"alter v_vddb pwl = [ 0 0 10e-9 {vdd} ]",
           f"alter v_rst pwl = [ 0 0 {TREL} 0 {TREL + 50e-12} {vdd} ]"]
     wp, wn = [0.0, vcm + noise[0] / 2], [0.0, vcm - noise[0] / 2]
@@ -123,21 +129,21 @@ def session_control(vdd, noise):
         wn += [t, vcm - noise[k - 1] / 2, t + 50e-12, vcm - noise[k] / 2]
     c.append("alter v_cmp pwl = [ " + " ".join(f"{x:.6e}" for x in wp) + " ]")
     c.append("alter v_cmn pwl = [ " + " ".join(f"{x:.6e}" for x in wn) + " ]")
-    c += [f"tran 10p {TCLK0 + K_STOP * TPER}",
+    c += ["let code = 0", "let rdy = 0", f"tran 10p {TCLK0 + K_STOP * TPER}",
           "wrdata powerup v(clk) v(q) v(ready) v(cala) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)",
-          "let last = length(v(ready)) - 1"]
+          "let last = length(v(ready)) - 1", "let cc = 0"]
     # the found code, read at the end of the run, frozen by the override
-    c += ["setplot const", "let code = 0"]
     for b in range(7):
-        c += [f"let tb = tran1.v(ta{b})[tran1.last]", f"if tb > vsup / 2", f"  let code = code + {1 << b}", "end"]
-    c += ["let rdy = tran1.v(ready)[tran1.last]", 'echo "code_end $&code $&rdy" >> plan.txt',
-          "destroy all", "setplot const",
+        c += [f"if v(ta{b})[last] > {vdd / 2}", f"  let cc = cc + {1 << b}", "end"]
+    c += ["let const.code = cc", "let const.rdy = v(ready)[last]", "setplot const",
+          'echo "code_end $&code $&rdy" >> plan.txt',
           f"alter v_vdd pwl = [ 0 {vdd} 1 {vdd} ]", f"alter v_vddb pwl = [ 0 {vdd} 1 {vdd} ]",
           "alter v_rst pwl = [ 0 0 1 0 ]",
           f"alter v_cmp pwl = [ 0 {vcm} 1 {vcm} ]", f"alter v_cmn pwl = [ 0 {vcm} 1 {vcm} ]",
-          "alter v_ovr dc = vsup", "alter v_calovr dc = 0", "let cv = code"]
+          step_to("v_ovr", vdd), step_to("v_calovr", 0), "let cv = code"]
     for b in range(7):
-        c += ["let bit = cv - 2 * floor(cv / 2)", "let cv = floor(cv / 2)", f"alter v_c{b} dc = bit * vsup"]
+        c += ["let bit = cv - 2 * floor(cv / 2)", "let cv = floor(cv / 2)", "let lv = bit * vsup",
+              f"alter v_c{b} pwl = [ 0 0 10e-12 $&lv 1 $&lv ]"]
     # c. residual at the pins, normal mode
     c.append(bisect_block("trip_final", "v_inp", "v_inn", -0.005, 0.005, 8))
     c += [".endc", ".end"]

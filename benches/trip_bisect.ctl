@@ -6,6 +6,8 @@
 * last time point: above bis_vsup/2 means vd is above the trip point.
 * In:  vectors bis_lo bis_hi (V, the bracket), bis_steps, bis_vcm, bis_vsup,
 *      bis_tstep bis_tstop; variables bis_p bis_n (source names), bis_out (node).
+* Plots are kept, not destroyed: destroying one breaks d_cosim's outputs in later
+* transients of the session (notes: cosim-inputs-at-tran-start).
 * Out: vector bis_trip (V, the middle of the last bracket) and bis_ok, which is 1
 *      only if both decisions were seen, so the trip lies inside the bracket.
 setplot const
@@ -33,7 +35,6 @@ repeat $&bis_steps
     let bis_a = bis_mid
     let bis_seen0 = 1
   end
-  destroy all
 end
 setplot const
 let bis_trip = (bis_a + bis_b) / 2

@@ -1,0 +1,283 @@
+"""Tests of the bench measurements (benches/shutcal_meas.py, benches/calibrate.py).
+
+Each builds a signal with a known answer, tight enough that a factor of 2, a
+swapped edge or a swapped sign fails; picks of a worst are tried with unequal
+values in both orders; missing or garbled inputs must raise.
+"""
+import os
+
+import numpy as np
+import pytest
+
+import shutcal_meas as m
+import calibrate as cal
+
+VDD, TPER, TCLK0 = 1.2, 4e-9, 1e-9
+
+
+def write_plan(d, **kv):
+    with open(os.path.join(d, "plan.txt"), "w") as f:
+        for k, v in kv.items():
+            vals = v if isinstance(v, (list, tuple)) else [v]
+            f.write(k + " " + " ".join(repr(float(x)) for x in vals) + "\n")
+
+
+def write_wave(path, cols):
+    names = list(cols)
+    data = np.column_stack([cols[n] for n in names])
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        np.savetxt(f, data)
+
+
+def square(t, t0, tper, high=VDD, duty=0.5, edge=50e-12):
+    """A clock of period tper whose rising 50% points are t0 + k tper."""
+    ph = np.mod(t - t0 + edge / 2, tper)
+    y = np.where(ph < edge, ph / edge, np.where(ph < duty * tper, 1.0,
+                 np.where(ph < duty * tper + edge, 1 - (ph - duty * tper) / edge, 0.0)))
+    return high * y
+
+
+# ---- plan and wave files ----
+
+def test_plan_garbled_line_fails(tmp_path):
+    p = tmp_path / "plan.txt"
+    p.write_text("vdd 1.2\ntper four\n")
+    with pytest.raises(m.MeasureError):
+        m.read_plan(str(p))
+
+
+def test_plan_missing_and_empty_key_fail(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_plan(str(tmp_path / "nothing.txt"))
+    p = tmp_path / "plan.txt"
+    p.write_text("vdd\n")
+    with pytest.raises(m.MeasureError):
+        m.read_plan(str(p))
+
+
+def test_wave_missing_vector_and_garbled_fail(tmp_path):
+    p = tmp_path / "w"
+    write_wave(str(p), {"time": np.arange(4.0), "v(q)": np.zeros(4)})
+    with pytest.raises(m.MeasureError):
+        m.read_wave(str(p), ["time", "v(qff)"])
+    p.write_text("time v(q)\n0 1\n1 x\n")
+    with pytest.raises(m.MeasureError):
+        m.read_wave(str(p))
+    p.write_text("time v(q)\n0 1 2\n")
+    with pytest.raises(m.MeasureError):
+        m.read_wave(str(p))
+    with pytest.raises(m.MeasureError):
+        m.read_wave(str(tmp_path / "none"))
+
+
+def test_crossings_direction_and_time():
+    t = np.linspace(0, 10, 101)
+    y = np.where(t < 5, t, 10 - t)          # up to 5 at t = 5, then down
+    up = m.crossings(t, y, 2.0, rising=True)
+    down = m.crossings(t, y, 2.0, rising=False)
+    assert up == pytest.approx([2.0], abs=1e-9)
+    assert down == pytest.approx([8.0], abs=1e-9)
+
+
+# ---- function bench ----
+
+def function_case(tmp_path, levels, q_of_level, ready_edge=58, ndec=16):
+    t = np.arange(0, TCLK0 + (62 + ndec + 2) * TPER, 10e-12)
+    clk = square(t, TCLK0, TPER)
+    ready = np.where(t > TCLK0 + ready_edge * TPER + 5e-12, VDD, 0.0)
+    q = np.zeros_like(t)
+    for j in range(ndec):
+        te = TCLK0 + (62 + j) * TPER
+        val = q_of_level(levels[j % len(levels)])
+        q = np.where((t >= te + 0.8e-9) & (t < te + TPER + 0.8e-9), val, q)
+    qff = np.zeros_like(t)
+    for j in range(ndec):
+        te = TCLK0 + (62 + j + 1) * TPER
+        qff = np.where((t >= te + 0.2e-9) & (t < te + TPER + 0.2e-9),
+                       np.interp(te - 0.1e-9, t, q), qff)
+    code = 76
+    cols = {"time": t, "v(clk)": clk, "v(q)": q, "v(qff)": qff, "v(ready)": ready}
+    for b in range(7):
+        cols[f"v(ta{b})"] = np.full_like(t, VDD * ((code >> b) & 1))
+    write_wave(str(tmp_path / "wave.txt"), cols)
+    write_plan(str(tmp_path), vdd=VDD, tper=TPER, tclk0=TCLK0,
+               trel=TCLK0 + 8.6 * TPER, k0=62, ndec=ndec, vth=0.008, levels=levels)
+
+
+LEVELS = [2e-3, -800e-3, 10e-3, -2e-3, 100e-3, -10e-3, 800e-3, -100e-3]
+
+
+def figure(lines, name):
+    for line in lines:
+        if line.startswith(name + " = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"no {name} in {lines}")
+
+
+def test_function_right_decisions(tmp_path):
+    function_case(tmp_path, LEVELS, lambda lv: VDD if lv > 0 else 0.0)
+    lines = m.function_figures(str(tmp_path))
+    assert figure(lines, "wrong_decisions") == 0
+    assert figure(lines, "code") == 76
+    # reset released after edge 8, ready set by edge 58: edges 9 .. 58
+    assert figure(lines, "ready_cycles") == 50
+
+
+def test_function_swapped_sign_is_all_wrong(tmp_path):
+    function_case(tmp_path, LEVELS, lambda lv: 0.0 if lv > 0 else VDD)
+    assert figure(m.function_figures(str(tmp_path)), "wrong_decisions") == 16
+
+
+def test_function_unresolved_counts_wrong(tmp_path):
+    # the +2 mV decisions sit at mid-rail: two of sixteen
+    function_case(tmp_path, LEVELS, lambda lv: VDD / 2 if lv == 2e-3 else (VDD if lv > 0 else 0.0))
+    assert figure(m.function_figures(str(tmp_path)), "wrong_decisions") == 2
+
+
+def test_function_never_ready_counts_all_wrong(tmp_path):
+    function_case(tmp_path, LEVELS, lambda lv: VDD if lv > 0 else 0.0, ready_edge=10_000)
+    assert figure(m.function_figures(str(tmp_path)), "wrong_decisions") == 16
+
+
+# ---- delay bench ----
+
+def delay_wave(path, d_rise, d_fall, clk_delay=30e-12, follow=True):
+    t = np.arange(0, TCLK0 + 6 * TPER, 2e-12)
+    clk = square(t, TCLK0 + clk_delay, TPER)
+    q = np.zeros_like(t)
+    for k, bit in enumerate(m.DELAY_PATTERN):
+        tc = TCLK0 + clk_delay + k * TPER
+        if not follow and k >= 2:
+            bit = 0
+        dly = d_rise if bit else d_fall
+        q = np.where(t >= tc + dly, VDD * bit, q)
+    # 20 ps edges centred on the 50% point
+    q = np.convolve(q, np.ones(10) / 10, mode="same")
+    write_wave(path, {"time": t, "v(clk)": clk, "v(q)": q})
+
+
+def test_delay_known_and_worst_in_both_orders(tmp_path):
+    d = str(tmp_path)
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=TCLK0, codes=[0, 64],
+               trip_c0=[-0.04, 1], trip_c64=[0.0003, 1])
+    delay_wave(os.path.join(d, "delay_c0"), 0.80e-9, 0.60e-9)
+    delay_wave(os.path.join(d, "delay_c64"), 0.70e-9, 1.10e-9)
+    assert figure(m.delay_figures(d), "delay_ns") == pytest.approx(1.10, abs=0.01)
+    delay_wave(os.path.join(d, "delay_c0"), 0.70e-9, 1.10e-9)
+    delay_wave(os.path.join(d, "delay_c64"), 0.80e-9, 0.60e-9)
+    assert figure(m.delay_figures(d), "delay_ns") == pytest.approx(1.10, abs=0.01)
+
+
+def test_delay_no_toggle_fails_the_row(tmp_path):
+    d = str(tmp_path)
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=TCLK0, codes=[64], trip_c64=[0.0003, 1])
+    delay_wave(os.path.join(d, "delay_c64"), 0.8e-9, 0.6e-9, follow=False)
+    assert figure(m.delay_figures(d), "delay_ns") >= 1000
+
+
+def test_delay_trip_outside_bracket_fails_the_row(tmp_path):
+    d = str(tmp_path)
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=TCLK0, codes=[64], trip_c64=[0.15, 0])
+    assert figure(m.delay_figures(d), "delay_ns") >= 1000
+
+
+# ---- energy bench ----
+
+def energy_case(d, current, alternate=True):
+    t = np.arange(0, TCLK0 + 18 * TPER + 0.2e-9, 10e-12)
+    q = np.zeros_like(t)
+    for k in range(18):
+        te = TCLK0 + k * TPER
+        bit = k % 2 if alternate else 1
+        q = np.where(t >= te + 0.8e-9, VDD * bit, q)
+    write_wave(os.path.join(d, "energy"), {"time": t, "v(clk)": square(t, TCLK0, TPER),
+                                           "v(q)": q, "i(v_vdd)": np.full_like(t, current)})
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=TCLK0, trip=[0.0003, 1], first=2, count=16)
+
+
+def test_energy_known_answer(tmp_path):
+    # -10 uA out of the source for 4 ns at 1.2 V: 48 fJ a decision
+    energy_case(str(tmp_path), -10e-6)
+    assert figure(m.energy_figures(str(tmp_path)), "energy_fj") == pytest.approx(48.0, rel=1e-3)
+
+
+def test_energy_without_alternation_fails(tmp_path):
+    energy_case(str(tmp_path), -10e-6, alternate=False)
+    assert figure(m.energy_figures(str(tmp_path)), "energy_fj") >= 1e6
+
+
+# ---- trim bench ----
+
+def test_trip_by_interpolation_known_and_sign():
+    # d falls from +20 mV at -3 mV to -40 mV at +3 mV: zero at -1 mV
+    assert m.trip_by_interpolation(-3e-3, 0.02, 3e-3, -0.04) == pytest.approx(-1e-3, abs=1e-9)
+    with pytest.raises(m.MeasureError):
+        m.trip_by_interpolation(-3e-3, -0.04, 3e-3, 0.02)      # wrong sign of gain
+    with pytest.raises(m.MeasureError):
+        m.trip_by_interpolation(3e-3, 0.02, -3e-3, -0.04)      # levels swapped
+
+
+def test_stage1_difference_at_level():
+    t = np.linspace(0, 4e-9, 4001)
+    te = 1e-9
+    # both fall from vdd at 1 V/ns after te, dip 10% faster
+    dip = np.where(t < te, VDD, VDD - 1.1e9 * (t - te))
+    din = np.where(t < te, VDD, VDD - 0.9e9 * (t - te))
+    w = {"time": t, "v(x_dut.dip)": dip, "v(x_dut.din)": din}
+    # mean falls at 1 V/ns: reaches 0.72 V 0.48 ns after te; dip - din = -0.2 * 0.48 = -0.096 V
+    assert m.stage1_difference(w, VDD, te, TPER) == pytest.approx(-0.096, abs=1e-4)
+
+
+# ---- noise bench ----
+
+def test_integrated_noise_white_known_answer():
+    f = np.logspace(3, 13, 4001)
+    s = np.full_like(f, 10e-9)                      # 10 nV/sqrt(Hz)
+    sig = m.integrated_noise(f, s, 0.5e-9)
+    assert sig == pytest.approx(10e-9 / np.sqrt(2 * 0.5e-9), rel=0.02)
+    # twice the window: sqrt(2) less
+    assert m.integrated_noise(f, s, 1e-9) == pytest.approx(sig / np.sqrt(2), rel=0.02)
+
+
+def test_integrated_noise_garbled_fails():
+    with pytest.raises(m.MeasureError):
+        m.integrated_noise([1e3, 1e2], [1e-9, 1e-9], 1e-9)
+    with pytest.raises(m.MeasureError):
+        m.integrated_noise([1e3, 1e4], [1e-9, -1e-9], 1e-9)
+
+
+def test_integration_time_known():
+    t = np.linspace(0, 4e-9, 4001)
+    ck = square(t, 1e-9, TPER)
+    fall = np.where(t < 1e-9, VDD, VDD - 1e9 * (t - 1e-9))
+    w = {"time": t, "v(x_dut.ck)": ck, "v(x_dut.dip)": fall, "v(x_dut.din)": fall}
+    # 0.6 vdd = 0.72 V reached 0.48 ns after the ck edge
+    assert m.integration_time(w, VDD) == pytest.approx(0.48e-9, abs=5e-12)
+
+
+# ---- calibrate: votes ----
+
+def test_votes_disagreed_counts_minorities():
+    kw0, votes = 9, 5
+    t = np.arange(0, TCLK0 + 62 * TPER, 20e-12)
+    q = np.zeros_like(t)
+    minority = {6: 1, 3: 2}                  # bit -> minority votes planted
+    for i in range(7):
+        b = 6 - i
+        w = kw0 + i * (votes + 2)
+        for j in range(1, votes + 1):
+            bit = 1 if j <= minority.get(b, 0) else 0
+            te = TCLK0 + (w + j) * TPER
+            q = np.where((t >= te + 0.8e-9) & (t < te + TPER + 0.8e-9), VDD * bit, q)
+    wave = {"time": t, "v(q)": q}
+    plan = {"vdd": [VDD], "tper": [TPER], "tclk0": [TCLK0], "kw0": [kw0], "votes": [votes]}
+    assert cal.votes_disagreed(wave, plan) == 3
+
+
+def test_votes_unresolved_fails():
+    t = np.arange(0, TCLK0 + 62 * TPER, 20e-12)
+    wave = {"time": t, "v(q)": np.full_like(t, VDD / 2)}
+    plan = {"vdd": [VDD], "tper": [TPER], "tclk0": [TCLK0], "kw0": [9], "votes": [5]}
+    with pytest.raises(m.MeasureError):
+        cal.votes_disagreed(wave, plan)
