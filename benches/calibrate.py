@@ -10,7 +10,7 @@ SIGNOFF_VDD and SIGNOFF_SEED set. Steps:
    not depend on the sample's mismatch to first order).
 2. One ngspice session on benches/calibrate_session.sp, this sample:
    a. with the wrapper's override, V_trip(64) at the pins in normal mode
-      (raw_offset_mv), V_trip(63) (for the half step) and V_trip(64) in
+      (raw_offset_mv), V_trip(65) (for the half step: bit 0 alone) and V_trip(64) in
       calibration mode, with the input on vcmp - vcmn;
       mode_term_mv = V_trip_cal(64) - (V_trip(64) - half step), the part of
       the mode difference that is not the designed -1/2 step;
@@ -109,13 +109,13 @@ def session_control(vdd, noise):
     c = [".control", "set wr_singlescale", "set wr_vecnames", "setplot const",
          f"let vsup = {vdd}",
          f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}",
-         "let bis_tstep = 10e-12", f"let bis_tstop = {TCLK0 + TPER + 1.9e-9}",
+         "let bis_tstep = 10e-12", f"let bis_tstop = {TCLK0 + 2.3e-9}",
          f'echo "vdd {vdd}" > plan.txt', f'echo "tper {TPER}" >> plan.txt',
          f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
          f'echo "kw0 {K_W0}" >> plan.txt', f'echo "votes {VOTES}" >> plan.txt']
     # a. trip points with the override, DC supply, logic held in reset
     c.append(set_override(64, 0, vdd) + bisect_block("trip_norm_64", "v_inp", "v_inn", -0.06, 0.06, 12))
-    c.append(set_override(63, 0, vdd) + bisect_block("trip_norm_63", "v_inp", "v_inn", -0.06, 0.06, 12))
+    c.append(set_override(65, 0, vdd) + bisect_block("trip_norm_65", "v_inp", "v_inn", -0.06, 0.06, 12))
     c.append(set_override(64, 1, vdd) + bisect_block("trip_cal_64", "v_cmp", "v_cmn", -0.06, 0.06, 12))
     # b. power-up: supply ramp, reset released at TREL, noise on vcmp - vcmn
     c += ["setplot const", step_to("v_ovr", 0), step_to("v_calovr", 0)]
@@ -177,12 +177,14 @@ def votes_disagreed(wave, plan, code_bits_from_q=None):
 def figures(d):
     plan = meas.read_plan(os.path.join(d, "plan.txt"))
     trips = {}
-    for k in ("trip_norm_64", "trip_norm_63", "trip_cal_64"):
+    for k in ("trip_norm_64", "trip_norm_65", "trip_cal_64"):
         v = plan.get(k)
         if not v or len(v) != 2 or v[1] != 1:
             raise meas.MeasureError(f"{k}: no trip point inside +-60 mV")
         trips[k] = v[0]
-    half_step = (trips["trip_norm_64"] - trips["trip_norm_63"]) / 2
+    # codes 64 and 65 differ by bit 0 alone: two units moved, against the one
+    # unit of the calibration shift, and no carry in between
+    half_step = (trips["trip_norm_65"] - trips["trip_norm_64"]) / 2
     mode_term = trips["trip_cal_64"] - (trips["trip_norm_64"] - half_step)
     need = ["time", "v(clk)", "v(q)", "v(ready)"] + [f"v(ta{b})" for b in range(7)]
     wave = meas.read_wave(os.path.join(d, "powerup"), need)

@@ -13,7 +13,7 @@
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc
 .include $ROOT/benches/shutcal_logic.inc
-.model m_cal d_cosim simulation="$ROOT/build/shutcal_cal_cosim.so"
+.model m_cal d_cosim simulation="$ROOT/build/shutcal_cal_cosim.so" delay=1e-12
 .param vstart={vdd} tramp=10n tper=4n tclk0=1n
 v_inp inps 0 pwl(0 {vdd/2} 1 {vdd/2})
 v_inn inns 0 pwl(0 {vdd/2} 1 {vdd/2})

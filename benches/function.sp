@@ -9,7 +9,7 @@ shutcal function: power-up, calibration with the logic acting, 32 decisions
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc
 .include $ROOT/benches/shutcal_logic.inc
-.model m_cal d_cosim simulation="$ROOT/build/shutcal_cal_cosim.so"
+.model m_cal d_cosim simulation="$ROOT/build/shutcal_cal_cosim.so" delay=1e-12
 
 .param vstart=0 tramp=10n tper=4n tclk0=1n
 * reset released in the low phase after edge 8

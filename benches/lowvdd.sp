@@ -6,7 +6,7 @@ shutcal lowvdd: decisions at 10 mV after calibration, for a 0.95 V supply
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc
 .include $ROOT/benches/shutcal_logic.inc
-.model m_cal d_cosim simulation="$ROOT/build/shutcal_cal_cosim.so"
+.model m_cal d_cosim simulation="$ROOT/build/shutcal_cal_cosim.so" delay=1e-12
 
 .param vstart=0 tramp=10n tper=4n tclk0=1n
 * reset released in the low phase after edge 8

@@ -26,6 +26,12 @@ r_cmn cmns vcmn 1k
 * the IP
 x_dut inp inn vcmp vcmn clk cal t6 t5 t4 t3 t2 t1 t0 q qb vdd 0 shutcal
 
+* The SR latch is bistable with ck low: a DC start takes q = 0 (a nodeset, a
+* hint to the operating point only; from a supply ramp the latch starts as
+* ngspice finds it, since every node is then at 0). Without it the operating
+* point could take the metastable q = qb (notes: core-trip-bench-state).
+.nodeset v(q)=0 v(qb)={vdd}
+
 * its load: the output flip-flop, on its own supply, never reset
 x_ff qff qffb clk q vddb vddb 0 sg13g2_dfrbp_1
 

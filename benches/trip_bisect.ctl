@@ -3,7 +3,8 @@
 * Sourced from a bench's .control block, in the const plot. It sets the
 * differential input vd of two PWL sources, p at bis_vcm + vd/2 and n at
 * bis_vcm - vd/2, runs "tran bis_tstep bis_tstop" and reads node bis_out at the
-* last time point: above bis_vsup/2 means vd is above the trip point.
+* last time point: above bis_vsup/2 means vd is above the trip point. A bench
+* reads the first decision, just after its reset phase began (the SR latch holds it).
 * In:  vectors bis_lo bis_hi (V, the bracket), bis_steps, bis_vcm, bis_vsup,
 *      bis_tstep bis_tstop; variables bis_p bis_n (source names), bis_out (node).
 * Plots are kept, not destroyed: destroying one breaks d_cosim's outputs in later

@@ -19,3 +19,12 @@ after the bisection runs: the bisection script destroyed each transient's plot, 
 small deck with the bridges and the wrapper alone, any `destroy` (all plots or the current
 one) left d_cosim's outputs at 0 in every later transient. The bisection script now keeps
 its plots (the benches save only the nodes they need).
+
+**Third cause: d_cosim's own output delay.** With both fixes the first decision of each
+bisection run still went to q = 1 at -60 mV. The trim lines switched 1 ns after the
+override stepped: d_cosim's `delay` parameter (its output delay) defaults to 1 ns
+(ngspice's d_cosim interface specification). The trim then switched at the start of the
+decision and kicked dip down by 0.4 V. In the function bench the same 1 ns put every new
+code into the evaluation of the decision of edge w, which the logic never counts, so the
+search was right but its bench did not hold to design review R5's 5 ps. Every deck now
+gives the model delay=1e-12.

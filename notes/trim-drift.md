@@ -1,0 +1,30 @@
+# The frozen trim code drifts with temperature and supply
+
+**Run.** benches-style deck (offset.sp with a second bisection at code 96), schematic, tt,
+no mismatch, ngspice 45, trip point by bisection to 0.04 mV at codes 64 and 96;
+T(96) = V_trip(96) - V_trip(64):
+
+| temperature | supply | T(96) |
+|---|---|---|
+| 27 C | 1.2 V | 21.86 mV |
+| 85 C | 1.2 V | 24.17 mV (+10.6 %) |
+| -20 C | 1.2 V | 20.14 mV (-7.9 %) |
+| 27 C | 1.08 V | 19.59 mV (-10.4 %) |
+| 27 C | 1.32 V | 24.90 mV (+13.9 %) |
+
+**Cause.** The trim step scales with the pair's I/gm (weak-to-moderate inversion: n UT times
+a factor that grows with the current), so a correction of 22 mV set at 27 C grows by about
+0.18 %/K and by about 1 % for each 10 mV of supply. The threshold mismatch it cancels has no
+such dependence, so a code frozen at power-up leaves a residual of about 2.3 mV after a
+warm-up from 27 C to 85 C. Every calibrate and function run calibrates and measures at one
+temperature and supply, so no row sees it.
+
+**Rule stated in the datasheet (first estimate).** Keep the drift of a correction of up to
+24 mV (the trim range at slow_cold) within 0.3 mV: recalibrate, by a low pulse on rst_n
+(52 cycles until ready), whenever the die temperature has moved by more than 7 K or the
+supply by more than 12 mV since the last calibration. 0.3 mV / (24 mV x 0.18 %/K) = 7 K;
+0.3 mV / (24 mV x 0.1 %/mV) = 12 mV. The raw offset's own drift (the current-factor term)
+is not in this estimate.
+
+**Open.** A bench that calibrates at one temperature and supply, freezes the code and
+measures the residual at the others, over mismatch samples, is not built (signoff/pending).
