@@ -109,14 +109,16 @@ def session_control(vdd, noise):
     c = [".control", "set wr_singlescale", "set wr_vecnames", "setplot const",
          f"let vsup = {vdd}",
          f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}",
-         "let bis_tstep = 10e-12", f"let bis_tstop = {TCLK0 + 2.3e-9}",
+         "let bis_tstep = 10e-12", f"let bis_tstop = {TCLK0 + TPER + 2.3e-9}",
          f'echo "vdd {vdd}" > plan.txt', f'echo "tper {TPER}" >> plan.txt',
          f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
          f'echo "kw0 {K_W0}" >> plan.txt', f'echo "votes {VOTES}" >> plan.txt']
     # a. trip points with the override, DC supply, logic held in reset
     c.append(set_override(64, 0, vdd) + bisect_block("trip_norm_64", "v_inp", "v_inn", -0.06, 0.06, 12))
-    c.append(set_override(65, 0, vdd) + bisect_block("trip_norm_65", "v_inp", "v_inn", -0.06, 0.06, 12))
-    c.append(set_override(64, 1, vdd) + bisect_block("trip_cal_64", "v_cmp", "v_cmn", -0.06, 0.06, 12))
+    # codes 65 and 64 in calibration mode lie within a few steps of V_trip(64)
+    c.append("setplot const\nlet t64 = bis_trip\n")
+    c.append(set_override(65, 0, vdd) + bisect_block("trip_norm_65", "v_inp", "v_inn", "t64 - 0.003", "t64 + 0.003", 7))
+    c.append(set_override(64, 1, vdd) + bisect_block("trip_cal_64", "v_cmp", "v_cmn", "t64 - 0.003", "t64 + 0.003", 7))
     # b. power-up: supply ramp, reset released at TREL, noise on vcmp - vcmn
     c += ["setplot const", step_to("v_ovr", 0), step_to("v_calovr", 0)]
     c += [step_to(f"v_c{b}", 0) for b in range(7)]

@@ -1,6 +1,6 @@
 shutcal delay: decision delay at 1 mV over the trip point, codes 0, 64, 127
 * For each code the trip point V_trip(code) is found first in the same run
-* (benches/trip_bisect.ctl, the first decision of each run, to 0.04 mV), then the
+* (benches/trip_bisect.ctl, the second decision of each run, to 0.04 mV), then the
 * inputs step to V_trip - 1 mV, + 1 mV, - 1 mV, + 1 mV, - 1 mV (one decision
 * each, after one at - 1 mV) and the post script (benches/shutcal_meas.py delay)
 * takes clk 50% to q 50% for each rising and falling decision. delay_ns is the
@@ -49,7 +49,7 @@ foreach code 0 64 127
   let bis_vcm = vsup / 2
   let bis_vsup = vsup
   let bis_tstep = 10e-12
-  let bis_tstop = tclk0 + 2.3e-9
+  let bis_tstop = tclk0 + tper + 2.3e-9
   set bis_p = v_inp
   set bis_n = v_inn
   set bis_out = q

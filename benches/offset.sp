@@ -1,6 +1,6 @@
 shutcal offset: raw offset before trim, V_trip(64) by bisection
 * Trim at code 64, cal = 0, inputs through 1 kOhm: the trip point at the pins
-* by bisection (benches/trip_bisect.ctl, the first decision of each run) to
+* by bisection (benches/trip_bisect.ctl, the second decision of each run) to
 * 0.04 mV over +-150 mV. Code 64 sits half a step above midscale, so the mean
 * of offset_mv over samples is about +1/2 step; its sigma is the raw offset sigma.
 * DC start: the supply is up at t = 0, latches start from the operating point.
@@ -33,7 +33,7 @@ let bis_steps = 13
 let bis_vcm = vsup / 2
 let bis_vsup = vsup
 let bis_tstep = 10e-12
-let bis_tstop = tclk0 + 2.3e-9
+let bis_tstop = tclk0 + tper + 2.3e-9
 set bis_p = v_inp
 set bis_n = v_inn
 set bis_out = q

@@ -4,7 +4,12 @@
 * differential input vd of two PWL sources, p at bis_vcm + vd/2 and n at
 * bis_vcm - vd/2, runs "tran bis_tstep bis_tstop" and reads node bis_out at the
 * last time point: above bis_vsup/2 means vd is above the trip point. A bench
-* reads the first decision, just after its reset phase began (the SR latch holds it).
+* reads the second decision of the run, just after its reset phase began (the SR
+* latch holds it): the first decision starts from the operating point, where dip
+* and din sit at vdd, while in steady clocking the 2 ns precharge leaves them a few
+* mV short, more so on the larger capacitance; at code 127 (typ) the first decision
+* trips 1.3 mV away from the second, and the second agrees with the sixth within
+* 0.04 mV (notes: trip-first-decision).
 * In:  vectors bis_lo bis_hi (V, the bracket), bis_steps, bis_vcm, bis_vsup,
 *      bis_tstep bis_tstop; variables bis_p bis_n (source names), bis_out (node).
 * Plots are kept, not destroyed: destroying one breaks d_cosim's outputs in later

@@ -6,13 +6,18 @@
 *       every corner (trim step spread, design review R8).
 * Junction areas: the kit computes as/ad/ps/pd from w and ng (as=0).
 .subckt shutcal_input xp xn dip din ck vdd vss
-* input pair: W*L = 1.2 um2 each -> sigma(dVth) 3.6 mV a device, 5.0 mV the pair;
-* W/L = 30: I/gm 55 mV at slow_cold to 111 mV at fast_hot, ratio 2.0 (R8: <= 2.6)
-xm1 dip xp tail vss sg13_lv_nmos w=6u l=0.2u ng=6
-xm2 din xn tail vss sg13_lv_nmos w=6u l=0.2u ng=6
-* clocked tail: current limit, about 130 uA at typ and 46 uA at slow_cold (drains 0.2 V below vdd);
-* W = 1.4 um (was 1.0): dip reaches the latch release sooner, delay 1.08 ns at slow_cold,
-* and the latch-stage crowbar is shorter; I/gm at fast_hot rises 9 % (end trim step 1.11 mV)
+* input pair: W*L = 2.35 um2 each (was 1.2) -> sigma(dVth) 2.5 mV a device, 3.6 mV the pair;
+* W/L = 30 kept, so the inversion level is unchanged: I/gm 59 mV at slow_cold to 111 mV at
+* fast_hot, ratio 1.9 (R8: <= 2.6). L = 0.28 um (was 0.2): the kit's reverse short-channel
+* effect lowers Vth, so the tail gets more drain voltage and more current at slow_cold.
+* Schematic figures, ngspice 45: raw offset sigma 6.0 mV with the latch-stage resize
+* (typ 27 C 1.08 V, code 64, seeds 1-30, switches and 1 kOhm in front; notes: core-offset-area)
+xm1 dip xp tail vss sg13_lv_nmos w=8.4u l=0.28u ng=6
+xm2 din xn tail vss sg13_lv_nmos w=8.4u l=0.28u ng=6
+* clocked tail: current limit, about 160 uA at typ and 74 uA at slow_cold (drains 0.2 V below vdd);
+* W = 1.4 um: dip reaches the latch release sooner and the latch-stage crowbar is shorter.
+* Schematic figures with this pair (ngspice 45, notes: core-offset-area): delay 0.97 ns at
+* slow_cold, 1.02 ns at slow; end trim step 1.06 mV at fast_hot
 xm0 tail ck vss vss sg13_lv_nmos w=1.4u l=0.3u ng=1
 * precharge: about 2 ns of reset phase for about 45 fF -> 0.4 um suffices (was 0.6):
 * less ck load and less clock kick on dip/din

@@ -1,0 +1,71 @@
+# shutcal — self-calibrating column comparator for IHP SG13G2
+
+shutcal is a comparator IP for the per-column 10-bit SAR converters of a CMOS image
+sensor on IHP SG13G2 (sg13_lv MOS, 1.08 to 1.32 V, -20 to 85 C). It is a double-tail
+dynamic comparator whose input-referred offset is cancelled at power-up by a 7-bit
+offset-binary array of switched MOS capacitors on its two integration nodes. During
+calibration the inputs are disconnected and the pair sees the column's common-mode
+references; a SystemVerilog successive-approximation search from code 64, with a majority
+vote of five decisions a bit, sets the code and raises `ready`, 50 clock cycles after
+reset. The main figure is the residual offset after calibration: at most 1.5 mV at every
+corner and on every mismatch sample.
+
+```
+        shutcal (cells/shutcal.spice)
+ inp  --[series TG]--+ xp
+ inn  --[series TG]--+ xn --> shutcal_input --dip/din--> shutcal_latch --op/on--> shutcal_srlatch --> q, qb
+ vcmp --[shunt TG]---+   shutcal_tgsw      |  ^ck            ^ckb
+ vcmn --[shunt TG]---+                     +-- shutcal_trim <-- t6..t0, cal
+ cal  ---------------+
+ clk  --> shutcal_clkdrv --> ck, ckb
+
+ in the column (and the benches): q --> sg13g2_dfrbp_1 --> shutcal_cal (rtl/shutcal_cal.sv)
+                                   --> t6..t0, cal, ready (through sg13g2_buf_1)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project's sign-off is `signoff`, a tool that this project needs and does not include
+(it is installed on the project's machines; `signoff help`). `signoff run
+signoff/shutcal.toml` runs every bench at every corner and mismatch sample of its rows and
+holds each figure to the specification's locked rows (signoff/shutcal.limits.toml, a
+byte-for-byte copy of the locked file). Its last line is the verdict, and only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
+signoff/pending, which lists every figure not yet met and every part not yet built.
+
+## Commands
+
+    make demo    # the function bench at the typical corner: calibration code, ready cycle, decisions
+    make test    # build from source, pytest, signoff run on each configuration, print signoff/pending
+
+`make` alone builds the calibration logic for ngspice's d_cosim into build/
+(`ngspice vlnggen`, Verilator). `make sim BENCH=trim CORNER=slow_cold` runs one bench at one
+corner. CI (`.ci/run`) installs what it uses and runs `make test`.
+
+## Using the IP
+
+- Pins: `shutcal inp inn vcmp vcmn clk cal t6 t5 t4 t3 t2 t1 t0 q qb vdd vss`. q = 1 means
+  inp > inn at the rising clk edge; q is valid about 1.1 ns after the edge at the slow
+  corners and held until the next decision; capture it on the next rising edge.
+- Clock 250 MHz, 50% duty: clk high evaluates, clk low precharges.
+- Calibration: hold rst_n of shutcal_cal low at power-up and release it; the logic drives
+  cal = 1 and code 64, searches 7 bits x 7 cycles and raises ready with cal = 0 and the code
+  frozen. vcmp and vcmn are the column's common-mode reference (tie them together).
+- Recalibrate, by a low pulse on rst_n, whenever the die temperature has moved by more
+  than 7 K or the supply by more than 12 mV since the last calibration: the trim step
+  follows the input pair's I/gm, which rises with both (notes/trim-drift.md; a first
+  estimate from schematic runs at tt; the bench that measures it over samples is not built
+  yet, see signoff/pending).
+
+## Layout of the repository
+
+cells/ hand-written SPICE blocks (one a file) and the top; rtl/ the calibration logic;
+benches/ ngspice decks, the d_cosim wrapper, the calibrate command and the measurement code
+(shutcal_meas.py); sizing/ sizing decks; signoff/ the configuration, the locked limits and
+the pending list; tests/ pytest, tests/cases/ inputs the project writes, tests/faults/
+planted faults; docs/review.md the review table; notes/ each design failure with its cause
+and fix.
