@@ -19,8 +19,10 @@ xm2 din xn tail vss sg13_lv_nmos w=8.4u l=0.28u ng=6
 * Schematic figures with this pair (ngspice 45, notes: core-offset-area): delay 0.97 ns at
 * slow_cold, 1.02 ns at slow; end trim step 1.06 mV at fast_hot
 xm0 tail ck vss vss sg13_lv_nmos w=1.4u l=0.3u ng=1
-* precharge: about 2 ns of reset phase for about 45 fF -> 0.4 um suffices (was 0.6):
-* less ck load and less clock kick on dip/din
+* precharge: 0.4 um (was 0.6): less ck load and less clock kick on dip/din. In 2 ns of
+* reset phase it leaves dip/din 2-3 mV short of vdd (typ), more on the side with more trim
+* capacitance; the same in calibration and normal mode, so calibration takes it in
+* (notes: trip-first-decision)
 xm3 dip ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xm4 din ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 .ends shutcal_input
