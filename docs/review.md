@@ -15,7 +15,7 @@ Figures are schematic figures (no block is drawn yet) unless a line says otherwi
 | R6 | raw offset at code 64 has no state in the calibration run | the override in `benches/shutcal_cal_cosim.sv` (never in rtl/); calibrate prints `raw_offset_mv` and `mode_term_mv` from the same session | answered |
 | R7 | calibration network differs from normal mode | series TGs sized for Ron matching (L = 0.4 um; notes/tgsw-ron-matching.md: series minus shunt Ron mismatch sigma 43 Ohm at slow_cold); calibrate prints `mode_term_mv` for every sample and corner | answered by measurement; kickback neutralisation not built (the measured mode term decides whether it is needed) |
 | R8 | trim gain spread across corners | pair in weak-to-moderate inversion with a current-limiting tail (`cells/shutcal_input.spice`); trim bench at every corner prints the end steps and the 63/64 step | answered by the trim bench; the pair's I/gm at the corners was printed by the core sizing runs (notes/core-energy-delay.md: 55 mV at slow_cold, 111 mV at fast_hot, ratio 2.0), not yet by a bench line (signoff/pending `trim_igm_line`) |
-| R9 | the 10% overlap rule inflated the trim unit | identical unit fingers at one L (0.18 um, W 0.15 um) | answered for energy at typ by the energy bench; see also the new finding T1 below on the unit width |
+| R9 | the 10% overlap rule inflated the trim unit | identical unit fingers at one L (0.18 um, W 0.15 um) | answered for energy at typ by the energy bench; the carry DNL of finding T1 below came from how the bits were instanced, not from the unit width |
 | R10 | model agreement without per-sample information | calibrate prints the code and the sample's raw offset, mode term and noise sequence for the model to replay | open: the model is not built (signoff/pending `model`, `shutcal:spec:model_agreement`) |
 | R11 | CI time | trim by two one-transient sweeps with interpolation and four bisection cross-checks; calibrate reads one decision a bisection step; faults on the function bench | the times are in notes/ci-time.md |
 
@@ -23,7 +23,7 @@ Figures are schematic figures (no block is drawn yet) unless a line says otherwi
 
 | # | finding | run | status |
 |---|---|---|---|
-| T1 | Trim DNL at the carries from width mismatch of minimum-width unit fingers: the kit's mismatch model gives each unit of W = 0.15 um a width error of dw_mm / sqrt(W L), so the 64-unit MSB moves by about 2% of its capacitance; the 63/64 step spreads from -0.1 to 2.3 mV (nominal 0.7 mV) over six seeds at typ | notes/trim-carry-dnl.md | open, listed (signoff/pending `trim_dnl`) |
+| T1 | Trim DNL at the carries: the 63/64 step spread from -0.1 to 2.3 mV (nominal 0.7 mV) over six seeds at typ. Cause: the first cut built each bit as one instance with m = n, so the kit's per-instance width error (agauss, not scaled by m) was shared by all n fingers of a bit, four to eight times the width mismatch of n drawn fingers | notes/trim-carry-dnl.md (seeds 1 and 3 at typ: 0.46 and 0.88 mV after the fix) | fixed: each bit is k instances of ng = a, m = a (n = k a^2); the step rows are held by the trim bench at every corner and the residual by the calibrate bench (README's table) |
 | T2 | The latch stage's input devices give 3.7 mV of the raw offset, against the plan's 2 mV | notes/core-raw-offset.md | see signoff/pending for the row's state |
 
 ## Second review of the plan (cases)
