@@ -1,0 +1,23 @@
+# CI time: one bisection step and the whole run
+
+**One bisection step.** One step of `benches/trip_bisect.ctl` is one transient of 7.3 ns
+(a reset phase, the decision, and the read of q), at 10 ps steps, of the whole
+circuit with the logic in d_cosim. Timed on the calibrate session deck of the fast corner,
+sample 1, cut to its first bisection, with 1 and with 13 steps, one ngspice thread, one
+other ngspice running on the 8 cores (2026-12-25): 2.94 s and 28.61 s wall, so one step
+takes (28.61 - 2.94) / 12 = 2.1 s, and loading the deck about 0.8 s.
+
+**One calibrate sample.** 34 bisection steps (12 for V_trip(64), 7 for V_trip(65), 7 for
+V_trip(64) in calibration mode, 8 for the residual) and one 230 ns power-up transient, plus
+the noise deck. Ten samples of one corner, eight ngspice at once under signoff, took
+406 s (fast_hot) and 415 s (fast) with two corners running together, and 8.5 to 8.7 min
+(slow, slow_cold) with 16 to 18 ngspice on the 8 cores.
+
+**Other benches, one corner each, on a lightly loaded machine (2026-12-25).** trim 269 s at
+typ (two sweeps of 128 codes and four bisections); offset at typ, 30 samples, 83 s;
+lowvdd at typ 66 s; noise 3 to 6 s.
+
+**Whole CI run.** CI_TIME
+
+Design review R11 asked for the time to be kept down: trim uses two one-transient sweeps
+with four bisection cross-checks, and calibrate reads one decision a bisection step.
