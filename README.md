@@ -25,7 +25,39 @@ corner and on every mismatch sample.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the whole sign-off run in CI (`.ci/run` on a clean clone of main, 2026-12-25,
+started 13:11 UTC, 1765 s; `signoff run signoff/shutcal.toml`, last line SIGNOFF OPEN). "Schematic"
+means the hand-written SPICE of cells/ with the kit's models and mismatch; no block is drawn
+yet, so no figure comes from an extracted layout, and the model is not built. The worst
+figure over the row's corners and samples is given, with where it fell.
+
+| row | limit | figure (worst) | where | met | from |
+|---|---|---|---|---|---|
+| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.165 ns | slow (0.50 at fast) | yes, on the schematic (the row asks for the extracted core: signoff/pending `extracted_delay_1mv`) | schematic |
+| energy per decision at 250 MHz | at most 300 fJ | 272.9 fJ | typ | yes, on the schematic (extracted: signoff/pending `extracted_energy`) | schematic |
+| raw_offset_sigma | at most 8 mV | 6.16 mV | typ, 1.08 V, sigma of 30 samples | yes | schematic |
+| trim_range_pos | at least 24 mV | 27.03 mV | slow_cold | yes | schematic |
+| trim_range_neg | at least 24 mV | 27.36 mV | slow_cold | yes | schematic |
+| trim_step | at most 1.5 mV | 1.086 mV | fast_hot | yes | schematic |
+| residual | at most 1.5 mV | 1.035 mV | fast_hot sample 2, worst of 10 samples at each of 5 corners | yes | schematic, logic acting |
+| ready | at most 80 cycles | 50 cycles | every sample and corner | yes | schematic, logic acting |
+| function_typ | 0 wrong decisions | 0 | typ | yes | schematic, logic acting |
+| function | 0 wrong decisions | 0 | every corner | yes | schematic, logic acting |
+| yield | at least 99% | not measured | slow | no: the model is not built (signoff/pending) | model |
+| yield_samples | at least 2000 | not measured | slow | no: the model is not built | model |
+| model_agreement | -0.2 to 0.2 mV | not measured | slow | no: the model is not built | model against schematic |
+| logic_bench | 0 failures | not measured | | no: not built | logic |
+| logic_reset | 0 unknown outputs | not measured | | no: not built | logic |
+| flow_setup_slack | at least 0 ns | not measured | | no: the flow is not built | routed logic |
+| flow_hold_slack | at least 0 ns | not measured | | no: the flow is not built | routed logic |
+| flow_violations | 0 | not measured | | no: the flow is not built | routed logic |
+| noise (stretch) | at most 0.5 mV rms | 0.976 mV rms | fast_hot (0.42 at slow_cold to 0.98) | no (stretch, gates nothing; signoff/pending `noise_stretch`) | schematic, .noise estimate |
+| low_supply (stretch) | 0 wrong decisions at 0.95 V | 0 | typ, 0.95 V | yes | schematic, logic acting |
+| tgsw_ron (this project's row) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic |
+
+Per-corner figures: build/signoff/shutcal/spec/table.md and values.csv of a run. The verdict
+of that run is SIGNOFF OPEN: every row that is not met is on signoff/pending, which also
+lists every part not yet built; only SIGNOFF PASS is signed off.
 
 ## Sign-off
 

@@ -17,7 +17,7 @@ Figures are schematic figures (no block is drawn yet) unless a line says otherwi
 | R8 | trim gain spread across corners | pair in weak-to-moderate inversion with a current-limiting tail (`cells/shutcal_input.spice`); trim bench at every corner prints the end steps and the 63/64 step | answered by the trim bench; the pair's I/gm at the corners was printed by the core sizing runs (notes/core-energy-delay.md: 55 mV at slow_cold, 111 mV at fast_hot, ratio 2.0), not yet by a bench line (signoff/pending `trim_igm_line`) |
 | R9 | the 10% overlap rule inflated the trim unit | identical unit fingers at one L (0.18 um, W 0.15 um) | answered for energy at typ by the energy bench; the carry DNL of finding T1 below came from how the bits were instanced, not from the unit width |
 | R10 | model agreement without per-sample information | calibrate prints the code and the sample's raw offset, mode term and noise sequence for the model to replay | open: the model is not built (signoff/pending `model`, `shutcal:spec:model_agreement`) |
-| R11 | CI time | trim by two one-transient sweeps with interpolation and four bisection cross-checks; calibrate reads one decision a bisection step; faults on the function bench | answered: one bisection step 2.1 s, a calibrate corner of 10 samples 7 to 9 min, the whole CI run in notes/ci-time.md |
+| R11 | CI time | trim by two one-transient sweeps with interpolation and four bisection cross-checks; calibrate reads one decision a bisection step; faults on the function bench | answered: one bisection step 2.1 s, a calibrate corner of 10 samples 7 to 9 min, the whole CI run 29 min (notes/ci-time.md) |
 
 ## Findings of this project's own runs
 

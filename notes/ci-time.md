@@ -17,7 +17,12 @@ the noise deck. Ten samples of one corner, eight ngspice at once under signoff, 
 typ (two sweeps of 128 codes and four bisections); offset at typ, 30 samples, 83 s;
 lowvdd at typ 66 s; noise 3 to 6 s.
 
-**Whole CI run.** CI_TIME
+**Whole CI run.** `.ci/run` on a clean clone of main with an empty HOME, 2026-12-25 from
+13:11 UTC, alone on the 8 cores: 1765 s (29 min), of which the spec rows took 1664 s and
+the planted fault 89 s; installs, the d_cosim build and pytest took the rest. Its last
+line was SIGNOFF OPEN. An earlier whole run the same day, before the tgsw_ron row was added
+(notes/tgsw-ron-goal.md), took 1487 s; what made the later one 278 s longer was not
+looked into.
 
 Design review R11 asked for the time to be kept down: trim uses two one-transient sweeps
 with four bisection cross-checks, and calibrate reads one decision a bisection step.
