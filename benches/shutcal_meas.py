@@ -48,10 +48,10 @@ def plan_value(plan, key):
     return plan[key][0]
 
 
-def read_wave(path, needed=()):
-    """wave.txt -> {name: array}, the first column under 'time'."""
+def read_table(path):
+    """A wrdata file with a header line of names -> (names, data rows)."""
     if not os.path.isfile(path):
-        raise MeasureError(f"no wave file {path}")
+        raise MeasureError(f"no file {path}")
     with open(path) as f:
         names = f.readline().split()
         try:
@@ -64,6 +64,12 @@ def read_wave(path, needed=()):
         raise MeasureError(f"{path}: {len(names)} names but {data.shape[1]} columns")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
+    return names, data
+
+
+def read_wave(path, needed=()):
+    """wave.txt -> {name: array}, the first column under 'time'."""
+    names, data = read_table(path)
     wave = {n: data[:, i] for i, n in enumerate(names)}
     for n in needed:
         if n not in wave:
@@ -409,15 +415,8 @@ def noise_figures(d):
 
 def read_density(path):
     """wrdata of inoise_spectrum: frequency and density columns."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no file {path}")
-    with open(path) as f:
-        names = f.readline().split()
-        try:
-            data = np.loadtxt(f, ndmin=2)
-        except ValueError as e:
-            raise MeasureError(f"{path}: garbled data: {e}")
-    if data.size == 0 or data.shape[1] != 2 or len(names) != 2:
+    names, data = read_table(path)
+    if data.shape[1] != 2:
         raise MeasureError(f"{path}: not two columns of frequency and density")
     return data[:, 0], data[:, 1]
 
