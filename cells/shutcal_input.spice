@@ -10,14 +10,14 @@
 * W/L = 30 kept, so the inversion level is unchanged: I/gm 59 mV at slow_cold to 111 mV at
 * fast_hot, ratio 1.9 (R8: <= 2.6). L = 0.28 um (was 0.2): the kit's reverse short-channel
 * effect lowers Vth, so the tail gets more drain voltage and more current at slow_cold.
-* Schematic figures, ngspice 45: raw offset sigma 6.0 mV with the latch-stage resize
-* (typ 27 C 1.08 V, code 64, seeds 1-30, switches and 1 kOhm in front; notes: core-offset-area)
+* Schematic figures: raw offset sigma 6.16 mV with the latch-stage resize (typ 27 C 1.08 V,
+* code 64, 30 samples, switches and 1 kOhm in front; offset bench, CI run of 2026-12-25)
 xm1 dip xp tail vss sg13_lv_nmos w=8.4u l=0.28u ng=6
 xm2 din xn tail vss sg13_lv_nmos w=8.4u l=0.28u ng=6
 * clocked tail: current limit, about 160 uA at typ and 74 uA at slow_cold (drains 0.2 V below vdd);
 * W = 1.4 um: dip reaches the latch release sooner and the latch-stage crowbar is shorter.
-* Schematic figures with this pair (ngspice 45, notes: core-offset-area): delay 0.97 ns at
-* slow_cold, 1.02 ns at slow; end trim step 1.06 mV at fast_hot
+* Schematic figures with this pair (delay and trim benches, CI run of 2026-12-25): delay
+* 1.11 ns at slow_cold, 1.16 ns at slow; largest trim step 1.09 mV at fast_hot
 xm0 tail ck vss vss sg13_lv_nmos w=1.4u l=0.3u ng=1
 * precharge: 0.4 um (was 0.6): less ck load and less clock kick on dip/din. In 2 ns of
 * reset phase it leaves dip/din 2-3 mV short of vdd (typ), more on the side with more trim

@@ -17,8 +17,9 @@
 * error is shared by a^2 fingers, a pessimistic model (notes: trim-carry-dnl).
 * Junction areas: the kit computes as/ad/ps/pd from w and ng (as=0).
 .subckt shutcal_trim dip din t6 t5 t4 t3 t2 t1 t0 cal vdd vss
-* unit finger: W = 0.15 um (minimum), L = 0.18 um: Cu about 0.4 fF inverted; end steps 0.52 mV
-* (slow_cold) to 1.06 mV (fast_hot), range 31 mV at slow_cold (schematic; notes: core-offset-area)
+* unit finger: W = 0.15 um (minimum), L = 0.18 um: Cu about 0.4 fF inverted; largest step
+* 0.64 mV (slow_cold) to 1.09 mV (fast_hot), range 27.0 mV at slow_cold against 24 mV
+* (schematic; trim bench, CI run of 2026-12-25)
 * bit 0: 1 unit a side (one finger); drivers sink the channel charge of 1 unit (tau under 15 ps)
 xi0n tb0 t0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xi0p tb0 t0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
