@@ -22,7 +22,9 @@ lowvdd at typ 66 s; noise 3 to 6 s.
 the planted fault 89 s; installs, the d_cosim build and pytest took the rest. Its last
 line was SIGNOFF OPEN. An earlier whole run the same day, before the tgsw_ron row was added
 (notes/tgsw-ron-goal.md), took 1487 s; what made the later one 278 s longer was not
-looked into.
+looked into. A third run from 13:46 UTC, after a measurement-reader refactor and comment
+changes, took 1916 s, gave the same figures and ended SIGNOFF OPEN: whole-run times vary
+by about 15% from run to run here.
 
 Design review R11 asked for the time to be kept down: trim uses two one-transient sweeps
 with four bisection cross-checks, and calibrate reads one decision a bisection step.
