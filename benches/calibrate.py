@@ -182,7 +182,7 @@ def figures(d):
     for k in ("trip_norm_64", "trip_norm_65", "trip_cal_64"):
         v = plan.get(k)
         if not v or len(v) != 2 or v[1] != 1:
-            raise meas.MeasureError(f"{k}: no trip point inside +-60 mV")
+            raise meas.MeasureError(f"{k}: no trip point inside its bisection bracket")
         trips[k] = v[0]
     # codes 64 and 65 differ by bit 0 alone: two units moved, against the one
     # unit of the calibration shift, and no carry in between

@@ -247,6 +247,22 @@ def test_integrated_noise_garbled_fails():
         m.integrated_noise([1e3, 1e4], [1e-9, -1e-9], 1e-9)
 
 
+def test_read_density_known_missing_and_garbled(tmp_path):
+    p = str(tmp_path / "density")
+    write_wave(p, {"frequency": np.array([1e3, 1e6]), "inoise_spectrum": np.array([2e-9, 5e-9])})
+    f, s = m.read_density(p)
+    assert list(f) == [1e3, 1e6] and list(s) == [2e-9, 5e-9]      # columns not swapped
+    with pytest.raises(m.MeasureError):
+        m.read_density(str(tmp_path / "absent"))
+    write_wave(p, {"frequency": np.array([1e3]), "a": np.array([1.0]), "b": np.array([2.0])})
+    with pytest.raises(m.MeasureError):
+        m.read_density(p)                                          # three columns
+    with open(p, "w") as fh:
+        fh.write("frequency inoise_spectrum\n1e3 x\n")
+    with pytest.raises(m.MeasureError):
+        m.read_density(p)                                          # garbled number
+
+
 def test_integration_time_known():
     t = np.linspace(0, 4e-9, 4001)
     ck = square(t, 1e-9, TPER)
