@@ -43,6 +43,10 @@ K_W0 = K_REL + 1          # edge w of code 64: the first edge after release
 K_READY = K_W0 + BITS * (VOTES + 2)
 K_STOP = K_READY + 3
 
+# recalibration rule of the datasheet, and the operating range
+RECAL_K, RECAL_V = 7.0, 0.012
+TEMP_RANGE, VDD_RANGE = (-20.0, 85.0), (1.08, 1.32)
+
 
 def env(name):
     v = os.environ.get(name)
@@ -103,8 +107,18 @@ def set_override(code, cal, vdd):
     return "\n".join(out) + "\n"
 
 
-def session_control(vdd, noise):
-    """The control block: trip points, power-up calibration, residual."""
+def move_block(tag, temp, vdd):
+    """Trip point at the pins after a move of temperature and supply, code frozen."""
+    vcm = vdd / 2
+    c = ["setplot const", f"option temp = {temp}",
+         f"alter v_vdd pwl = [ 0 {vdd} 1 {vdd} ]", f"alter v_vddb pwl = [ 0 {vdd} 1 {vdd} ]",
+         f"alter v_cmp pwl = [ 0 {vcm} 1 {vcm} ]", f"alter v_cmn pwl = [ 0 {vcm} 1 {vcm} ]",
+         f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}"]
+    return "\n".join(c) + "\n" + bisect_block(tag, "v_inp", "v_inn", -0.008, 0.008, 9)
+
+
+def session_control(vdd, noise, trips=True, moves=()):
+    """The control block: trip points, power-up calibration, residual, moves."""
     vcm = vdd / 2
     c = [".control", "set wr_singlescale", "set wr_vecnames", "setplot const",
          f"let vsup = {vdd}",
@@ -114,11 +128,12 @@ def session_control(vdd, noise):
          f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
          f'echo "kw0 {K_W0}" >> plan.txt', f'echo "votes {VOTES}" >> plan.txt']
     # a. trip points with the override, DC supply, logic held in reset
-    c.append(set_override(64, 0, vdd) + bisect_block("trip_norm_64", "v_inp", "v_inn", -0.06, 0.06, 12))
-    # codes 65 and 64 in calibration mode lie within a few steps of V_trip(64)
-    c.append("setplot const\nlet t64 = bis_trip\n")
-    c.append(set_override(65, 0, vdd) + bisect_block("trip_norm_65", "v_inp", "v_inn", "t64 - 0.003", "t64 + 0.003", 7))
-    c.append(set_override(64, 1, vdd) + bisect_block("trip_cal_64", "v_cmp", "v_cmn", "t64 - 0.003", "t64 + 0.003", 7))
+    if trips:
+        c.append(set_override(64, 0, vdd) + bisect_block("trip_norm_64", "v_inp", "v_inn", -0.06, 0.06, 12))
+        # codes 65 and 64 in calibration mode lie within a few steps of V_trip(64)
+        c.append("setplot const\nlet t64 = bis_trip\n")
+        c.append(set_override(65, 0, vdd) + bisect_block("trip_norm_65", "v_inp", "v_inn", "t64 - 0.003", "t64 + 0.003", 7))
+        c.append(set_override(64, 1, vdd) + bisect_block("trip_cal_64", "v_cmp", "v_cmn", "t64 - 0.003", "t64 + 0.003", 7))
     # b. power-up: supply ramp, reset released at TREL, noise on vcmp - vcmn
     c += ["setplot const", step_to("v_ovr", 0), step_to("v_calovr", 0)]
     c += [step_to(f"v_c{b}", 0) for b in range(7)]
@@ -148,6 +163,10 @@ def session_control(vdd, noise):
               f"alter v_c{b} pwl = [ 0 0 10e-12 $&lv 1 $&lv ]"]
     # c. residual at the pins, normal mode
     c.append(bisect_block("trip_final", "v_inp", "v_inn", -0.005, 0.005, 8))
+
+    # d. the frozen code after moves of temperature and supply
+    for tag, temp, vmove in moves:
+        c.append(move_block(tag, temp, vmove))
     c += [".endc", ".end"]
     return "\n".join(c) + "\n"
 
@@ -219,9 +238,59 @@ def figures(d):
     return lines
 
 
+def signed(x):
+    return ("p" if x > 0 else "m" if x < 0 else "") + f"{abs(x):g}"
+
+
+def moves_in_range(temp, vdd):
+    """Moves by the recalibration rule's temperature and supply steps that stay in range."""
+    dts = [d for d in (RECAL_K, -RECAL_K) if TEMP_RANGE[0] <= temp + d <= TEMP_RANGE[1]]
+    dvs = [d for d in (RECAL_V, -RECAL_V) if VDD_RANGE[0] - 1e-9 <= vdd + d <= VDD_RANGE[1] + 1e-9]
+    moves = []
+    for dt in [0.0] + dts:
+        for dv in [0.0] + dvs:
+            if dt or dv:
+                tag = f"move_t{signed(dt)}_v{signed(dv * 1e3)}"
+                moves.append((tag, temp + dt, round(vdd + dv, 6)))
+    return moves
+
+
+def drift_figures(d, moves):
+    plan = meas.read_plan(os.path.join(d, "plan.txt"))
+    need = ["time", "v(clk)", "v(q)", "v(ready)"] + [f"v(ta{b})" for b in range(7)]
+    wave = meas.read_wave(os.path.join(d, "powerup"), need)
+    cycles = meas.ready_cycles(wave, plan)
+    if cycles is None:
+        return ["note: ready never rose; nothing is measured", "residual_drift_mv = 1000"]
+    code_end = plan.get("code_end")
+    if not code_end or len(code_end) != 2:
+        raise meas.MeasureError("plan has no final code")
+    lines = [f"code = {int(code_end[0])}", f"ready_cycles = {cycles}"]
+    worst = 0.0
+    for tag, _, _ in [("trip_final", None, None)] + list(moves):
+        v = plan.get(tag)
+        if not v or len(v) != 2:
+            raise meas.MeasureError(f"plan has no {tag}")
+        name = "residual" if tag == "trip_final" else tag
+        if v[1] != 1:
+            lines.append(f"note: {name} lies outside its bisection bracket")
+            worst = max(worst, 8e-3)
+            continue
+        lines.append(f"{name}_signed_mv = {v[0] * 1e3:.4f}")
+        if tag != "trip_final":
+            worst = max(worst, abs(v[0]))
+    if not moves:
+        raise meas.MeasureError("no move of temperature or supply lies in the operating range")
+    lines.append(f"residual_drift_mv = {worst * 1e3:.4f}")
+    return lines
+
+
 def main():
     header, netlist, d = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
+    drift = sys.argv[1:] == ["drift"]
+    if sys.argv[1:] and not drift:
+        raise SystemExit(f"calibrate: unknown mode {' '.join(sys.argv[1:])}")
     seed_s = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed_s) if seed_s.strip() else 0
     # 1. noise estimate at this corner
@@ -233,13 +302,14 @@ def main():
     rng = np.random.default_rng(seed)
     noise = rng.normal(0.0, sigma, K_READY + 1)
     noise = np.concatenate((noise, np.zeros(1)))      # stops at ready
+    moves = moves_in_range(float(env("SIGNOFF_TEMP")), vdd) if drift else []
     deck = deck_text(os.path.join(HERE, "calibrate_session.sp"), "shutcal calibrate session",
-                     header, netlist) + session_control(vdd, noise)
+                     header, netlist) + session_control(vdd, noise, trips=not drift, moves=moves)
     run_ngspice(deck, d, "session")
     with open(os.path.join(d, "noise_seq.txt"), "w") as f:
         f.write("noise_v\n" + "\n".join(f"{x:.6e}" for x in noise) + "\n")
     try:
-        lines = figures(d)
+        lines = drift_figures(d, moves) if drift else figures(d)
     except meas.MeasureError as e:
         raise SystemExit(f"calibrate: {e}")
     print(f"seed = {seed}")
