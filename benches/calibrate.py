@@ -47,6 +47,10 @@ K_STOP = K_READY + 3
 RECAL_K, RECAL_V = 7.0, 0.012
 TEMP_RANGE, VDD_RANGE = (-20.0, 85.0), (1.08, 1.32)
 
+# modes and their calibration reference vcmp - vcmn: the ends are 1 mV inside
+# the 24 mV trim range
+MODES = {"": 0.0, "drift": 0.0, "end_pos": 0.023, "end_neg": -0.023}
+
 
 def env(name):
     v = os.environ.get(name)
@@ -117,7 +121,7 @@ def move_block(tag, temp, vdd):
     return "\n".join(c) + "\n" + bisect_block(tag, "v_inp", "v_inn", -0.008, 0.008, 9)
 
 
-def session_control(vdd, noise, trips=True, moves=()):
+def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     """The control block: trip points, power-up calibration, residual, moves."""
     vcm = vdd / 2
     c = [".control", "set wr_singlescale", "set wr_vecnames", "setplot const",
@@ -139,6 +143,7 @@ def session_control(vdd, noise, trips=True, moves=()):
     c += [step_to(f"v_c{b}", 0) for b in range(7)]
     c += [f"alter v_vdd pwl = [ 0 0 10e-9 {vdd} ]", f"alter v_vddb pwl = [ 0 0 10e-9 {vdd} ]",
           f"alter v_rst pwl = [ 0 0 {TREL} 0 {TREL + 50e-12} {vdd} ]"]
+    noise = np.asarray(noise) + vref
     wp, wn = [0.0, vcm + noise[0] / 2], [0.0, vcm - noise[0] / 2]
     for k in range(1, len(noise)):
         t = TCLK0 + (k - 1) * TPER + TPER / 2 + 0.1e-9      # reset phase of cycle k-1
@@ -162,7 +167,7 @@ def session_control(vdd, noise, trips=True, moves=()):
         c += ["let bit = cv - 2 * floor(cv / 2)", "let cv = floor(cv / 2)", "let lv = bit * vsup",
               f"alter v_c{b} pwl = [ 0 0 10e-12 $&lv 1 $&lv ]"]
     # c. residual at the pins, normal mode
-    c.append(bisect_block("trip_final", "v_inp", "v_inn", -0.005, 0.005, 8))
+    c.append(bisect_block("trip_final", "v_inp", "v_inn", vref - 0.005, vref + 0.005, 8))
 
     # d. the frozen code after moves of temperature and supply
     for tag, temp, vmove in moves:
@@ -285,12 +290,30 @@ def drift_figures(d, moves):
     return lines
 
 
+def end_figures(d, vref):
+    plan = meas.read_plan(os.path.join(d, "plan.txt"))
+    need = ["time", "v(clk)", "v(q)", "v(ready)"] + [f"v(ta{b})" for b in range(7)]
+    wave = meas.read_wave(os.path.join(d, "powerup"), need)
+    if meas.ready_cycles(wave, plan) is None:
+        return ["note: ready never rose; nothing is measured", "residual_end_mv = 1000"]
+    code_end, fin = plan.get("code_end"), plan.get("trip_final")
+    if not code_end or len(code_end) != 2 or not fin or len(fin) != 2:
+        raise meas.MeasureError("plan has no final code or trip point")
+    lines = [f"reference_mv = {vref * 1e3:.4f}", f"code = {int(code_end[0])}"]
+    if fin[1] != 1:
+        return lines + ["note: the trip point lies more than 5 mV from the reference",
+                        "residual_end_mv = 5"]
+    return lines + [f"residual_end_signed_mv = {(fin[0] - vref) * 1e3:.4f}",
+                    f"residual_end_mv = {abs(fin[0] - vref) * 1e3:.4f}"]
+
+
 def main():
     header, netlist, d = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
-    drift = sys.argv[1:] == ["drift"]
-    if sys.argv[1:] and not drift:
+    mode = sys.argv[1] if len(sys.argv) == 2 else ""
+    if mode not in MODES or len(sys.argv) > 2:
         raise SystemExit(f"calibrate: unknown mode {' '.join(sys.argv[1:])}")
+    drift, vref = mode == "drift", MODES[mode]
     seed_s = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed_s) if seed_s.strip() else 0
     # 1. noise estimate at this corner
@@ -304,12 +327,18 @@ def main():
     noise = np.concatenate((noise, np.zeros(1)))      # stops at ready
     moves = moves_in_range(float(env("SIGNOFF_TEMP")), vdd) if drift else []
     deck = deck_text(os.path.join(HERE, "calibrate_session.sp"), "shutcal calibrate session",
-                     header, netlist) + session_control(vdd, noise, trips=not drift, moves=moves)
+                     header, netlist) + session_control(vdd, noise, trips=not (drift or vref),
+                                                        moves=moves, vref=vref)
     run_ngspice(deck, d, "session")
     with open(os.path.join(d, "noise_seq.txt"), "w") as f:
         f.write("noise_v\n" + "\n".join(f"{x:.6e}" for x in noise) + "\n")
     try:
-        lines = drift_figures(d, moves) if drift else figures(d)
+        if drift:
+            lines = drift_figures(d, moves)
+        elif vref:
+            lines = end_figures(d, vref)
+        else:
+            lines = figures(d)
     except meas.MeasureError as e:
         raise SystemExit(f"calibrate: {e}")
     print(f"seed = {seed}")
