@@ -1,29 +1,7 @@
 #!/usr/bin/env python3
-"""calibrate: one mismatch sample's power-up calibration, in one ngspice session.
-
-A command bench (signoff/shutcal.toml): run once per corner and sample, from
-the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_VDD and SIGNOFF_SEED set. Steps:
-
-1. The noise deck (benches/noise.sp) at this corner gives sigma_n, the
-   input-referred noise estimate from .noise (its own ngspice run: noise does
-   not depend on the sample's mismatch to first order).
-2. One ngspice session on benches/calibrate_session.sp, this sample:
-   a. with the wrapper's override, V_trip(64) at the pins in normal mode
-      (raw_offset_mv), V_trip(65) (for the half step: bit 0 alone) and V_trip(64) in
-      calibration mode, with the input on vcmp - vcmn;
-      mode_term_mv = V_trip_cal(64) - (V_trip(64) - half step), the part of
-      the mode difference that is not the designed -1/2 step;
-   b. from a supply ramp (latches and logic as ngspice finds them) reset is
-      released and the logic calibrates with the transistors deciding, while a
-      seeded PWL of sigma_n drives vcmp - vcmn, one value a period, changing in
-      the reset phase; it stops at the edge that raises ready;
-   c. the code the logic found is frozen by the override and the residual is
-      found at the pins in normal mode by bisection to 0.04 mV.
-Prints residual_mv (magnitude), residual_signed_mv, ready_cycles, code,
-votes_disagreed, raw_offset_mv, mode_term_mv, sigma_n_mv.
-Exits non-zero when a simulation or a measurement fails.
-"""
+# ----------------------------------------------------------------------------
+# calibrate.py: power-up calibration of one mismatch sample
+# ----------------------------------------------------------------------------
 import os
 import subprocess
 import sys
