@@ -1,23 +1,24 @@
 shutcal noise: input-referred noise of stage 1, an estimate from .noise
 * ngspice has no periodic noise analysis and its devices are silent in a
-* transient, so this is an estimate. 1. A transient of the whole IP (fixture,
+* transient, so this is an estimate. A transient of the whole IP (fixture,
 * code 64, inputs at vcm) gives the integration time T: ck 50% to the mean of
-* dip and din falling to 0.6 vdd, near latch firing (benches/shutcal_meas.py).
-* 2. A second copy of stage 1 with its switches (shutcal_tgsw, shutcal_input) is
-* frozen mid-integration: ck high, dip and din held at 0.8 vdd, inputs at vcm
-* through the bench's 1 kOhm, made noiseless (the source's noise is not the
-* IP's). .noise gives the input-referred density S(f) of the differential
-* drain current; the post script weights it by the integrator's
-* sinc^2(pi f T) and integrates: noise_mv = sqrt(int S(f) sinc^2 df).
+* dip and din falling to 0.6 vdd, near latch firing. A second copy of stage 1
+* with its switches is frozen mid-integration (ck high, dip and din held at
+* 0.8 vdd, inputs at vcm through the bench's noiseless 1 kOhm). .noise gives
+* the output density of the differential drain current and the gain from a
+* differential input; the post script integrates the output noise through the
+* window, sigma_Q^2 = int S_out |T sinc(pi f T)|^2 df, and divides by the
+* signal charge of 1 V, |G(0)| T (benches/shutcal_meas.py noise).
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc
-.param vstart={vdd} tramp=10p tper=4n tclk0=0.5n
-.csparam vsup={vdd} tper={tper} tclk0={tclk0}
+.param vstart={vdd} tramp=10p tper=4n tclk0=0.5n fstop=200G
+.csparam vsup={vdd} tper={tper} tclk0={tclk0} fstop={fstop}
 
 v_inp inps 0 {vdd/2}
 v_inn inns 0 {vdd/2}
 v_cmp cmps 0 {vdd/2}
 v_cmn cmns 0 {vdd/2}
+
 * code 64
 v_ta0 ta0 0 0
 v_ta1 ta1 0 0
@@ -30,19 +31,21 @@ v_cala cala 0 0
 
 * stage 1 frozen mid-integration
 v_nvdd nvdd 0 {vdd}
-v_nin nin 0 dc {vdd/2} ac 1
-v_ninn ninn 0 {vdd/2}
-r_ninp nin ninp_pin 1k noisy=0
+v_ncm  ncm  0 {vdd/2}
+v_nd   nd   0 dc 0 ac 1
+e_ninp nin  ncm nd 0 0.5
+e_ninn ninn ncm nd 0 -0.5
+r_ninp nin  ninp_pin 1k noisy=0
 r_ninn ninn ninn_pin 1k noisy=0
 x_nsw ninp_pin ninn_pin ncm ncm 0 nxp nxn nvdd 0 shutcal_tgsw
-v_ncm ncm 0 {vdd/2}
 x_nst nxp nxn ndip ndin nvdd nvdd 0 shutcal_input
 v_ndip ndip_s 0 {0.8*vdd}
 v_ndin ndin_s 0 {0.8*vdd}
 v_sdip ndip_s ndip 0
 v_sdin ndin_s ndin 0
+
 * nout = differential drain current, 1 V per A
-h_p np 0 v_sdip 1
+h_p np   0  v_sdip 1
 h_n nout np v_sdin -1
 
 .option method=gear reltol=1e-4
@@ -54,12 +57,14 @@ setplot const
 echo "vdd $&vsup" > plan.txt
 echo "tper $&tper" >> plan.txt
 echo "tclk0 $&tclk0" >> plan.txt
+echo "fstop $&fstop" >> plan.txt
 let tstop = tclk0 + tper
 tran 5p $&tstop
 wrdata integ v(x_dut.ck) v(x_dut.dip) v(x_dut.din)
+
 save all
-noise v(nout) v_nin dec 20 1k 200G
+noise v(nout) v_nd dec 20 1k $&fstop
 setplot noise1
-wrdata density inoise_spectrum
+wrdata density onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -7,7 +7,7 @@ vector names, then one row a time point). This module turns them into the
 figures the sign-off reads, printed as 'name = number'.
 
     python3 benches/shutcal_meas.py BENCH [DIR]     DIR defaults to $SIGNOFF_DIR
-    BENCH: function, delay, energy, trim, noise
+    BENCH: function, delay, energy, trim, noise, carry, history
 
 Any missing file, missing vector, garbled line or undecided result raises, so
 the bench fails instead of printing a stale or made-up figure.
@@ -370,6 +370,80 @@ def trim_figures(d):
     return lines
 
 
+CARRIES = (31, 63, 95)
+FAIL_STEP_MV = 1000.0       # printed when a trip point lies outside its bracket: fails the row
+
+
+def carry_figures(d):
+    """Steps T(c+1) - T(c) at the carries, signed, and the largest magnitude."""
+    plan = read_plan(os.path.join(d, "plan.txt"))
+    lines, worst, failed = [], 0.0, False
+    for c in CARRIES:
+        trips = []
+        for code in (c, c + 1):
+            tr = plan.get(f"trip_c{code}")
+            if not tr or len(tr) != 2:
+                raise MeasureError(f"plan has no trip point for code {code}")
+            trips.append(tr)
+        if trips[0][1] != 1 or trips[1][1] != 1:
+            lines.append(f"note: carry {c}/{c + 1}: a trip point lies outside its bisection bracket")
+            failed = True
+            continue
+        step = (trips[1][0] - trips[0][0]) * 1e3
+        lines.append(f"trip_c{c}_mv = {trips[0][0]*1e3:.4f}")
+        lines.append(f"step_{c}_{c + 1}_mv = {step:.4f}")
+        worst = max(worst, abs(step))
+    lines.append(f"carry_step_max_mv = {FAIL_STEP_MV if failed else round(worst, 4)}")
+    return lines
+
+
+FAIL_HISTORY_MV = 1000.0    # printed when a trip point lies outside its bracket: fails the row
+
+
+def reset_end(wave, vdd, t_edge, tper):
+    """dip and din where ck first rises through 0.1 vdd after t_edge - tper/4.
+
+    That is the end of the reset phase: later, the precharge devices' gate
+    kicks dip and din above vdd.
+    """
+    t = wave["time"]
+    up = crossings(t, wave["v(x_dut.ck)"], 0.1 * vdd, rising=True)
+    up = up[(up > t_edge - tper / 4) & (up < t_edge + tper / 2)]
+    if len(up) == 0:
+        raise MeasureError(f"no ck edge near {t_edge:g} s")
+    return float(np.interp(up[0], t, wave["v(x_dut.dip)"])), float(np.interp(up[0], t, wave["v(x_dut.din)"]))
+
+
+def history_figures(d):
+    """Trip after a 1 minus trip after a 0, and dip/din at the end of the reset phase."""
+    plan = read_plan(os.path.join(d, "plan.txt"))
+    vdd = plan_value(plan, "vdd")
+    tper, tclk0 = plan_value(plan, "tper"), plan_value(plan, "tclk0")
+    trips = []
+    for first in (0, 1):
+        tr = plan.get(f"trip_after{first}")
+        if not tr or len(tr) != 2:
+            raise MeasureError(f"plan has no trip point after a decision of {first}")
+        trips.append(tr)
+    lines = []
+    need = ["time", "v(x_dut.ck)", "v(x_dut.dip)", "v(x_dut.din)"]
+    for first in (0, 1):
+        wave = read_wave(os.path.join(d, f"wave_after{first}"), need)
+        dip, din = reset_end(wave, vdd, tclk0 + tper, tper)
+        lines.append(f"after {first}: dip {(vdd - dip)*1e3:.3f} mV and din {(vdd - din)*1e3:.3f} mV "
+                     f"short of vdd at the end of the reset phase, dip - din {(dip - din)*1e3:+.3f} mV")
+    if trips[0][1] != 1 or trips[1][1] != 1:
+        lines.append("note: a trip point lies outside its bisection bracket")
+        lines.append(f"history_abs_mv = {FAIL_HISTORY_MV:g}")
+        return lines
+    history = (trips[1][0] - trips[0][0]) * 1e3
+    lines.append(f"trip_after0_mv = {trips[0][0]*1e3:.4f}")
+    lines.append(f"trip_after1_mv = {trips[1][0]*1e3:.4f}")
+    lines.append(f"history_mv = {history:.4f}")
+    lines.append(f"history_abs_mv = {abs(history):.4f}")
+    return lines
+
+
 def integration_time(wave, vdd, level=0.6):
     """First ck 50% rise to the mean of dip and din falling to level*vdd."""
     t = wave["time"]
@@ -384,21 +458,59 @@ def integration_time(wave, vdd, level=0.6):
     return float(fall[0] - ck_up[0])
 
 
-def integrated_noise(f, density, t_int):
-    """sqrt(int S(f)^2 sinc^2(pi f T) df), S in V/sqrt(Hz): a window of T.
+# A sweep must reach this many times 1/T: the part of the window above it then
+# holds under 2.5% of white noise (1/(pi^2 f T) of it).
+NOISE_STOP_WINDOWS = 4.0
+# the low end of the sweep must lie below the input pole: |G| flat within this
+GAIN_FLAT = 0.01
 
-    The integrator's transfer is sinc(pi f T) with unit DC gain, so white noise
-    of density S gives S / sqrt(2 T).
+
+def window_noise(f, out_density, gain_dc, t_int):
+    """Output noise through the integration window, referred to the input.
+
+    The stage integrates its differential drain current for T, a window of
+    transfer H(f) = T sinc(pi f T), so sigma_Q^2 = int S_out |H|^2 df. One volt
+    at the input gives the charge |G(0)| T, so the input-referred sigma is
+    sqrt(int S_out sinc^2 df) / |G(0)|; white S_out of density s gives
+    s / (|G(0)| sqrt(2 T)).
     """
-    f, density = np.asarray(f, float), np.asarray(density, float)
-    if len(f) < 2 or np.any(np.diff(f) <= 0) or np.any(density < 0):
+    f, out_density = np.asarray(f, float), np.asarray(out_density, float)
+    if len(f) < 2 or np.any(np.diff(f) <= 0) or np.any(out_density < 0):
         raise MeasureError("noise density is not a rising frequency list of non-negative values")
     if t_int <= 0:
         raise MeasureError("integration time must be positive")
-    x = np.pi * f * t_int
-    w = np.sinc(x / np.pi) ** 2          # numpy's sinc is sin(pi u)/(pi u)
-    y = density ** 2 * w
-    return float(np.sqrt(np.sum(np.diff(f) * (y[1:] + y[:-1]) / 2)))
+    if not gain_dc > 0:
+        raise MeasureError(f"low-frequency gain {gain_dc:g} is not positive")
+    if f[-1] * t_int < NOISE_STOP_WINDOWS:
+        raise MeasureError(f"the sweep stops at {f[-1]:g} Hz, under {NOISE_STOP_WINDOWS:g}/T "
+                           f"({NOISE_STOP_WINDOWS / t_int:g} Hz)")
+    w = np.sinc(f * t_int) ** 2          # numpy's sinc is sin(pi u)/(pi u)
+    y = out_density ** 2 * w
+    return float(np.sqrt(np.sum(np.diff(f) * (y[1:] + y[:-1]) / 2))) / gain_dc
+
+
+def low_frequency_gain(f, out_density, in_density):
+    """|G(0)| = onoise / inoise at the sweep's first point, checked flat a decade up."""
+    f = np.asarray(f, float)
+    if np.any(np.asarray(in_density) <= 0):
+        raise MeasureError("input-referred density is not positive")
+    gain = np.asarray(out_density, float) / np.asarray(in_density, float)
+    if f[-1] < 10 * f[0]:
+        raise MeasureError("the sweep spans less than a decade")
+    g10 = float(np.interp(10 * f[0], f, gain))
+    if abs(g10 / gain[0] - 1) > GAIN_FLAT:
+        raise MeasureError(f"gain not flat at the sweep's low end ({gain[0]:g} at {f[0]:g} Hz, "
+                           f"{g10:g} a decade up)")
+    return float(gain[0])
+
+
+def read_density(path):
+    """wrdata of the noise plot: frequency, output and input-referred densities."""
+    names, data = read_table(path)
+    need = ["frequency", "onoise_spectrum", "inoise_spectrum"]
+    if names != need:
+        raise MeasureError(f"{path}: columns {names}, not {need}")
+    return data[:, 0], data[:, 1], data[:, 2]
 
 
 def noise_figures(d):
@@ -406,25 +518,21 @@ def noise_figures(d):
     vdd = plan_value(plan, "vdd")
     wave = read_wave(os.path.join(d, "integ"), ["time", "v(x_dut.ck)", "v(x_dut.dip)", "v(x_dut.din)"])
     t_int = integration_time(wave, vdd)
-    dens = read_density(os.path.join(d, "density"))
-    sigma = integrated_noise(dens[0], dens[1], t_int)
+    f, out, inp = read_density(os.path.join(d, "density"))
+    gain = low_frequency_gain(f, out, inp)
+    sigma = window_noise(f, out, gain, t_int)
     return [f"integration_ns = {t_int*1e9:.4f}",
-            f"density_1ghz_nv = {np.interp(1e9, dens[0], dens[1])*1e9:.3f}",
+            f"gain_lf_us = {gain*1e6:.2f}",
+            f"out_density_1ghz_pa = {np.interp(1e9, f, out)*1e12:.3f}",
+            f"sweep_stop_ghz = {f[-1]*1e-9:.1f}",
             f"noise_mv = {sigma*1e3:.4f}"]
-
-
-def read_density(path):
-    """wrdata of inoise_spectrum: frequency and density columns."""
-    names, data = read_table(path)
-    if data.shape[1] != 2:
-        raise MeasureError(f"{path}: not two columns of frequency and density")
-    return data[:, 0], data[:, 1]
 
 
 def main(argv):
     benches = {"function": function_figures, "delay": delay_figures,
                "energy": energy_figures, "trim": trim_figures,
-               "noise": noise_figures}
+               "noise": noise_figures, "carry": carry_figures,
+               "history": history_figures}
     if len(argv) < 2 or argv[1] not in benches:
         sys.stderr.write(__doc__)
         return 2

@@ -231,36 +231,101 @@ def test_stage1_difference_at_level():
 
 # ---- noise bench ----
 
-def test_integrated_noise_white_known_answer():
-    f = np.logspace(3, 13, 4001)
-    s = np.full_like(f, 10e-9)                      # 10 nV/sqrt(Hz)
-    sig = m.integrated_noise(f, s, 0.5e-9)
-    assert sig == pytest.approx(10e-9 / np.sqrt(2 * 0.5e-9), rel=0.02)
-    # twice the window: sqrt(2) less
-    assert m.integrated_noise(f, s, 1e-9) == pytest.approx(sig / np.sqrt(2), rel=0.02)
+def one_pole_density(path, s0, g0, f_pole, f_stop):
+    """White output density s0 (A/sqrt(Hz)) behind a one-pole gain g0 (A/V).
+
+    The input-referred density s0/|G| rises above the pole, as stage 1's does.
+    """
+    f = np.logspace(3, np.log10(f_stop), 2001)
+    gain = g0 / np.sqrt(1 + (f / f_pole) ** 2)
+    out = np.full_like(f, s0)
+    write_wave(path, {"frequency": f, "onoise_spectrum": out, "inoise_spectrum": out / gain})
 
 
-def test_integrated_noise_garbled_fails():
+def noise_case(d, t_int, **density):
+    t = np.linspace(0, 4e-9, 8001)
+    ck = square(t, 1e-9, TPER)
+    # the mean falls at 0.48 V / t_int: 0.6 vdd after t_int
+    fall = np.where(t < 1e-9, VDD, VDD - 0.48 / t_int * (t - 1e-9))
+    write_wave(os.path.join(d, "integ"), {"time": t, "v(x_dut.ck)": ck,
+                                          "v(x_dut.dip)": fall, "v(x_dut.din)": fall})
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=1e-9)
+    one_pole_density(os.path.join(d, "density"), **density)
+
+
+def test_noise_white_output_known_answer_at_two_stops(tmp_path):
+    # s0 = 8 pA/sqrt(Hz), G0 = 1 mS, pole 1 GHz, T = 0.26 ns:
+    # sqrt(S0 / (2 T)) / G0 = 0.351 mV, whatever the stop; the input-referred
+    # integral grows with the stop (about 1.0 mV to 20 GHz, 3.0 mV to 200 GHz)
+    t_int, s0, g0 = 0.26e-9, 8e-12, 1e-3
+    known = s0 / np.sqrt(2 * t_int) / g0
+    for f_stop in (20e9, 200e9):
+        d = tmp_path / f"stop{f_stop:g}"
+        d.mkdir()
+        noise_case(str(d), t_int, s0=s0, g0=g0, f_pole=1e9, f_stop=f_stop)
+        lines = m.noise_figures(str(d))
+        assert figure(lines, "noise_mv") == pytest.approx(known * 1e3, rel=0.02)
+        assert figure(lines, "integration_ns") == pytest.approx(0.26, abs=0.005)
+        assert figure(lines, "gain_lf_us") == pytest.approx(1000, rel=1e-3)
+
+
+def test_window_noise_scales_with_window_and_gain():
+    f = np.logspace(3, 12, 4001)
+    out = np.full_like(f, 10e-12)
+    sig = m.window_noise(f, out, 1e-3, 0.5e-9)
+    assert sig == pytest.approx(10e-12 / np.sqrt(2 * 0.5e-9) / 1e-3, rel=0.02)
+    assert m.window_noise(f, out, 1e-3, 1e-9) == pytest.approx(sig / np.sqrt(2), rel=0.02)
+    assert m.window_noise(f, out, 2e-3, 0.5e-9) == pytest.approx(sig / 2, rel=1e-6)
+
+
+def test_window_noise_short_or_garbled_sweep_fails():
     with pytest.raises(m.MeasureError):
-        m.integrated_noise([1e3, 1e2], [1e-9, 1e-9], 1e-9)
+        m.window_noise([1e3, 1e2], [1e-12, 1e-12], 1e-3, 1e-9)
     with pytest.raises(m.MeasureError):
-        m.integrated_noise([1e3, 1e4], [1e-9, -1e-9], 1e-9)
+        m.window_noise([1e3, 1e12], [1e-12, -1e-12], 1e-3, 1e-9)
+    with pytest.raises(m.MeasureError):
+        m.window_noise([1e3, 1e9], [1e-12, 1e-12], 1e-3, 1e-9)         # stops at 1/T
+    with pytest.raises(m.MeasureError):
+        m.window_noise([1e3, 1e12], [1e-12, 1e-12], 0.0, 1e-9)
+
+
+def test_low_frequency_gain_needs_a_flat_start():
+    f = np.logspace(3, 11, 161)
+    gain = 1e-3 / np.sqrt(1 + (f / 1e9) ** 2)
+    assert m.low_frequency_gain(f, 1e-12 * gain, np.full_like(f, 1e-12)) == pytest.approx(1e-3, rel=1e-6)
+    f = np.logspace(9, 11, 41)                                          # starts at the pole
+    gain = 1e-3 / np.sqrt(1 + (f / 1e9) ** 2)
+    with pytest.raises(m.MeasureError):
+        m.low_frequency_gain(f, 1e-12 * gain, np.full_like(f, 1e-12))
 
 
 def test_read_density_known_missing_and_garbled(tmp_path):
     p = str(tmp_path / "density")
-    write_wave(p, {"frequency": np.array([1e3, 1e6]), "inoise_spectrum": np.array([2e-9, 5e-9])})
-    f, s = m.read_density(p)
-    assert list(f) == [1e3, 1e6] and list(s) == [2e-9, 5e-9]      # columns not swapped
+    write_wave(p, {"frequency": np.array([1e3, 1e6]), "onoise_spectrum": np.array([2e-12, 5e-12]),
+                   "inoise_spectrum": np.array([2e-9, 5e-9])})
+    f, out, inp = m.read_density(p)
+    assert list(f) == [1e3, 1e6] and list(out) == [2e-12, 5e-12] and list(inp) == [2e-9, 5e-9]
     with pytest.raises(m.MeasureError):
         m.read_density(str(tmp_path / "absent"))
-    write_wave(p, {"frequency": np.array([1e3]), "a": np.array([1.0]), "b": np.array([2.0])})
+    write_wave(p, {"frequency": np.array([1e3]), "inoise_spectrum": np.array([2e-9])})
     with pytest.raises(m.MeasureError):
-        m.read_density(p)                                          # three columns
+        m.read_density(p)                                          # no output density
+    write_wave(p, {"frequency": np.array([1e3]), "inoise_spectrum": np.array([2e-9]),
+                   "onoise_spectrum": np.array([2e-12])})
+    with pytest.raises(m.MeasureError):
+        m.read_density(p)                                          # columns swapped
     with open(p, "w") as fh:
-        fh.write("frequency inoise_spectrum\n1e3 x\n")
+        fh.write("frequency onoise_spectrum inoise_spectrum\n1e3 2e-12 x\n")
     with pytest.raises(m.MeasureError):
         m.read_density(p)                                          # garbled number
+
+
+def test_noise_without_density_fails(tmp_path):
+    d = str(tmp_path)
+    noise_case(d, 0.26e-9, s0=8e-12, g0=1e-3, f_pole=1e9, f_stop=20e9)
+    os.remove(os.path.join(d, "density"))
+    with pytest.raises(m.MeasureError):
+        m.noise_figures(d)
 
 
 def test_integration_time_known():
@@ -297,3 +362,105 @@ def test_votes_unresolved_fails():
     plan = {"vdd": [VDD], "tper": [TPER], "tclk0": [TCLK0], "kw0": [9], "votes": [5]}
     with pytest.raises(m.MeasureError):
         cal.votes_disagreed(wave, plan)
+
+
+# ---- carry bench ----
+
+def carry_plan(d, steps_mv, ok=(1, 1, 1)):
+    kv = {"vdd": VDD}
+    for (c, step, good) in zip((31, 63, 95), steps_mv, ok):
+        lower = (c - 63.5) * 0.8e-3
+        kv[f"trip_c{c}"] = [lower, 1]
+        kv[f"trip_c{c + 1}"] = [lower + step * 1e-3, good]
+    write_plan(d, **kv)
+
+
+def test_carry_steps_known_and_worst_in_both_orders(tmp_path):
+    d = str(tmp_path)
+    carry_plan(d, (0.5, 1.2, -1.6))
+    lines = m.carry_figures(d)
+    assert figure(lines, "step_31_32_mv") == pytest.approx(0.5, abs=1e-4)
+    assert figure(lines, "step_63_64_mv") == pytest.approx(1.2, abs=1e-4)
+    assert figure(lines, "step_95_96_mv") == pytest.approx(-1.6, abs=1e-4)
+    assert figure(lines, "carry_step_max_mv") == pytest.approx(1.6, abs=1e-4)
+    carry_plan(d, (1.6, 1.2, 0.5))
+    assert figure(m.carry_figures(d), "carry_step_max_mv") == pytest.approx(1.6, abs=1e-4)
+    carry_plan(d, (0.5, 0.7, 0.6))
+    assert figure(m.carry_figures(d), "carry_step_max_mv") == pytest.approx(0.7, abs=1e-4)
+
+
+def test_carry_outside_bracket_fails_the_row(tmp_path):
+    d = str(tmp_path)
+    carry_plan(d, (0.5, 0.7, 0.6), ok=(1, 0, 1))
+    assert figure(m.carry_figures(d), "carry_step_max_mv") >= 1000
+
+
+def test_carry_missing_trip_fails(tmp_path):
+    d = str(tmp_path)
+    write_plan(d, vdd=VDD, trip_c31=[-0.026, 1], trip_c32=[-0.0255, 1])
+    with pytest.raises(m.MeasureError):
+        m.carry_figures(d)
+    with pytest.raises(m.MeasureError):
+        m.carry_figures(str(tmp_path / "absent"))
+
+
+# ---- history bench ----
+
+def history_wave(path, dip_end, din_end, ck_delay=0.2e-9):
+    """dip and din recover towards their end values; ck rises ck_delay after the clk edge."""
+    t = np.arange(0, 6.8e-9, 5e-12)
+    ck = square(t, TCLK0 + ck_delay, TPER)
+    edge = TCLK0 + ck_delay + TPER
+    # flat at the end values for 0.3 ns before ck rises, kicked 10 mV up once
+    # ck passes 0.3 vdd (ck passes 0.1 vdd 20 ps before its 50% point)
+    kick = np.where(t > edge - 10e-12, 0.01, 0.0)
+    dip = np.where(t < edge - 0.3e-9, 0.5, dip_end) + kick
+    din = np.where(t < edge - 0.3e-9, 0.5, din_end) + kick
+    write_wave(path, {"time": t, "v(x_dut.ck)": ck, "v(x_dut.dip)": dip,
+                      "v(x_dut.din)": din, "v(q)": np.zeros_like(t)})
+
+
+def history_case(d, after0, after1, ok=(1, 1)):
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=TCLK0, vpre=0.05,
+               trip_after0=[after0, ok[0]], trip_after1=[after1, ok[1]])
+    history_wave(os.path.join(d, "wave_after0"), VDD - 8e-3, VDD - 9e-3)
+    history_wave(os.path.join(d, "wave_after1"), VDD - 9.5e-3, VDD - 8e-3)
+
+
+def test_history_known_sign_and_magnitude(tmp_path):
+    d = str(tmp_path)
+    history_case(d, 0.3e-3, -0.2e-3)
+    lines = m.history_figures(d)
+    assert figure(lines, "history_mv") == pytest.approx(-0.5, abs=1e-4)
+    assert figure(lines, "history_abs_mv") == pytest.approx(0.5, abs=1e-4)
+    history_case(d, -0.2e-3, 0.3e-3)
+    lines = m.history_figures(d)
+    assert figure(lines, "history_mv") == pytest.approx(0.5, abs=1e-4)
+    assert figure(lines, "history_abs_mv") == pytest.approx(0.5, abs=1e-4)
+
+
+def test_history_reads_dip_din_before_the_kick(tmp_path):
+    path = str(tmp_path / "w")
+    history_wave(path, VDD - 9.5e-3, VDD - 8e-3)
+    w = m.read_wave(path)
+    dip, din = m.reset_end(w, VDD, TCLK0 + TPER, TPER)
+    assert (VDD - dip) * 1e3 == pytest.approx(9.5, abs=0.01)
+    assert (VDD - din) * 1e3 == pytest.approx(8.0, abs=0.01)
+
+
+def test_history_outside_bracket_fails_the_row(tmp_path):
+    d = str(tmp_path)
+    history_case(d, 0.3e-3, 0.06, ok=(1, 0))
+    assert figure(m.history_figures(d), "history_abs_mv") >= 1000
+
+
+def test_history_missing_wave_or_trip_fails(tmp_path):
+    d = str(tmp_path)
+    history_case(d, 0.3e-3, -0.2e-3)
+    os.remove(os.path.join(d, "wave_after1"))
+    with pytest.raises(m.MeasureError):
+        m.history_figures(d)
+    history_case(d, 0.3e-3, -0.2e-3)
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=TCLK0, trip_after0=[0.3e-3, 1])
+    with pytest.raises(m.MeasureError):
+        m.history_figures(d)

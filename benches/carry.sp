@@ -1,0 +1,66 @@
+shutcal carry: trim steps at the 31/32, 63/64 and 95/96 carries, by bisection
+* Each pair: the lower code by bisection over +-150 mV (13 steps, 0.04 mV),
+* then the upper code within +-4 mV of it (8 steps, 0.03 mV). Both decisions
+* are the second of their run (benches/trip_bisect.ctl). The post script
+* (benches/shutcal_meas.py carry) prints the three signed steps and the
+* largest magnitude, carry_step_max_mv.
+* DC start: the supply is up at t = 0, latches start from the operating point.
+.include $ROOT/cells/shutcal.spice
+.include $ROOT/benches/shutcal_fixture.inc
+.param vstart={vdd} tramp=10p tper=4n tclk0=0.5n
+.csparam vsup={vdd} tper={tper} tclk0={tclk0}
+
+v_inp inps 0 pwl(0 {vdd/2} 1 {vdd/2})
+v_inn inns 0 pwl(0 {vdd/2} 1 {vdd/2})
+v_cmp cmps 0 {vdd/2}
+v_cmn cmns 0 {vdd/2}
+v_ta0 ta0 0 pwl(0 0 1 0)
+v_ta1 ta1 0 pwl(0 0 1 0)
+v_ta2 ta2 0 pwl(0 0 1 0)
+v_ta3 ta3 0 pwl(0 0 1 0)
+v_ta4 ta4 0 pwl(0 0 1 0)
+v_ta5 ta5 0 pwl(0 0 1 0)
+v_ta6 ta6 0 pwl(0 0 1 0)
+v_cala cala 0 0
+
+.option method=gear reltol=1e-4
+.save v(q)
+.control
+setplot const
+echo "vdd $&vsup" > plan.txt
+let bis_vcm = vsup / 2
+let bis_vsup = vsup
+let bis_tstep = 10e-12
+let bis_tstop = tclk0 + tper + 2.3e-9
+set bis_p = v_inp
+set bis_n = v_inn
+set bis_out = q
+let lower_trip = 0
+
+foreach code 31 32 63 64 95 96
+  setplot const
+  let cv = $code
+  foreach src v_ta0 v_ta1 v_ta2 v_ta3 v_ta4 v_ta5 v_ta6
+    let bit = cv - 2 * floor(cv / 2)
+    let cv = floor(cv / 2)
+    let lv = bit * vsup
+    alter $src pwl = [ 0 $&lv 1 $&lv ]
+  end
+
+  * lower code of a pair: wide bracket; upper code: about the lower trip
+  let upper = 1 - ($code - 2 * floor($code / 2))
+  if upper > 0.5
+    let bis_lo = lower_trip - 4e-3
+    let bis_hi = lower_trip + 4e-3
+    let bis_steps = 8
+  else
+    let bis_lo = -0.15
+    let bis_hi = 0.15
+    let bis_steps = 13
+  end
+  source $ROOT/benches/trip_bisect.ctl
+  echo "trip_c$code $&bis_trip $&bis_ok" >> plan.txt
+  let lower_trip = bis_trip
+end
+.endc
+.end

@@ -1,0 +1,47 @@
+*ng_script
+* history_bisect.ctl: trip point after a decision of a given sign, by bisection
+* Sourced from a bench's .control block, in the const plot. Each step runs
+* "tran hist_tstep hist_tstop" with the differential input at hist_first's
+* sign times hist_vpre until hist_tmove, then at the test level (50 ps ramp),
+* and reads node hist_out at the last time point: the decision after the
+* first one. p is driven at hist_vcm + vd/2 and n at hist_vcm - vd/2.
+* In:  vectors hist_first (0 or 1), hist_lo hist_hi (V, the bracket),
+*      hist_steps, hist_vcm, hist_vsup, hist_vpre, hist_tmove, hist_tstep,
+*      hist_tstop; variables hist_p hist_n (source names), hist_out (node).
+* Out: vector hist_trip (V, the middle of the last bracket) and hist_ok, which
+*      is 1 only if both decisions were seen; variable hist_plot, the last run's plot.
+setplot const
+let hist_a = hist_lo
+let hist_b = hist_hi
+let hist_seen0 = 0
+let hist_seen1 = 0
+let hist_q = 0
+let hist_k = 0
+let hist_vfirst = (2 * hist_first - 1) * hist_vpre
+let hist_p0 = hist_vcm + hist_vfirst / 2
+let hist_n0 = hist_vcm - hist_vfirst / 2
+let hist_tmoved = hist_tmove + 50e-12
+while hist_k < hist_steps
+  setplot const
+  let hist_k = hist_k + 1
+  let hist_mid = (hist_a + hist_b) / 2
+  let hist_p1 = hist_vcm + hist_mid / 2
+  let hist_n1 = hist_vcm - hist_mid / 2
+  alter $hist_p pwl = [ 0 $&hist_p0 $&hist_tmove $&hist_p0 $&hist_tmoved $&hist_p1 1 $&hist_p1 ]
+  alter $hist_n pwl = [ 0 $&hist_n0 $&hist_tmove $&hist_n0 $&hist_tmoved $&hist_n1 1 $&hist_n1 ]
+  tran $&hist_tstep $&hist_tstop
+  set hist_plot = $curplot
+  let hist_last = length(v($hist_out)) - 1
+  let const.hist_q = v($hist_out)[hist_last]
+  setplot const
+  if hist_q > hist_vsup / 2
+    let hist_b = hist_mid
+    let hist_seen1 = 1
+  else
+    let hist_a = hist_mid
+    let hist_seen0 = 1
+  end
+end
+setplot const
+let hist_trip = (hist_a + hist_b) / 2
+let hist_ok = hist_seen0 * hist_seen1
