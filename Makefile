@@ -41,7 +41,7 @@ sim: $(COSIM)
 pytest:
 	python3 -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) layout
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c || rc=1; \
@@ -55,6 +55,23 @@ pending:
 test: cosim pytest
 	@rc=0; $(MAKE) --no-print-directory signoff || rc=1; \
 	  $(MAKE) --no-print-directory pending; exit $$rc
+
+# region search of the core sizes (sizing/search.toml): 4 ngspice at once,
+# one line an evaluation in build/size/size.log; takes hours, not part of test
+.PHONY: size
+size:
+	python3 sizing/shutcal_size.py --search sizing/search.toml --out $(BUILD)/size --workers 4
+
+# the drawn core on the kit's Magic generators (about a second); magic's exit
+# status says nothing of a script error, so the GDS is removed first and looked for
+.PHONY: layout
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	rm -f $(BUILD)/layout/shutcal_core.gds && mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/shutcal_core.tcl \
+	    < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -f $(BUILD)/layout/shutcal_core.gds || { cat $(BUILD)/layout/magic.log; \
+	  echo "layout: no GDS written"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,16 @@
+* ----------------------------------------------------------------------------
+* shutcal_core: input stage, trim array and latch stage
+* ----------------------------------------------------------------------------
+* The drawn level of the comparator (layout/shutcal_core.tcl). The three blocks
+* keep their own files, read here by .include from this folder, so their sizes
+* and comments stay in one place. dip and din are labelled in the layout's top
+* cell, so benches can still probe v(x.dip) and v(x.din).
+.include shutcal_input.spice
+.include shutcal_trim.spice
+.include shutcal_latch.spice
+
+.subckt shutcal_core xp xn ck ckb cal t6 t5 t4 t3 t2 t1 t0 op on vdd vss
+xin xp xn dip din ck vdd vss shutcal_input
+xtr dip din t6 t5 t4 t3 t2 t1 t0 cal vdd vss shutcal_trim
+xla dip din op on ckb vdd vss shutcal_latch
+.ends shutcal_core
