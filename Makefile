@@ -73,5 +73,14 @@ layout:
 	@test -f $(BUILD)/layout/shutcal_core.gds || { cat $(BUILD)/layout/magic.log; \
 	  echo "layout: no GDS written"; exit 1; }
 
+# corner crossings (sizing/crossings.toml), each block's shortest bench once;
+# outside CI, figures recorded in notes/corner-crossings.md
+CROSS_BENCHES := tgsw_ron delay history end_pos end_neg
+CROSS_CORNERS := ff_hot_lv,tt_pass_bcs,tt_pass_wcs,ss_pass_bcs,ff_pass_wcs
+.PHONY: crossings
+crossings: $(COSIM)
+	signoff sim sizing/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
+	    --out $(BUILD)/crossings -j 3
+
 clean:
 	rm -rf $(BUILD)

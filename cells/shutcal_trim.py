@@ -10,11 +10,12 @@
 import argparse
 import os
 
-# unit finger, the one place its size is set. With the 0.4 um precharge: range
-# 21.5 mV at slow_cold (under 24) and 41.8 mV at typ, steps 0.51 to 0.70 mV at
-# typ (schematic, trim bench, notes/trim-per-finger.md)
-UNIT_W = "0.15u"
-UNIT_L = "0.18u"
+# unit finger, the one place its size is set: sizer round 1, evaluation 19
+# (sizing/size.log: 0.175/0.195 um, rounded to the 10 nm that the kit's
+# generator draws), range 28.2 mV at slow_cold and largest step 0.99 mV at
+# fast_hot with 10 fF of allowance a node (schematic)
+UNIT_W = "0.18u"
+UNIT_L = "0.2u"
 
 # bit driver widths (inverter tb_i and buffer tt_i, NMOS and PMOS alike, L 0.13 um)
 DRIVER_W = {0: "0.15u", 1: "0.15u", 2: "0.15u", 3: "0.3u", 4: "0.5u", 5: "0.8u", 6: "1.5u"}
@@ -49,7 +50,7 @@ def finger(name, drive, node, w, l):
 def netlist(w=UNIT_W, l=UNIT_L):
     out = [HEADER.rstrip("\n"),
            ".subckt shutcal_trim dip din t6 t5 t4 t3 t2 t1 t0 cal vdd vss",
-           f"* unit finger: w={w} (minimum) l={l}"
+           f"* unit finger: w={w} l={l}"
            + (": Cu about 0.4 fF inverted" if (w, l) == ("0.15u", "0.18u") else "")]
     for bit in range(7):
         n, dw = 1 << bit, DRIVER_W[bit]

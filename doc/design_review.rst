@@ -1,0 +1,157 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst: failing cases of the shutcal reviews and their answers
+.. ---------------------------------------------------------------------------
+
+shutcal design review record
+============================
+
+The table holds every failing case found in the review of the plan (R), in this
+project's own runs (T), in the second review of the plan (S) and in the review of
+the first circuit (C). Severity is high where a binding row fails or can fail
+unseen, medium where a margin or a measurement is wrong, and low where only the
+record is affected. Figures are from schematic runs of `signoff sim` on the
+committed cells at the row's corner, unless the line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - Gate-on-node capacitors driven the wrong way round: V_trip falls with code and
+       the search runs to code 0 or 127.
+     - high
+     - Gate on the node; dip's fingers driven by the complement of t_i, din's by t_i.
+     - trim bench: signed range_pos_mv and range_neg_mv at every corner.
+   * - R2
+     - Delay and energy benches about zero at codes 0 and 127 see no toggle.
+     - high
+     - V_trip(code) is found first in the same run; the input is V_trip +- 1 mV.
+     - delay and energy decks; tests test_delay_no_toggle_fails_the_row and
+       test_energy_without_alternation_fails.
+   * - R3
+     - Calibration noise never reaches the pair with one common-mode pin.
+     - medium
+     - Two references vcmp and vcmn; calibrate drives their difference with a seeded
+       noise sequence.
+     - calibrate prints votes_disagreed and sigma_n_mv.
+   * - R4
+     - One-sided residual of up to a full step.
+     - high
+     - A cal-switched unit on din shifts V_trip by -1/2 step during calibration.
+     - calibrate prints residual_signed_mv at every corner.
+   * - R5
+     - Vote latency race between the flip-flop and the logic.
+     - high
+     - Votes registered at w+3 to w+7; bridges of 1 ps.
+     - function bench, read edge by edge; the logic bench is open (signoff/pending).
+   * - R6
+     - No state gives the raw offset at code 64 in the calibration run.
+     - medium
+     - Override in the bench-only cosim wrapper.
+     - calibrate prints raw_offset_mv and mode_term_mv.
+   * - R7
+     - Kickback through Ron mismatch differs between calibration and normal mode.
+     - medium
+     - Series and shunt gates of one size, L = 0.4 um, sized for Ron matching.
+     - calibrate prints mode_term_mv on every sample; tgsw_ron row.
+   * - R8
+     - Trim gain spreads with the pair's I/gm across corners.
+     - high
+     - Pair in weak-to-moderate inversion with a current-limiting tail.
+     - trim rows at every corner; the I/gm bench line is open (signoff/pending).
+   * - R9
+     - The 10 % overlap rule inflated the trim unit and the energy.
+     - medium
+     - Identical unit fingers at one L.
+     - energy row at typ; trim_step at every corner.
+   * - R10
+     - Model agreement can pass without per-sample information.
+     - medium
+     - The model replays each sample's measured raw offset, weights, mode term and
+       noise.
+     - open: the model is not built (signoff/pending).
+   * - R11
+     - CI time of the first plan was several hours.
+     - medium
+     - Trim by sweeps with bisection cross-checks; one decision a bisection step.
+     - notes/ci-time.md.
+   * - T1
+     - Trim carry DNL from a width draw shared over m copies.
+     - high
+     - Superseded by C3: one instance for each drawn unit finger.
+     - carry bench (see C3).
+   * - T2
+     - Latch-stage input devices gave 3.7 mV of raw offset against 2 mV planned.
+     - medium
+     - Pair and latch resized for area.
+     - raw_offset_sigma row, 30 samples at typ and 1.08 V.
+   * - T3
+     - The fast trim sweep reads T(code) 8 to 10 % high at the slow corners.
+     - low
+     - None: the ranges come from the bisection, and the step is read on the safe
+       side (notes/trim-sweep-gain.md).
+     - trim bench prints crosscheck_mv at every corner.
+   * - S1
+     - A code frozen at power-up drifts as temperature and supply move.
+     - high
+     - The datasheet's recalibration rule (7 K, 12 mV).
+     - drift bench, row recalibration_drift at slow_cold, 10 samples
+       (notes/recalibration-drift.md).
+   * - C1
+     - 3 fF more on dip and din takes the range at slow_cold below 24 mV.
+     - high
+     - Sized with 10 fF of allowance on each node (sizer round 1, evaluation 19:
+       28.2 mV at slow_cold with the allowance). Open: the drawn core puts 22.6 fF
+       on each node, and its extraction gave 10 mV with the first-cut sizes
+       (signoff/pending core_wiring).
+     - trim rows; sizing/size.log; trim bench on a copy with the core extracted
+       (notes/layout-dip-wiring-load.md).
+   * - C2
+     - 6.8 fF more on dip and din takes the energy over 300 fJ.
+     - high
+     - Open after three recorded attempts (sizer, latch and clock levers,
+       dynamic-bias tail): 317 fJ on the schematic at the committed sizes, 348 fJ
+       with the allowance (notes/energy-attempts.md).
+     - energy row; signoff/pending.
+   * - C3
+     - Trim mismatch modelled with shared draws; the carry steps are never held over
+       samples.
+     - high
+     - One instance for each drawn unit finger, as the layout draws them
+       (cells/shutcal_trim.py). Cost: 5 fF more fixed capacitance a node and
+       simulations 2.3 to 2.5 times slower (notes/trim-per-finger.md).
+     - row trim_carry_step: steps at 31/32, 63/64 and 95/96, fast_hot, 10 samples
+       (worst 0.86 mV on the first-cut sizes).
+   * - C4
+     - The noise estimate grows with the sweep's stop frequency.
+     - medium
+     - Output noise integrated through the window and referred to the input by the
+       low-frequency gain of the same run.
+     - noise bench with a pytest case of known answer (the old method reads 3 to 9
+       times high on it); 0.22 to 0.29 mV over the corners, the same with the sweep
+       stopped at 20 or 200 GHz (notes/noise-output-window.md); calibrate's
+       sigma_n_mv.
+   * - C5
+     - The trip point depends on the previous decision.
+     - medium
+     - Precharge 0.88 um (was 0.4), strong enough to finish in the reset phase at
+       slow_cold (notes/trip-history.md).
+     - row history at slow_cold, typ and fast_hot: 0.043 mV at slow_cold
+       (was 0.57).
+   * - C6
+     - The review table was not where the specification keeps it.
+     - low
+     - Moved to this file.
+     - this file.
+   * - C7
+     - The residual row never reaches the ends of the trim range.
+     - medium
+     - A calibration against a reference of +-23 mV, 1 mV inside each end of the
+       range (notes/range-end-calibration.md).
+     - rows range_end_pos and range_end_neg at slow_cold: codes 106 and 22,
+       residuals 0.10 and 0.53 mV.

@@ -76,7 +76,10 @@ signoff/pending, which lists every figure not yet met and every part not yet bui
 
 `make` alone builds the calibration logic for ngspice's d_cosim into build/
 (`ngspice vlnggen`, Verilator). `make sim BENCH=trim CORNER=slow_cold` runs one bench at one
-corner. CI (`.ci/run`) installs what it uses and runs `make test`.
+corner. `make layout` draws the core (build/layout/shutcal_core.gds), `make size` runs the
+sizer (hours, 4 ngspice at once) and `make crossings` the corner crossings; none of these
+three is part of CI's run except the layout, which `make test` builds. CI (`.ci/run`)
+installs what it uses and runs `make test`.
 
 ## Using the IP
 
@@ -89,15 +92,17 @@ corner. CI (`.ci/run`) installs what it uses and runs `make test`.
   frozen. vcmp and vcmn are the column's common-mode reference (tie them together).
 - Recalibrate, by a low pulse on rst_n, whenever the die temperature has moved by more
   than 7 K or the supply by more than 12 mV since the last calibration: the trim step
-  follows the input pair's I/gm, which rises with both (notes/trim-drift.md; a first
-  estimate from schematic runs at tt; the bench that measures it over samples is not built
-  yet, see signoff/pending).
+  follows the input pair's I/gm, which rises with both (notes/trim-drift.md). The drift
+  bench holds the residual after such a move, with the code frozen, to 1.5 mV at slow_cold
+  over the residual row's samples (row recalibration_drift, notes/recalibration-drift.md).
 
 ## Layout of the repository
 
-cells/ hand-written SPICE blocks (one a file) and the top; rtl/ the calibration logic;
-benches/ ngspice decks, the d_cosim wrapper, the calibrate command and the measurement code
-(shutcal_meas.py); sizing/ sizing decks; signoff/ the configuration, the locked limits and
-the pending list; tests/ pytest, tests/cases/ inputs the project writes, tests/faults/
-planted faults; docs/review.md the review table; notes/ each design failure with its cause
-and fix.
+cells/ hand-written SPICE blocks (one a file) and the top, with the trim array typed out by
+cells/shutcal_trim.py; rtl/ the calibration logic; benches/ ngspice decks, the d_cosim
+wrapper, the calibrate command and the measurement code (shutcal_meas.py); sizing/ the
+region-search sizer, its decks and its log; layout/ the core's Magic script and the rule
+check; signoff/ the configurations, the locked limits and the pending list; tests/ pytest,
+tests/cases/ inputs the project writes, tests/faults/ planted faults; doc/ the review table
+(doc/design_review.rst) and the layout plot; notes/ each design failure with its cause and
+fix.

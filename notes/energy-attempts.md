@@ -1,0 +1,39 @@
+# Energy per decision against the drawn integration nodes
+
+The energy row (at most 300 fJ at typ, extracted core) has no room for the wiring on
+dip and din. With the trim array netlisted one instance a finger, each node carries
+about 64 fF at typ, and the input stage alone takes 185 fJ of the 310 fJ below. Split
+measured by a copy of the energy bench with one supply ammeter a block (schematic, typ,
+code 64, +-1 mV about V_trip, 10 fF of allowance a node, precharge 1.0 um, the levers
+of attempt 2, 2026-12-25): clock driver 45.4 fJ, input stage 185.4, latch stage 66.6,
+SR latch 12.4, switches and trim drivers under 0.1.
+
+**Attempt 1: sizer round 1.** `make size` (sizing/size.log, 20 evaluations with 10 fF
+of allowance a node). The lowest energy that keeps the range at slow_cold at least
+26 mV was 347.8 fJ (evaluation 19, whose sizes are the committed ones); the lowest
+energy of any point was 316.1 fJ, with a range of 21.7 mV. Energy and range bind each
+other: about 5 fJ for each mV of range at slow_cold.
+
+**Attempt 2: latch crowbar and clock driver by hand.** On the first circuit's trim
+array (shared-draw instances) with 10 fF of allowance and a 1.0 um precharge: latch
+tail 2.0 to 1.0 um took 321.0 fJ to 297.7; the clock driver's third stage pull-down
+0.3/0.13 to 0.15/0.25 um (ckb later) to 303.0; its second stage halved to 313.6; tail and
+third stage together 291.1 fJ. The same levers with the per-finger array: 309.8 fJ.
+(`signoff sim` of a copy of the cells, energy bench at typ.)
+
+**Attempt 3: dynamic-bias tail.** The stage-1 tail's source on a capacitor reset in
+the precharge phase, so that dip and din stop falling (Bindra et al., "A 1.2-V Dynamic
+Bias Latch-Type Comparator in 65-nm CMOS With 0.4-mV Input Noise", IEEE JSSC 2018), on
+the levers of attempt 2 with the per-finger array, ideal tail capacitor: 329.1 fJ with
+300 fF and 300.3 fJ with 450 fF, against 309.8 fJ without. The latch stage's input
+devices (xm5/xm6) stay on while dip and din stop above their threshold and pull against
+the regenerated output, which eats the saving. An exploration only, not built and not
+reviewed.
+
+**Where it stands.** The committed sizes (evaluation 19) give 347.8 fJ with the
+allowance. The drawn core puts 22.6 fF of wiring on each node (notes/layout-dip-wiring-load.md),
+so the extracted figure will be higher still. The room has to come from the fixed
+capacitance of dip and din (wiring, per-finger fringe of the trim units, pair drains),
+which also sets the range, and from a latch stage that does not pull against the input
+stage while dip and din fall. Both are changes of floorplan or topology, and the second
+needs the design review of the specification before it is built.
