@@ -1,4 +1,7 @@
 shutcal carry: trim steps at the 31/32, 63/64 and 95/96 carries, by bisection
+* ----------------------------------------------------------------------------
+* carry.sp: trim steps at three carries
+* ----------------------------------------------------------------------------
 * Each pair: the lower code by bisection over +-150 mV (13 steps, 0.04 mV),
 * then the upper code within +-4 mV of it (8 steps, 0.03 mV). Both decisions
 * are the second of their run (benches/trip_bisect.ctl). The post script

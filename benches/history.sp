@@ -1,4 +1,7 @@
 shutcal history: trip after a decision of 1 minus trip after a decision of 0
+* ----------------------------------------------------------------------------
+* history.sp: trip point against the previous decision
+* ----------------------------------------------------------------------------
 * Code 64. Every bisection run (benches/history_bisect.ctl) makes a first
 * decision at plus or minus vpre, moves the input in the reset phase 1.9 ns
 * before the next edge and reads the second decision. The trip after a 0 is

@@ -1,4 +1,7 @@
 shutcal noise: input-referred noise of stage 1, an estimate from .noise
+* ----------------------------------------------------------------------------
+* noise.sp: input-referred noise estimate of stage 1
+* ----------------------------------------------------------------------------
 * ngspice has no periodic noise analysis and its devices are silent in a
 * transient, so this is an estimate. A transient of the whole IP (fixture,
 * code 64, inputs at vcm) gives the integration time T: ck 50% to the mean of

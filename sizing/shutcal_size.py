@@ -46,13 +46,15 @@ class EvaluationError(Exception):
 # ihp-sg13g2-fet.tcl: sg13g2::mos_check, sg13g2::mos_convert, and the
 # defaults lmin 0.13 and wmin 0.15 of sg13_lv_nmos and sg13_lv_pmos). The
 # generator takes the SPICE w as the total of nf fingers and draws w/nf a
-# finger; it needs l >= 0.13 um, w/nf >= 0.15 um, nf and m whole and >= 1,
-# and keeps sizes to 1 nm. It warns when the estimated extent, (w + 1 um) m + 1
-# um by (l + 1 um) nf + 1 um, passes 30 um both ways (the 15 um tap spacing);
-# with one finger and m = 1 that is w and l above 28 um, the bound kept here.
-# The kit's KLayout DRC checks a 5 nm grid (rule_decks/geometry/3_1_offgrid.drc),
-# so lengths and finger widths go on that grid.
-GRID_UM   = 0.005
+# finger; it needs l >= 0.13 um, w/nf >= 0.15 um, nf and m whole and >= 1. It
+# warns when the estimated extent, (w + 1 um) m + 1 um by (l + 1 um) nf + 1 um,
+# passes 30 um both ways (the 15 um tap spacing); with one finger and m = 1
+# that is w and l above 28 um, the bound kept here.
+# Grid: the kit's DRC checks 5 nm (klayout rule_decks/geometry/3_1_offgrid.drc),
+# but the generator rounds a finger width or length up to 10 nm (0.175 x 0.195
+# um was drawn, and extracted, as 0.18 x 0.20 um; 0.155 x 0.135 as 0.16 x 0.14),
+# and lvs then fails. Sizes go on 10 nm here.
+GRID_UM   = 0.01
 L_MIN_UM  = 0.13
 WF_MIN_UM = 0.15
 WF_MAX_UM = 28.0
@@ -635,13 +637,14 @@ def load_setup(path):
 
 
 class Sizer:
-    def __init__(self, setup, out, runner=run_signoff, command="", cells=os.path.join(ROOT, "cells")):
+    def __init__(self, setup, out, runner=run_signoff, command="", cells=os.path.join(ROOT, "cells"),
+                 log_name="size.log"):
         self.setup = setup
         self.out = out
         self.cells = cells
         self.variables = {v["name"]: Variable(v) for v in setup["variable"]}
         self.names = list(self.variables)
-        self.log = Log(os.path.join(out, "size.log"), self.names)
+        self.log = Log(os.path.join(out, log_name), self.names)
         self.evaluator = Evaluator(setup, self.variables, self.log, runner)
         self.best = None
         self.count = 0
@@ -749,6 +752,25 @@ class Sizer:
         self.evaluator.run([e], samples=self.setup["confirm_samples"], serial=True)
         return e
 
+    def take_best(self, path):
+        """The best evaluation of an earlier log, with its round's template."""
+        ok = [e for e in read_evaluations(path) if e.get("status") == "ok"]
+        if not ok:
+            raise SizingError(f"{path}: no evaluation succeeded")
+        best = min(ok, key=lambda e: e["penalty"])
+        missing = [n for n in self.names if not isinstance(best.get(n), float)]
+        if missing:
+            raise SizingError(f"{path}: evaluation {best['eval']:g} has no {', '.join(missing)}")
+        template = os.path.join(ROOT, os.path.dirname(best["dir"]), "template")
+        if not os.path.isdir(template):
+            raise SizingError(f"no template folder {template}")
+        self.best = dict(index=int(best["eval"]), round=best["round"], penalty=best["penalty"],
+                         point={n: best[n] for n in self.names}, template=template)
+        self.count = int(max(e["eval"] for e in read_evaluations(path)))
+        self.log.note(f"from {os.path.relpath(path, ROOT)}: evaluation {self.best['index']}, "
+                      f"penalty {best['penalty']:.4f}, {best['dir']}")
+        return self.best
+
 
 # ============================================================================
 # Summary
@@ -791,7 +813,8 @@ def summary(path, targets):
     if not ok:
         return lines
     best = min(ok, key=lambda e: e["penalty"])
-    lines.append(f"best: round {best['round']:g} evaluation {best['eval']:g}, penalty {best['penalty']:.4f}, "
+    label = best["round"] if isinstance(best["round"], str) else f"round {best['round']:g}"
+    lines.append(f"best: {label} evaluation {best['eval']:g}, penalty {best['penalty']:.4f}, "
                  f"{best['dir']}")
     for t in targets:
         name, sense = t["figure"], ("max" if "max" in t else "min")
@@ -819,6 +842,7 @@ def main(argv=None):
     ap.add_argument("--workers", type=int)
     ap.add_argument("--no-confirm", action="store_true")
     ap.add_argument("--summary", metavar="LOG", help="summarise a log and run nothing")
+    ap.add_argument("--confirm", metavar="LOG", help="only the confirming run of a log's best point")
     args = ap.parse_args(argv)
 
     setup = load_setup(os.path.join(ROOT, args.search))
@@ -829,6 +853,14 @@ def main(argv=None):
         setup["workers"] = args.workers
     out = os.path.join(ROOT, args.out)
     command = "python3 sizing/shutcal_size.py " + " ".join(shlex.quote(a) for a in (argv or sys.argv[1:]))
+    if args.confirm:
+        sizer = Sizer(setup, out, command=command, log_name="confirm.log")
+        sizer.take_best(os.path.join(ROOT, args.confirm))
+        e = sizer.confirm()
+        print(f"size: confirming run {e['status']}, penalty {e['penalty']:.4f}; "
+              f"log {os.path.relpath(sizer.log.path, ROOT)}")
+        return 0 if e["status"] == "ok" else 1
+
     sizer = Sizer(setup, out, command=command)
     start = time.time()
     best = sizer.run()

@@ -102,7 +102,7 @@ def quadratic(x, opt, scale):
 @pytest.mark.parametrize("seed", [1, 7])
 def test_search_finds_quadratic_optimum(seed):
     lo, hi = np.array([0.15, 0.13, 0.5]), np.array([3.0, 0.5, 4.0])
-    opt = np.array([1.235, 0.205, 2.6])           # on the 5 nm grid, inside the box
+    opt = np.array([1.23, 0.21, 2.6])             # on the 10 nm grid, inside the box
     scale = hi - lo
     calls = []
 
@@ -152,7 +152,7 @@ def test_audit_clamps_box():
         v.read(cells)
     box, notes = size.audit_box(variables, {
         "pre_w":   (0.10, 0.4123),      # below 0.15 um, off the grid
-        "pair_w":  (0.50, 8.41),        # 6 fingers: 0.9 um at least, 30 nm steps
+        "pair_w":  (0.50, 8.45),        # 6 fingers: 0.9 um at least, 60 nm steps
         "trim_wf": (0.12, 0.12),        # no legal value in the box
         "trim_l":  (0.10, 0.20),        # below 0.13 um
     })
@@ -162,7 +162,9 @@ def test_audit_clamps_box():
     assert box["trim_l"] == (0.13, 0.2)
     assert len(notes) >= 4
     assert size.legal_value(variables["pre_w"], 0.1) == 0.15
-    assert size.legal_value(variables["pair_w"], 1.234) == 1.23
+    assert size.legal_value(variables["pair_w"], 1.234) == 1.26
+    assert size.legal_value(variables["trim_wf"], 0.176) == 0.18      # the generator's 10 nm
+    assert size.legal_value(variables["trim_l"], 0.194) == 0.19
     assert size.legal_value(variables["trim_l"], 0.1234) == 0.13
 
 
@@ -276,12 +278,26 @@ def test_summary_names_targets_met_apart(tmp_path):
         "# sizing log\n"
         "round=1 eval=1 status=ok penalty=0.2 delay_ns=1.2 energy_fj=300 pre_w=1 dir=a\n"
         "round=1 eval=2 status=ok penalty=0.3 delay_ns=1.5 energy_fj=280 pre_w=2 dir=b\n"
-        "round=1 eval=3 status=failed penalty=inf pre_w=3 dir=c reason=energy typ: no figure energy_fj\n")
+        "round=1 eval=3 status=failed penalty=inf pre_w=3 dir=c reason=energy typ: no figure energy_fj\n"
+        "round=confirm eval=4 status=ok penalty=0.9 delay_ns=1.6 energy_fj=300 pre_w=1 dir=d\n")
     targets = [dict(figure="delay_ns", max=1.3), dict(figure="energy_fj", max=285),
                dict(figure="range_pos_mv", min=26)]
     text = "\n".join(size.summary(str(log), targets))
-    assert "3 evaluations: 2 ok, 1 failed" in text
+    assert "4 evaluations: 3 ok, 1 failed" in text
     assert "best: round 1 evaluation 1" in text
     assert "range_pos_mv     no figure" in text and "never met: range_pos_mv" in text
     assert "met, but never together: delay_ns and energy_fj" in text
     assert "all targets met by 0" in text
+
+
+def test_confirm_takes_the_best_of_a_log(tmp_path):
+    s = setup([dict(evaluations=2, initial=2, batch=2, seed=1, box={"pre_w": [0.4, 0.8]})])
+    size.Sizer(s, str(tmp_path), runner=FakeSignoff(), cells=CELLS).run()
+    fake = FakeSignoff()
+    sizer = size.Sizer(s, str(tmp_path), runner=fake, cells=CELLS, log_name="confirm.log")
+    best = sizer.take_best(str(tmp_path / "size.log"))
+    e = sizer.confirm()
+    assert e["status"] == "ok" and e["point"] == best["point"]
+    offset = next(c for c in fake.calls if c[3] == "offset")
+    assert offset[offset.index("--samples") + 1] == str(s["confirm_samples"])
+    assert offset[offset.index("-j") + 1] == str(s["workers"])
