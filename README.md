@@ -25,35 +25,37 @@ corner and on every mismatch sample.
 
 ## Results
 
-Figures of the whole sign-off run in CI (`.ci/run` on a clean clone of main, 2026-12-25,
-started 13:11 UTC, 1765 s; `signoff run signoff/shutcal.toml`, last line SIGNOFF OPEN). "Schematic"
-means the hand-written SPICE of cells/ with the kit's models and mismatch; no block is drawn
-yet, so no figure comes from an extracted layout, and the model is not built. The worst
-figure over the row's corners and samples is given, with where it fell.
+Figures of the whole sign-off run on a clean clone of main (`.ci/run` with an empty HOME,
+commit b1d26a9, 2026-12-25, started 19:43 UTC; `signoff run signoff/shutcal.toml` and
+`signoff run signoff/core.toml`). "Schematic" means the hand-written SPICE of cells/ with the
+kit's models and mismatch and the top's estimated wire loads. The core is drawn and passes
+drc, lvs and its rows in signoff/core.toml, but the benches do not yet simulate its
+extraction (signoff/pending `core_wiring`), so no row below comes from an extracted layout,
+and the model is not built. The worst figure over the row's corners and samples is given.
 
 | row | limit | figure (worst) | where | met | from |
 |---|---|---|---|---|---|
-| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.165 ns | slow (0.50 at fast) | yes, on the schematic (the row asks for the extracted core: signoff/pending `extracted_delay_1mv`) | schematic |
-| energy per decision at 250 MHz | at most 300 fJ | 272.9 fJ | typ | yes, on the schematic (extracted: signoff/pending `extracted_energy`) | schematic |
-| raw_offset_sigma | at most 8 mV | 6.16 mV | typ, 1.08 V, sigma of 30 samples | yes | schematic |
-| trim_range_pos | at least 24 mV | 27.03 mV | slow_cold | yes | schematic |
-| trim_range_neg | at least 24 mV | 27.36 mV | slow_cold | yes | schematic |
-| trim_step | at most 1.5 mV | 1.086 mV | fast_hot | yes | schematic |
-| residual | at most 1.5 mV | 1.035 mV | fast_hot sample 2, worst of 10 samples at each of 5 corners | yes | schematic, logic acting |
+| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.233 ns | slow (0.54 at fast) | on the schematic; extracted open | schematic |
+| energy per decision at 250 MHz | at most 300 fJ | 317.3 fJ | typ | no (signoff/pending, notes/energy-attempts.md) | schematic |
+| raw_offset_sigma | at most 8 mV | 7.33 mV | typ, 1.08 V, 30 samples | yes | schematic |
+| trim_range_pos | at least 24 mV | 34.57 mV | slow_cold | yes | schematic |
+| trim_range_neg | at least 24 mV | 35.08 mV | slow_cold | yes | schematic |
+| trim_step | at most 1.5 mV | 1.225 mV | fast_hot | yes | schematic |
+| residual | at most 1.5 mV | 0.762 mV | fast_hot, 10 samples at each of 5 corners | yes | schematic, logic acting |
 | ready | at most 80 cycles | 50 cycles | every sample and corner | yes | schematic, logic acting |
-| function_typ | 0 wrong decisions | 0 | typ | yes | schematic, logic acting |
-| function | 0 wrong decisions | 0 | every corner | yes | schematic, logic acting |
-| yield | at least 99% | not measured | slow | no: the model is not built (signoff/pending) | model |
-| yield_samples | at least 2000 | not measured | slow | no: the model is not built | model |
-| model_agreement | -0.2 to 0.2 mV | not measured | slow | no: the model is not built | model against schematic |
-| logic_bench | 0 failures | not measured | | no: not built | logic |
-| logic_reset | 0 unknown outputs | not measured | | no: not built | logic |
-| flow_setup_slack | at least 0 ns | not measured | | no: the flow is not built | routed logic |
-| flow_hold_slack | at least 0 ns | not measured | | no: the flow is not built | routed logic |
-| flow_violations | 0 | not measured | | no: the flow is not built | routed logic |
-| noise (stretch) | at most 0.5 mV rms | 0.976 mV rms | fast_hot (0.42 at slow_cold to 0.98) | no (stretch, gates nothing; signoff/pending `noise_stretch`) | schematic, .noise estimate |
+| function_typ, function | 0 wrong decisions | 0 | every corner | yes | schematic, logic acting |
+| yield, yield_samples, model_agreement | | not measured | slow | no: the model is not built | model |
+| logic_bench, logic_reset | | not measured | | no: not built | logic |
+| flow_setup_slack, flow_hold_slack, flow_violations | | not measured | | no: the flow is not built | routed logic |
+| noise (stretch) | at most 0.5 mV rms | 0.279 mV rms | slow | yes (an estimate from .noise) | schematic |
 | low_supply (stretch) | 0 wrong decisions at 0.95 V | 0 | typ, 0.95 V | yes | schematic, logic acting |
-| tgsw_ron (this project's row) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic |
+| tgsw_ron (project row) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic |
+| trim_carry_step (project row) | at most 1.5 mV | 0.859 mV | fast_hot, 10 samples | yes | schematic |
+| history (project row) | at most 0.1 mV | 0.121 mV | fast_hot (0.043 slow_cold, 0.106 typ) | no (signoff/pending) | schematic |
+| recalibration_drift (project row) | at most 1.5 mV | 0.578 mV | slow_cold, 10 samples | yes | schematic, logic acting |
+| range_end_pos, range_end_neg (project rows) | at most 1.5 mV | 0.098, 0.527 mV (codes 106, 22) | slow_cold | yes | schematic, logic acting |
+| core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout |
+| latchup_tie_distance, wide_metal_spacing | at most 20 um, none | 12.4 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
 
 Per-corner figures: build/signoff/shutcal/spec/table.md and values.csv of a run. The verdict
 of that run is SIGNOFF OPEN: every row that is not met is on signoff/pending, which also

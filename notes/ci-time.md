@@ -28,3 +28,18 @@ by about 15% from run to run here.
 
 Design review R11 asked for the time to be kept down: trim uses two one-transient sweeps
 with four bisection cross-checks, and calibrate reads one decision a bisection step.
+
+**Whole CI run with the per-finger trim array (2026-12-25).** `.ci/run` on a clean clone of
+main (commit b1d26a9) with an empty HOME, from 19:43 UTC, sharing the 8 cores with nothing
+else of this project's: the spec rows of signoff/shutcal.toml took 4313 s, against 1664 s
+in the first whole run; core.toml (drc, lvs, pex, rules, layout fault) took under 20 s.
+This is over the 30-minute aim and the 45-minute ceiling. What dominates:
+- every transient is 2.3 to 2.5 times slower with the trim array netlisted one instance
+  a finger (256 PSP instances, notes/trim-per-finger.md);
+- the calibrate bench, 50 samples of about 6 to 9 CPU-minutes each, is about half of the run;
+- the rows added with this work: drift (10 samples at slow_cold, about 5 CPU-minutes each),
+  carry (10 samples at fast_hot, about 4 each), history, end_pos and end_neg.
+The drift row was cut to slow_cold alone to save about 50 CPU-minutes. What would bring the
+run back under 45 minutes is open: fewer bisection steps where the row's resolution allows,
+or a trim netlist whose per-instance fixed capacitance the extraction confirms so that the
+array can be grouped again without sharing mismatch draws.
