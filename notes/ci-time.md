@@ -32,7 +32,9 @@ with four bisection cross-checks, and calibrate reads one decision a bisection s
 **Whole CI run with the per-finger trim array (2026-12-25).** `.ci/run` on a clean clone of
 main (commit b1d26a9) with an empty HOME, from 19:43 UTC, sharing the 8 cores with nothing
 else of this project's: the spec rows of signoff/shutcal.toml took 4313 s, against 1664 s
-in the first whole run; core.toml (drc, lvs, pex, rules, layout fault) took under 20 s.
+in the first whole run; core.toml (drc, lvs, pex, rules, layout fault) took under 20 s,
+and the planted fault of shutcal.toml 241 s. The whole `.ci/run` took 4576 s (76 min, to
+20:59:53 UTC), exit 0, last line SIGNOFF OPEN.
 This is over the 30-minute aim and the 45-minute ceiling. What dominates:
 - every transient is 2.3 to 2.5 times slower with the trim array netlisted one instance
   a finger (256 PSP instances, notes/trim-per-finger.md);
