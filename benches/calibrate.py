@@ -178,8 +178,24 @@ def votes_disagreed(wave, plan, code_bits_from_q=None):
     return total
 
 
-def figures(d):
+POWERUP_NEED = ["time", "v(clk)", "v(q)", "v(ready)"] + [f"v(ta{b})" for b in range(7)]
+
+
+def powerup(d):
+    """The plan and the power-up transient of a session."""
     plan = meas.read_plan(os.path.join(d, "plan.txt"))
+    return plan, meas.read_wave(os.path.join(d, "powerup"), POWERUP_NEED)
+
+
+def final_code(plan):
+    code_end = plan.get("code_end")
+    if not code_end or len(code_end) != 2:
+        raise meas.MeasureError("plan has no final code")
+    return int(code_end[0])
+
+
+def figures(d):
+    plan, wave = powerup(d)
     trips = {}
     for k in ("trip_norm_64", "trip_norm_65", "trip_cal_64"):
         v = plan.get(k)
@@ -190,8 +206,6 @@ def figures(d):
     # unit of the calibration shift, and no carry in between
     half_step = (trips["trip_norm_65"] - trips["trip_norm_64"]) / 2
     mode_term = trips["trip_cal_64"] - (trips["trip_norm_64"] - half_step)
-    need = ["time", "v(clk)", "v(q)", "v(ready)"] + [f"v(ta{b})" for b in range(7)]
-    wave = meas.read_wave(os.path.join(d, "powerup"), need)
     lines = [f"raw_offset_mv = {trips['trip_norm_64']*1e3:.4f}",
              f"half_step_mv = {half_step*1e3:.4f}",
              f"mode_term_mv = {mode_term*1e3:.4f}"]
@@ -201,10 +215,7 @@ def figures(d):
         lines.append(f"ready_cycles = {K_STOP - K_REL + 1}")
         lines.append("residual_mv = 1000")
         return lines
-    code_end = plan.get("code_end")
-    if not code_end or len(code_end) != 2:
-        raise meas.MeasureError("plan has no final code")
-    code = int(code_end[0])
+    code = final_code(plan)
     lines.append(f"code = {code}")
     lines.append(f"votes_disagreed = {votes_disagreed(wave, plan)}")
     lines.append(f"ready_cycles = {cycles}")
@@ -239,16 +250,11 @@ def moves_in_range(temp, vdd):
 
 
 def drift_figures(d, moves):
-    plan = meas.read_plan(os.path.join(d, "plan.txt"))
-    need = ["time", "v(clk)", "v(q)", "v(ready)"] + [f"v(ta{b})" for b in range(7)]
-    wave = meas.read_wave(os.path.join(d, "powerup"), need)
+    plan, wave = powerup(d)
     cycles = meas.ready_cycles(wave, plan)
     if cycles is None:
         return ["note: ready never rose; nothing is measured", "residual_drift_mv = 1000"]
-    code_end = plan.get("code_end")
-    if not code_end or len(code_end) != 2:
-        raise meas.MeasureError("plan has no final code")
-    lines = [f"code = {int(code_end[0])}", f"ready_cycles = {cycles}"]
+    lines = [f"code = {final_code(plan)}", f"ready_cycles = {cycles}"]
     worst = 0.0
     for tag, _, _ in [("trip_final", None, None)] + list(moves):
         v = plan.get(tag)
@@ -269,15 +275,13 @@ def drift_figures(d, moves):
 
 
 def end_figures(d, vref):
-    plan = meas.read_plan(os.path.join(d, "plan.txt"))
-    need = ["time", "v(clk)", "v(q)", "v(ready)"] + [f"v(ta{b})" for b in range(7)]
-    wave = meas.read_wave(os.path.join(d, "powerup"), need)
+    plan, wave = powerup(d)
     if meas.ready_cycles(wave, plan) is None:
         return ["note: ready never rose; nothing is measured", "residual_end_mv = 1000"]
-    code_end, fin = plan.get("code_end"), plan.get("trip_final")
-    if not code_end or len(code_end) != 2 or not fin or len(fin) != 2:
-        raise meas.MeasureError("plan has no final code or trip point")
-    lines = [f"reference_mv = {vref * 1e3:.4f}", f"code = {int(code_end[0])}"]
+    fin = plan.get("trip_final")
+    if not fin or len(fin) != 2:
+        raise meas.MeasureError("plan has no trip point")
+    lines = [f"reference_mv = {vref * 1e3:.4f}", f"code = {final_code(plan)}"]
     if fin[1] != 1:
         return lines + ["note: the trip point lies more than 5 mV from the reference",
                         "residual_end_mv = 5"]

@@ -86,7 +86,7 @@ installs what it uses and runs `make test`.
 ## Using the IP
 
 - Pins: `shutcal inp inn vcmp vcmn clk cal t6 t5 t4 t3 t2 t1 t0 q qb vdd vss`. q = 1 means
-  inp > inn at the rising clk edge; q is valid about 1.1 ns after the edge at the slow
+  inp > inn at the rising clk edge; q is valid about 1.25 ns after the edge at the slow
   corners and held until the next decision; capture it on the next rising edge.
 - Clock 250 MHz, 50% duty: clk high evaluates, clk low precharges.
 - Calibration: hold rst_n of shutcal_cal low at power-up and release it; the logic drives
