@@ -27,7 +27,13 @@ TEMP_RANGE, VDD_RANGE = (-20.0, 85.0), (1.08, 1.32)
 
 # modes and their calibration reference vcmp - vcmn: the ends are 1 mV inside
 # the 24 mV trim range
-MODES = {"": 0.0, "drift": 0.0, "end_pos": 0.023, "end_neg": -0.023}
+MODES = {"": 0.0, "end_pos": 0.023, "end_neg": -0.023}
+
+# where the plain calibration measures more than its residual: the trip points
+# at codes 64 and 65 for the model agreement row (slow), and the moves of the
+# recalibration rule for the recalibration_drift row (slow_cold)
+TRIP_CORNERS = ("slow",)
+DRIFT_CORNERS = ("slow_cold",)
 
 
 def env(name):
@@ -99,6 +105,17 @@ def move_block(tag, temp, vdd):
     return "\n".join(c) + "\n" + bisect_block(tag, "v_inp", "v_inn", -0.008, 0.008, 9)
 
 
+def readback_block(vdd):
+    """One more run under the override: the code on the trim lines at its end."""
+    c = ["setplot const", "let code_applied = -1", "tran $&bis_tstep $&bis_tstop",
+         "let rb_last = length(v(ta0)) - 1", "let rb = 0"]
+    for b in range(7):
+        c += [f"if v(ta{b})[rb_last] > {vdd / 2}", f"  let rb = rb + {1 << b}", "end"]
+    c += ["let const.code_applied = rb", "setplot const",
+          'echo "code_applied $&code_applied" >> plan.txt']
+    return "\n".join(c) + "\n"
+
+
 def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     """The control block: trip points, power-up calibration, residual, moves."""
     vcm = vdd / 2
@@ -144,8 +161,9 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     for b in range(7):
         c += ["let bit = cv - 2 * floor(cv / 2)", "let cv = floor(cv / 2)", "let lv = bit * vsup",
               f"alter v_c{b} pwl = [ 0 0 10e-12 $&lv 1 $&lv ]"]
-    # c. residual at the pins, normal mode
+    # c. residual at the pins, normal mode, and the code that the override applied
     c.append(bisect_block("trip_final", "v_inp", "v_inn", vref - 0.005, vref + 0.005, 8))
+    c.append(readback_block(vdd))
 
     # d. the frozen code after moves of temperature and supply
     for tag, temp, vmove in moves:
@@ -188,14 +206,19 @@ def powerup(d):
 
 
 def final_code(plan):
-    code_end = plan.get("code_end")
+    """The code found at power-up, which the override must have applied since."""
+    code_end, applied = plan.get("code_end"), plan.get("code_applied")
     if not code_end or len(code_end) != 2:
         raise meas.MeasureError("plan has no final code")
+    if not applied or len(applied) != 1:
+        raise meas.MeasureError("plan has no read-back of the code under the override")
+    if int(applied[0]) != int(code_end[0]):
+        raise meas.MeasureError(f"the override put code {int(applied[0])} on the trim lines, "
+                                f"not the found code {int(code_end[0])}")
     return int(code_end[0])
 
 
-def figures(d):
-    plan, wave = powerup(d)
+def trip_lines(plan):
     trips = {}
     for k in ("trip_norm_64", "trip_norm_65", "trip_cal_64"):
         v = plan.get(k)
@@ -206,14 +229,21 @@ def figures(d):
     # unit of the calibration shift, and no carry in between
     half_step = (trips["trip_norm_65"] - trips["trip_norm_64"]) / 2
     mode_term = trips["trip_cal_64"] - (trips["trip_norm_64"] - half_step)
-    lines = [f"raw_offset_mv = {trips['trip_norm_64']*1e3:.4f}",
-             f"half_step_mv = {half_step*1e3:.4f}",
-             f"mode_term_mv = {mode_term*1e3:.4f}"]
+    return [f"raw_offset_mv = {trips['trip_norm_64']*1e3:.4f}",
+            f"half_step_mv = {half_step*1e3:.4f}",
+            f"mode_term_mv = {mode_term*1e3:.4f}"]
+
+
+def figures(d, trips=True, moves=()):
+    plan, wave = powerup(d)
+    lines = trip_lines(plan) if trips else []
     cycles = meas.ready_cycles(wave, plan)
     if cycles is None:
         lines.append("note: ready never rose; the residual is not measured")
         lines.append(f"ready_cycles = {K_STOP - K_REL + 1}")
         lines.append("residual_mv = 1000")
+        if moves:
+            lines.append("residual_drift_mv = 1000")
         return lines
     code = final_code(plan)
     lines.append(f"code = {code}")
@@ -226,9 +256,11 @@ def figures(d):
         lines.append("note: the residual lies outside +-5 mV")
         lines.append(f"residual_signed_mv = {'+' if fin[0] > 0 else '-'}5")
         lines.append("residual_mv = 5")
-        return lines
-    lines.append(f"residual_signed_mv = {fin[0]*1e3:.4f}")
-    lines.append(f"residual_mv = {abs(fin[0])*1e3:.4f}")
+    else:
+        lines.append(f"residual_signed_mv = {fin[0]*1e3:.4f}")
+        lines.append(f"residual_mv = {abs(fin[0])*1e3:.4f}")
+    if moves:
+        lines += move_lines(plan, moves)
     return lines
 
 
@@ -249,27 +281,21 @@ def moves_in_range(temp, vdd):
     return moves
 
 
-def drift_figures(d, moves):
-    plan, wave = powerup(d)
-    cycles = meas.ready_cycles(wave, plan)
-    if cycles is None:
-        return ["note: ready never rose; nothing is measured", "residual_drift_mv = 1000"]
-    lines = [f"code = {final_code(plan)}", f"ready_cycles = {cycles}"]
-    worst = 0.0
-    for tag, _, _ in [("trip_final", None, None)] + list(moves):
+def move_lines(plan, moves):
+    """The trip point after each move, and the worst magnitude over the moves."""
+    if not moves:
+        raise meas.MeasureError("no move of temperature or supply lies in the operating range")
+    lines, worst = [], 0.0
+    for tag, _, _ in moves:
         v = plan.get(tag)
         if not v or len(v) != 2:
             raise meas.MeasureError(f"plan has no {tag}")
-        name = "residual" if tag == "trip_final" else tag
         if v[1] != 1:
-            lines.append(f"note: {name} lies outside its bisection bracket")
+            lines.append(f"note: {tag} lies outside its bisection bracket")
             worst = max(worst, 8e-3)
             continue
-        lines.append(f"{name}_signed_mv = {v[0] * 1e3:.4f}")
-        if tag != "trip_final":
-            worst = max(worst, abs(v[0]))
-    if not moves:
-        raise meas.MeasureError("no move of temperature or supply lies in the operating range")
+        lines.append(f"{tag}_signed_mv = {v[0] * 1e3:.4f}")
+        worst = max(worst, abs(v[0]))
     lines.append(f"residual_drift_mv = {worst * 1e3:.4f}")
     return lines
 
@@ -295,7 +321,9 @@ def main():
     mode = sys.argv[1] if len(sys.argv) == 2 else ""
     if mode not in MODES or len(sys.argv) > 2:
         raise SystemExit(f"calibrate: unknown mode {' '.join(sys.argv[1:])}")
-    drift, vref = mode == "drift", MODES[mode]
+    vref, corner = MODES[mode], env("SIGNOFF_CORNER")
+    trips = mode == "" and corner in TRIP_CORNERS
+    drift = mode == "" and corner in DRIFT_CORNERS
     seed_s = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed_s) if seed_s.strip() else 0
     # 1. noise estimate at this corner
@@ -309,18 +337,16 @@ def main():
     noise = np.concatenate((noise, np.zeros(1)))      # stops at ready
     moves = moves_in_range(float(env("SIGNOFF_TEMP")), vdd) if drift else []
     deck = deck_text(os.path.join(HERE, "calibrate_session.sp"), "shutcal calibrate session",
-                     header, netlist) + session_control(vdd, noise, trips=not (drift or vref),
+                     header, netlist) + session_control(vdd, noise, trips=trips,
                                                         moves=moves, vref=vref)
     run_ngspice(deck, d, "session")
     with open(os.path.join(d, "noise_seq.txt"), "w") as f:
         f.write("noise_v\n" + "\n".join(f"{x:.6e}" for x in noise) + "\n")
     try:
-        if drift:
-            lines = drift_figures(d, moves)
-        elif vref:
+        if vref:
             lines = end_figures(d, vref)
         else:
-            lines = figures(d)
+            lines = figures(d, trips=trips, moves=moves)
     except meas.MeasureError as e:
         raise SystemExit(f"calibrate: {e}")
     print(f"seed = {seed}")

@@ -6,8 +6,9 @@ shutcal design review record
 ============================
 
 The table holds every failing case found in the review of the plan (R), in this
-project's own runs (T), in the second review of the plan (S) and in the review of
-the first circuit (C). Severity is high where a binding row fails or can fail
+project's own runs (T), in the second review of the plan (S), in the review of
+the first circuit (C) and in the review of the plan to stop stage 1 after the
+decision (P, notes/plan-stage1-stop.md). Severity is high where a binding row fails or can fail
 unseen, medium where a margin or a measurement is wrong, and low where only the
 record is affected. Figures are from schematic runs of `signoff sim` on the
 committed cells at the row's corner, unless the line names another run.
@@ -100,7 +101,7 @@ committed cells at the row's corner, unless the line names another run.
      - A code frozen at power-up drifts as temperature and supply move.
      - high
      - The datasheet's recalibration rule (7 K, 12 mV).
-     - drift bench, row recalibration_drift at slow_cold, 10 samples
+     - calibrate bench at slow_cold, row recalibration_drift, 10 samples
        (notes/recalibration-drift.md).
    * - C1
      - 3 fF more on dip and din takes the range at slow_cold below 24 mV.
@@ -155,3 +156,57 @@ committed cells at the row's corner, unless the line names another run.
        range (notes/range-end-calibration.md).
      - rows range_end_pos and range_end_neg at slow_cold: codes 106 and 22,
        residuals 0.10 and 0.53 mV.
+   * - P1
+     - The stop costs more energy than it saves at +-1 mV: nd crosses vdd/2 117 ps
+       (typ) and 259 ps (slow_cold) after the decision, and the series switch's gate
+       (16.6 fC a cycle for 10 um), the detector gates, the nd precharge and the nd
+       wire together cost about 40 fJ against at most 46 fJ saved. Reviewer's decks,
+       ideal trim capacitors: 232.3 fJ now, 270.4 fJ with a footed detector.
+     - high
+     - Not built. A revised plan gates the tail's own gate (ck and not done) with no
+       series device, and shows an extracted energy estimate under 300 fJ before a
+       cell changes. The project's own try of the plan (notes/energy-attempts.md,
+       attempt 4) gave 298.8 fJ against 317.3 fJ at typ, schematic: the trim units'
+       gate capacitance lies mostly above the stop level.
+     - energy at typ at +-1, 10 and 100 mV, extracted, with the detector's and the
+       clock driver's charge apart.
+   * - P2
+     - Detector crowbar in the reset phase: the nd precharge PMOS fights the detector
+       NMOS of the winning output for about 350 ps after ck falls (57 fJ a decision
+       at typ in the reviewer's decks).
+     - high
+     - Not built (P1). A detector pull-down needs a footer on ck, as a domino stage.
+     - energy at typ with the detector branch current across the falling edge of ck.
+   * - P3
+     - The detector trips on the common-mode rise of op and on: at fast_hot near the
+       trip point nd falls 150 ps before the decision and dip/din freeze mid-way; the
+       latch stage's offset is then 11% less attenuated.
+     - medium
+     - Not built (P1). A detector of the difference of op and on (op and not on, on
+       and not op).
+     - overdrive 0 to 10 mV at the three corners, nd crossing against the decision.
+   * - P4
+     - The detector's gates on op and on slow the decision: +11% at slow_cold, 1 mV,
+       in the reviewer's decks; the plan counted only the tail current.
+     - medium
+     - Not built (P1). Small, equal detector gates.
+     - delay_1mv at slow_cold and slow, extracted.
+   * - P5
+     - A full-swing nd line in the 10 um column couples into dip and din: 1 fF of
+       unequal coupling refers to about 4 mV at the input where nd falls before the
+       decision.
+     - medium
+     - Not built (P1). nd on the axis with shields, or the detector beside the tail.
+     - extracted run at fast_hot, 0.1 mV, with nd's coupling to dip and din.
+   * - P6
+     - Static path through the winning reset device after the stop: 4.9 uA at fast_hot,
+       100 mV, about 10 fJ; none at typ.
+     - low
+     - None needed: energy is held at typ.
+     - energy bench at fast_hot, recorded.
+   * - P7
+     - History through the stopped levels of dip and din: 1.1 to 4.6 uV in the
+       reviewer's decks (ideal trim capacitors).
+     - low
+     - None needed for this path.
+     - history at slow_cold, typ and fast_hot with the drawn trim array.

@@ -364,6 +364,43 @@ def test_votes_unresolved_fails():
         cal.votes_disagreed(wave, plan)
 
 
+# ---- calibrate: the found code under the override ----
+
+def test_final_code_needs_the_override_to_apply_it():
+    assert cal.final_code({"code_end": [59, 1.32], "code_applied": [59]}) == 59
+    # the 5 mV residual of a sample whose raw offset is 5.2 mV, if code 64 stayed on
+    with pytest.raises(m.MeasureError):
+        cal.final_code({"code_end": [59, 1.32], "code_applied": [64]})
+    with pytest.raises(m.MeasureError):
+        cal.final_code({"code_end": [59, 1.32]})
+    with pytest.raises(m.MeasureError):
+        cal.final_code({"code_applied": [59]})
+
+
+# ---- calibrate: moves of the recalibration rule ----
+
+MOVES = [("move_tp7_v0", 7.0, 1.08), ("move_t0_vp12", -20.0, 1.092)]
+
+
+def test_move_lines_worst_in_both_orders():
+    for a, b in ((0.3e-3, -0.9e-3), (-0.9e-3, 0.3e-3)):
+        plan = {"move_tp7_v0": [a, 1], "move_t0_vp12": [b, 1]}
+        lines = cal.move_lines(plan, MOVES)
+        assert lines[-1] == "residual_drift_mv = 0.9000"
+
+
+def test_move_outside_bracket_fails_the_row():
+    plan = {"move_tp7_v0": [0.1e-3, 1], "move_t0_vp12": [0.0, 0]}
+    assert float(cal.move_lines(plan, MOVES)[-1].split("=")[1]) > 1.5
+
+
+def test_move_missing_or_no_moves_fails():
+    with pytest.raises(m.MeasureError):
+        cal.move_lines({"move_tp7_v0": [0.1e-3, 1]}, MOVES)
+    with pytest.raises(m.MeasureError):
+        cal.move_lines({}, [])
+
+
 # ---- carry bench ----
 
 def carry_plan(d, steps_mv, ok=(1, 1, 1)):

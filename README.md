@@ -94,7 +94,7 @@ installs what it uses and runs `make test`.
   frozen. vcmp and vcmn are the column's common-mode reference (tie them together).
 - Recalibrate, by a low pulse on rst_n, whenever the die temperature has moved by more
   than 7 K or the supply by more than 12 mV since the last calibration: the trim step
-  follows the input pair's I/gm, which rises with both (notes/trim-drift.md). The drift
+  follows the input pair's I/gm, which rises with both (notes/trim-drift.md). The calibrate
   bench holds the residual after such a move, with the code frozen, to 1.5 mV at slow_cold
   over the residual row's samples (row recalibration_drift, notes/recalibration-drift.md).
 

@@ -8,21 +8,26 @@ set. It exits non-zero when a simulation or a measurement fails.
    noise estimate from .noise. It is its own ngspice run, since the noise does not depend
    on the sample's mismatch to first order.
 2. One ngspice session on benches/calibrate_session.sp for the sample:
-   1. With the wrapper's override, V_trip(64) at the pins in normal mode (raw_offset_mv),
-      V_trip(65) (the half step, bit 0 alone) and V_trip(64) in calibration mode with the
-      input on vcmp - vcmn. mode_term_mv = V_trip_cal(64) - (V_trip(64) - half step) is
-      the part of the mode difference that is not the designed -1/2 step.
+   1. At slow only (the corner of the model agreement row), with the wrapper's override,
+      V_trip(64) at the pins in normal mode (raw_offset_mv), V_trip(65) (the half step,
+      bit 0 alone) and V_trip(64) in calibration mode with the input on vcmp - vcmn.
+      mode_term_mv = V_trip_cal(64) - (V_trip(64) - half step) is the part of the mode
+      difference that is not the designed -1/2 step.
    2. From a supply ramp (latches and logic as ngspice finds them) reset is released and
       the logic calibrates with the transistors deciding, while a seeded PWL of sigma_n
       drives vcmp - vcmn, one value a period, changing in the reset phase. The run stops
       at the edge that raises ready.
    3. The code that the logic found is frozen by the override, and the residual is found
-      at the pins in normal mode by bisection to 0.04 mV.
+      at the pins in normal mode by bisection to 0.04 mV. One more run under the override
+      reads the code back from the trim lines; a code other than the one found fails the
+      sample.
+   4. At slow_cold only (the corner of the recalibration_drift row), the trip point again
+      after each move of temperature and supply that the recalibration rule allows
+      (notes/recalibration-drift.md).
 
 It prints residual_mv (magnitude), residual_signed_mv, ready_cycles, code,
-votes_disagreed, raw_offset_mv, mode_term_mv and sigma_n_mv.
+votes_disagreed and sigma_n_mv; raw_offset_mv, half_step_mv and mode_term_mv at slow;
+residual_drift_mv at slow_cold.
 
-The modes `drift`, `end_pos` and `end_neg` skip step 2.1. `drift` adds the moves of
-temperature and supply after step 2.3 (notes/recalibration-drift.md); `end_pos` and
-`end_neg` calibrate against a reference of +23 or -23 mV and print the residual against
-it (notes/range-end-calibration.md).
+The modes `end_pos` and `end_neg` skip steps 2.1 and 2.4, calibrate against a reference
+of +23 or -23 mV and print the residual against it (notes/range-end-calibration.md).

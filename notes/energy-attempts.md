@@ -30,6 +30,21 @@ devices (xm5/xm6) stay on while dip and din stop above their threshold and pull 
 the regenerated output, which eats the saving. An exploration only, not built and not
 reviewed.
 
+**Attempt 4: stop stage 1 once the latch stage has decided (exploration).** The plan in
+notes/plan-stage1-stop.md, tried on a copy of the energy deck at typ (schematic, committed
+sizes, 5 fF estimate a node, build/lead/stop, 2026-12-25): node nd precharged by a
+0.3/0.13 um PMOS on ck and pulled low by two 0.5/0.13 um NMOS on op and on, and an NMOS of
+width W on nd in series under the clocked tail. W = 2 um gave 298.8 fJ against 317.3 fJ
+without; W = 1 um 304.2 fJ; W = 4 um 309.0 fJ. With W = 2 um dip and din stop at 0.375 V
+instead of 0 V, nd falls 100 ps after the decision, and the decision comes 116 ps later
+than without (0.82 against 0.70 ns after the clk edge), because the series device lowers
+the tail current. The supply energy of the reset phase falls by only 25 fJ, not the 57 fJ
+that 2 C vdd dV gives for 64 fF: most of each node's capacitance is the trim units' gate
+capacitance, which is in inversion only above about 0.4 V, so little of the node's charge
+lies below the stop. The stop saves more on the wiring, which is linear (about 0.45 fJ a fF
+of node capacitance). Not built: the design review of the plan is recorded in
+doc/design_review.rst.
+
 **Where it stands.** The committed sizes (evaluation 19) give 347.8 fJ with the
 allowance. The drawn core puts 22.6 fF of wiring on each node (notes/layout-dip-wiring-load.md),
 so the extracted figure will be higher still. The room has to come from the fixed
