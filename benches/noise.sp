@@ -69,5 +69,13 @@ save all
 noise v(nout) v_nd dec 20 1k $&fstop
 setplot noise1
 wrdata density onoise_spectrum inoise_spectrum
+
+* pair current at the frozen operating point, for I/gm
+setplot const
+let ipair = 0
+op
+let const.ipair = abs(v_sdip#branch)
+setplot const
+echo "ipair $&ipair" >> plan.txt
 .endc
 .end

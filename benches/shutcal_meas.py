@@ -521,8 +521,14 @@ def noise_figures(d):
     f, out, inp = read_density(os.path.join(d, "density"))
     gain = low_frequency_gain(f, out, inp)
     sigma = window_noise(f, out, gain, t_int)
+    ipair = plan_value(plan, "ipair")
+    if not ipair > 0:
+        raise MeasureError(f"pair current {ipair} A is not positive")
+    # the low-frequency gain is the pair's gm: nout is the drain current difference
     return [f"integration_ns = {t_int*1e9:.4f}",
             f"gain_lf_us = {gain*1e6:.2f}",
+            f"pair_current_ua = {ipair*1e6:.3f}",
+            f"pair_i_over_gm_mv = {ipair/gain*1e3:.3f}",
             f"out_density_1ghz_pa = {np.interp(1e9, f, out)*1e12:.3f}",
             f"sweep_stop_ghz = {f[-1]*1e-9:.1f}",
             f"noise_mv = {sigma*1e3:.4f}"]

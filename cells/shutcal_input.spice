@@ -7,7 +7,8 @@
 * (notes/core-offset-area.md). Junction areas from w and ng (the kit's as=0 rule).
 .subckt shutcal_input xp xn dip din ck vdd vss
 
-* input pair: W*L 2.35 um2 a device, weak-to-moderate inversion at every corner
+* input pair: W*L 2.35 um2 a device; moderate inversion, I/gm 63 to 120 mV over the
+* corners (noise bench, pair_i_over_gm_mv)
 xm1 dip xp tail vss sg13_lv_nmos w=8.4u   l=0.28u ng=6
 xm2 din xn tail vss sg13_lv_nmos w=8.4u   l=0.28u ng=6
 

@@ -63,8 +63,11 @@ committed cells at the row's corner, unless the line names another run.
    * - R8
      - Trim gain spreads with the pair's I/gm across corners.
      - high
-     - Pair in weak-to-moderate inversion with a current-limiting tail.
-     - trim rows at every corner; the I/gm bench line is open (signoff/pending).
+     - A current-limiting tail. The pair is in moderate inversion, not weak: I/gm is
+       62.6 mV at slow_cold, 84.1 at slow, 92.5 at typ, 101.6 at fast and 120.3 at
+       fast_hot, so the trim step spreads about 1.9 times over the corners.
+     - trim rows at every corner; the noise bench prints pair_i_over_gm_mv at every
+       corner (`signoff sim signoff/shutcal.toml noise`, schematic, 2026-12-25).
    * - R9
      - The 10 % overlap rule inflated the trim unit and the energy.
      - medium

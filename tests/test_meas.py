@@ -249,7 +249,7 @@ def noise_case(d, t_int, **density):
     fall = np.where(t < 1e-9, VDD, VDD - 0.48 / t_int * (t - 1e-9))
     write_wave(os.path.join(d, "integ"), {"time": t, "v(x_dut.ck)": ck,
                                           "v(x_dut.dip)": fall, "v(x_dut.din)": fall})
-    write_plan(d, vdd=VDD, tper=TPER, tclk0=1e-9)
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=1e-9, ipair=40e-6)
     one_pole_density(os.path.join(d, "density"), **density)
 
 
@@ -267,6 +267,19 @@ def test_noise_white_output_known_answer_at_two_stops(tmp_path):
         assert figure(lines, "noise_mv") == pytest.approx(known * 1e3, rel=0.02)
         assert figure(lines, "integration_ns") == pytest.approx(0.26, abs=0.005)
         assert figure(lines, "gain_lf_us") == pytest.approx(1000, rel=1e-3)
+        # I/gm = 40 uA / 1 mS
+        assert figure(lines, "pair_i_over_gm_mv") == pytest.approx(40, rel=1e-3)
+
+
+def test_noise_without_pair_current_fails(tmp_path):
+    d = str(tmp_path)
+    noise_case(d, 0.26e-9, s0=8e-12, g0=1e-3, f_pole=1e9, f_stop=20e9)
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=1e-9)
+    with pytest.raises(m.MeasureError):
+        m.noise_figures(d)
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=1e-9, ipair=0.0)
+    with pytest.raises(m.MeasureError):
+        m.noise_figures(d)
 
 
 def test_window_noise_scales_with_window_and_gain():

@@ -12,8 +12,8 @@ T(96) = V_trip(96) - V_trip(64):
 | 27 C | 1.08 V | 19.59 mV (-10.4 %) |
 | 27 C | 1.32 V | 24.90 mV (+13.9 %) |
 
-**Cause.** The trim step scales with the pair's I/gm (weak-to-moderate inversion: n UT times
-a factor that grows with the current), so a correction of 22 mV set at 27 C grows by about
+**Cause.** The trim step scales with the pair's I/gm (moderate inversion: n UT times a factor
+that grows with the current; I/gm is 63 to 120 mV over the corners, noise bench), so a correction of 22 mV set at 27 C grows by about
 0.18 %/K and by about 1 % for each 10 mV of supply. The threshold mismatch it cancels has no
 such dependence, so a code frozen at power-up leaves a residual of about 2.3 mV after a
 warm-up from 27 C to 85 C. Every calibrate and function run calibrates and measures at one
