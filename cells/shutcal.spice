@@ -5,7 +5,7 @@
 *   shutcal_input    integrating input stage
 *   shutcal_trim     7-bit switched-MOS-capacitor trim array on dip/din
 *   shutcal_latch    latch stage
-*   shutcal_srlatch  NOR output latch: q = 1 means inp > inn
+*   shutcal_srlatch  output latch (inverters, NAND SR latch): q = 1 means inp > inn
 * Pins: cal = 1 calibrates (inputs off, xp/xn on vcmp/vcmn, -1/2 step);
 * t6..t0 is the offset-binary trim code (64 = midscale + 1/2 step).
 *

@@ -7,8 +7,9 @@ shutcal design review record
 
 The table holds every failing case found in the review of the plan (R), in this
 project's own runs (T), in the second review of the plan (S), in the review of
-the first circuit (C) and in the review of the plan to stop stage 1 after the
-decision (P, notes/plan-stage1-stop.md). Severity is high where a binding row fails or can fail
+the first circuit (C), in the review of the plan to stop stage 1 after the
+decision (P, notes/plan-stage1-stop.md) and in the review of the plan to buffer
+the output latch (Q, notes/plan-srlatch-buffered.md). Severity is high where a binding row fails or can fail
 unseen, medium where a margin or a measurement is wrong, and low where only the
 record is affected. Figures are from schematic runs of `signoff sim` on the
 committed cells at the row's corner, unless the line names another run.
@@ -213,3 +214,54 @@ committed cells at the row's corner, unless the line names another run.
      - low
      - None needed for this path.
      - history at slow_cold, typ and fast_hot with the drawn trim array.
+   * - Q1
+     - After power-up or reset the NAND latch has no defined state (q and qb near
+       vdd/2 at the operating point in the reviewer's decks), so the first capture of
+       the flip-flop is arbitrary.
+     - medium
+     - None needed: the comparator decides at every clk edge from the first, and the
+       logic counts votes from edge w+3 of each bit, at least three decisions after
+       the release of reset (R5). The NOR latch had no defined start either.
+     - function and calibrate benches from the operating point, no .ic, every corner.
+   * - Q2
+     - q falls three gates after on rises (on, onb, qb, q) where the NOR latch took
+       one: +172 ps on that edge at slow_cold in the reviewer's decks.
+     - medium
+     - The delay bench measures both edges of q and reports the worse: 1.231 ns at slow
+       with the built sizes, 1.233 ns with the NOR latch (notes/srlatch-history.md).
+     - delay_1mv at every corner.
+   * - Q3
+     - An undecided or exactly balanced decision leaves the NAND latch holding the
+       last one, a history path that the trip-point bench does not see.
+     - medium
+     - No fix: the nominal circuit is not balanced at any code (trip at code 64 is
+       +0.24 to +0.38 mV over the corners, delay bench), calibrate runs on mismatch
+       samples with injected noise, and a real input leaves no tie above about 1 uV.
+       q and qb carry equal estimated wire loads inside the IP; no dummy is added.
+     - calibrate and function at every corner.
+   * - Q4
+     - If op and on rise together past the inverters' switching point, one output
+       glitches, and which one depends on the last decision.
+     - medium
+     - Shown not to occur: at fast_hot with +-1 mV about the trip point the lower of op
+       and on peaks at 0.416 V, against a switching point of about 0.69 V, and the
+       losing inverter's output stays above 1.24 V.
+     - energy deck at fast_hot with op, on, opb and onb saved (notes/srlatch-history.md).
+   * - Q5
+     - The inverters and the NAND latch cost energy (+4.7 fJ in the reviewer's decks).
+     - low
+     - Smaller devices than the reviewer assumed: 314.3 fJ at typ against 317.3 fJ with
+       the NOR latch (the energy row stays missed and on signoff/pending).
+     - energy at typ.
+   * - Q6
+     - The two inverters' threshold mismatch loads op and on unequally.
+     - low
+     - None needed: 0.1 to 0.2 mV at the input by the reviewer's estimate, static and
+       inside the trim range.
+     - raw_offset_sigma at typ, 30 samples.
+   * - Q7
+     - History on mismatch samples, after two unequal decisions and at the fast_hot
+       1.08 V crossing is not in the run list.
+     - low
+     - Not run yet: on signoff/pending (history_more).
+     - history bench on mismatch samples and at the crossing.

@@ -34,3 +34,8 @@ fast_hot, and no change to the trim, offset or noise rows.
 
 **Runs that decide it.** history at slow_cold, typ and fast_hot; delay_1mv at every corner;
 energy at typ; function at every corner and low_supply at 0.95 V; calibrate at typ.
+
+**Outcome.** The design review (doc/design_review.rst, cases Q1 to Q7) found no high-severity
+case and asked for the delay on both edges of q, the op/on common-mode peak against the
+inverters' switching point and a run list on mismatch samples. Built with smaller devices
+than planned (inverters 0.15/0.3 um, NAND devices 0.5 um): notes/srlatch-history.md.
