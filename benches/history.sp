@@ -32,7 +32,7 @@ v_ta6 ta6 0 {vdd}
 v_cala cala 0 0
 
 .option method=gear reltol=1e-4
-.save v(q) v(x_dut.dip) v(x_dut.din) v(x_dut.ck)
+.save v(q) v(x_dut.xco.dip) v(x_dut.xco.din) v(x_dut.ck)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -77,7 +77,7 @@ foreach first 0 1
   let hist_steps = 1
   source $ROOT/benches/history_bisect.ctl
   setplot $hist_plot
-  wrdata wave_after$first v(x_dut.ck) v(x_dut.dip) v(x_dut.din) v(q)
+  wrdata wave_after$first v(x_dut.ck) v(x_dut.xco.dip) v(x_dut.xco.din) v(q)
 end
 .endc
 .end

@@ -14,6 +14,10 @@ shutcal noise: input-referred noise of stage 1, an estimate from .noise
 * signal charge of 1 V, |G(0)| T (benches/shutcal_meas.py noise).
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc
+* the frozen copy of stage 1 is its schematic (its devices' noise); where the
+* core is simulated from its schematic, this repeats the same subcircuit and
+* ngspice keeps the first
+.include $ROOT/cells/shutcal_input.spice
 .param vstart={vdd} tramp=10p tper=4n tclk0=0.5n fstop=200G
 .csparam vsup={vdd} tper={tper} tclk0={tclk0} fstop={fstop}
 
@@ -52,7 +56,7 @@ h_p np   0  v_sdip 1
 h_n nout np v_sdin -1
 
 .option method=gear reltol=1e-4
-.save v(clk) v(x_dut.dip) v(x_dut.din) v(x_dut.ck)
+.save v(clk) v(x_dut.xco.dip) v(x_dut.xco.din) v(x_dut.ck)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -63,7 +67,7 @@ echo "tclk0 $&tclk0" >> plan.txt
 echo "fstop $&fstop" >> plan.txt
 let tstop = tclk0 + tper
 tran 5p $&tstop
-wrdata integ v(x_dut.ck) v(x_dut.dip) v(x_dut.din)
+wrdata integ v(x_dut.ck) v(x_dut.xco.dip) v(x_dut.xco.din)
 
 save all
 noise v(nout) v_nd dec 20 1k $&fstop

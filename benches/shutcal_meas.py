@@ -304,7 +304,7 @@ def read_column(path):
 def stage1_difference(wave, vdd, t_edge, tper, level=0.6):
     """dip - din when their mean first falls to level*vdd after t_edge."""
     t = wave["time"]
-    dip, din = wave["v(x_dut.dip)"], wave["v(x_dut.din)"]
+    dip, din = wave["v(x_dut.xco.dip)"], wave["v(x_dut.xco.din)"]
     win = (t >= t_edge) & (t <= t_edge + tper / 2)
     tw, cm = t[win], (dip[win] + din[win]) / 2
     x = crossings(tw, cm, level * vdd, rising=False)
@@ -339,7 +339,7 @@ def trim_figures(d):
         if tr[1] != 1:
             raise MeasureError(f"code {c}: the trip point lies outside the bisection bracket")
         trips[c] = tr[0]
-    need = ["time", "v(x_dut.dip)", "v(x_dut.din)"]
+    need = ["time", "v(x_dut.xco.dip)", "v(x_dut.xco.din)"]
     wa = read_wave(os.path.join(d, "sweep_-3e-3"), need)
     wb = read_wave(os.path.join(d, "sweep_3e-3"), need)
     la = read_column(os.path.join(d, "levels_-3e-3"))
@@ -411,7 +411,7 @@ def reset_end(wave, vdd, t_edge, tper):
     up = up[(up > t_edge - tper / 4) & (up < t_edge + tper / 2)]
     if len(up) == 0:
         raise MeasureError(f"no ck edge near {t_edge:g} s")
-    return float(np.interp(up[0], t, wave["v(x_dut.dip)"])), float(np.interp(up[0], t, wave["v(x_dut.din)"]))
+    return float(np.interp(up[0], t, wave["v(x_dut.xco.dip)"])), float(np.interp(up[0], t, wave["v(x_dut.xco.din)"]))
 
 
 def history_figures(d):
@@ -426,7 +426,7 @@ def history_figures(d):
             raise MeasureError(f"plan has no trip point after a decision of {first}")
         trips.append(tr)
     lines = []
-    need = ["time", "v(x_dut.ck)", "v(x_dut.dip)", "v(x_dut.din)"]
+    need = ["time", "v(x_dut.ck)", "v(x_dut.xco.dip)", "v(x_dut.xco.din)"]
     for first in (0, 1):
         wave = read_wave(os.path.join(d, f"wave_after{first}"), need)
         dip, din = reset_end(wave, vdd, tclk0 + tper, tper)
@@ -450,7 +450,7 @@ def integration_time(wave, vdd, level=0.6):
     ck_up = crossings(t, wave["v(x_dut.ck)"], vdd / 2, rising=True)
     if len(ck_up) == 0:
         raise MeasureError("ck never rose")
-    cm = (wave["v(x_dut.dip)"] + wave["v(x_dut.din)"]) / 2
+    cm = (wave["v(x_dut.xco.dip)"] + wave["v(x_dut.xco.din)"]) / 2
     fall = crossings(t, cm, level * vdd, rising=False)
     fall = fall[fall > ck_up[0]]
     if len(fall) == 0:
@@ -516,7 +516,7 @@ def read_density(path):
 def noise_figures(d):
     plan = read_plan(os.path.join(d, "plan.txt"))
     vdd = plan_value(plan, "vdd")
-    wave = read_wave(os.path.join(d, "integ"), ["time", "v(x_dut.ck)", "v(x_dut.dip)", "v(x_dut.din)"])
+    wave = read_wave(os.path.join(d, "integ"), ["time", "v(x_dut.ck)", "v(x_dut.xco.dip)", "v(x_dut.xco.din)"])
     t_int = integration_time(wave, vdd)
     f, out, inp = read_density(os.path.join(d, "density"))
     gain = low_frequency_gain(f, out, inp)

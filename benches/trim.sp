@@ -30,7 +30,7 @@ v_ta6 ta6 0 pwl(0 0 1 0)
 v_cala cala 0 0
 
 .option method=gear reltol=1e-4
-.save v(q) v(x_dut.dip) v(x_dut.din)
+.save v(q) v(x_dut.xco.dip) v(x_dut.xco.din)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -113,7 +113,7 @@ foreach lvl -3e-3 3e-3
   end
   source $ROOT/benches/step_input.ctl
   tran 10p $&tstop
-  wrdata sweep_$lvl v(x_dut.dip) v(x_dut.din)
+  wrdata sweep_$lvl v(x_dut.xco.dip) v(x_dut.xco.din)
   setplot const
   let k = 0
   echo "levels_$lvl" > levels_$lvl

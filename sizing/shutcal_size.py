@@ -432,7 +432,9 @@ class Evaluator:
         self.workers = setup["workers"]
 
     def command(self, job, cell_dir, out, samples, cores):
-        cmd = ["signoff", "sim", self.setup["config"], job["bench"],
+        # --schematic: the candidate's cells, not the drawn core's extraction; the
+        # allowance on dip and din stands in for the wiring
+        cmd = ["signoff", "sim", self.setup["config"], job["bench"], "--schematic",
                "-D", f"cell_dir={cell_dir}", "--out", out, "-j", str(cores)]
         if job.get("samples"):
             cmd += ["--samples", str(samples)]

@@ -224,7 +224,7 @@ def test_stage1_difference_at_level():
     # both fall from vdd at 1 V/ns after te, dip 10% faster
     dip = np.where(t < te, VDD, VDD - 1.1e9 * (t - te))
     din = np.where(t < te, VDD, VDD - 0.9e9 * (t - te))
-    w = {"time": t, "v(x_dut.dip)": dip, "v(x_dut.din)": din}
+    w = {"time": t, "v(x_dut.xco.dip)": dip, "v(x_dut.xco.din)": din}
     # mean falls at 1 V/ns: reaches 0.72 V 0.48 ns after te; dip - din = -0.2 * 0.48 = -0.096 V
     assert m.stage1_difference(w, VDD, te, TPER) == pytest.approx(-0.096, abs=1e-4)
 
@@ -248,7 +248,7 @@ def noise_case(d, t_int, **density):
     # the mean falls at 0.48 V / t_int: 0.6 vdd after t_int
     fall = np.where(t < 1e-9, VDD, VDD - 0.48 / t_int * (t - 1e-9))
     write_wave(os.path.join(d, "integ"), {"time": t, "v(x_dut.ck)": ck,
-                                          "v(x_dut.dip)": fall, "v(x_dut.din)": fall})
+                                          "v(x_dut.xco.dip)": fall, "v(x_dut.xco.din)": fall})
     write_plan(d, vdd=VDD, tper=TPER, tclk0=1e-9, ipair=40e-6)
     one_pole_density(os.path.join(d, "density"), **density)
 
@@ -345,7 +345,7 @@ def test_integration_time_known():
     t = np.linspace(0, 4e-9, 4001)
     ck = square(t, 1e-9, TPER)
     fall = np.where(t < 1e-9, VDD, VDD - 1e9 * (t - 1e-9))
-    w = {"time": t, "v(x_dut.ck)": ck, "v(x_dut.dip)": fall, "v(x_dut.din)": fall}
+    w = {"time": t, "v(x_dut.ck)": ck, "v(x_dut.xco.dip)": fall, "v(x_dut.xco.din)": fall}
     # 0.6 vdd = 0.72 V reached 0.48 ns after the ck edge
     assert m.integration_time(w, VDD) == pytest.approx(0.48e-9, abs=5e-12)
 
@@ -466,8 +466,8 @@ def history_wave(path, dip_end, din_end, ck_delay=0.2e-9):
     kick = np.where(t > edge - 10e-12, 0.01, 0.0)
     dip = np.where(t < edge - 0.3e-9, 0.5, dip_end) + kick
     din = np.where(t < edge - 0.3e-9, 0.5, din_end) + kick
-    write_wave(path, {"time": t, "v(x_dut.ck)": ck, "v(x_dut.dip)": dip,
-                      "v(x_dut.din)": din, "v(q)": np.zeros_like(t)})
+    write_wave(path, {"time": t, "v(x_dut.ck)": ck, "v(x_dut.xco.dip)": dip,
+                      "v(x_dut.xco.din)": din, "v(q)": np.zeros_like(t)})
 
 
 def history_case(d, after0, after1, ok=(1, 1)):

@@ -12,11 +12,12 @@ corner and on every mismatch sample.
 
 ```
         shutcal (cells/shutcal.spice)
- inp  --[series TG]--+ xp
- inn  --[series TG]--+ xn --> shutcal_input --dip/din--> shutcal_latch --op/on--> shutcal_srlatch --> q, qb
- vcmp --[shunt TG]---+   shutcal_tgsw      |  ^ck            ^ckb
- vcmn --[shunt TG]---+                     +-- shutcal_trim <-- t6..t0, cal
- cal  ---------------+
+                          +-- shutcal_core (drawn: layout/shutcal_core.tcl) --------+
+ inp  --[series TG]--+ xp |                                                         |
+ inn  --[series TG]--+ xn |-> shutcal_input --dip/din--> shutcal_latch --op/on-->   |--> shutcal_srlatch --> q, qb
+ vcmp --[shunt TG]---+    |    ^ck             |            ^ckb                    |
+ vcmn --[shunt TG]---+    |                    +-- shutcal_trim <-- t6..t0, cal     |
+ cal  ---------------+    +---------------------------------------------------------+
  clk  --> shutcal_clkdrv --> ck, ckb
 
  in the column (and the benches): q --> sg13g2_dfrbp_1 --> shutcal_cal (rtl/shutcal_cal.sv)

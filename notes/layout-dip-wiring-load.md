@@ -45,3 +45,14 @@ coupling; drive lines on Metal2 (with Metal4 jogs) and gate lines on Metal3 woul
 estimated 3 to 4 fF a node. Larger units (the trim writer's --length option) would raise the
 switched capacitance against the wiring; not tried. The rows that the specification calls
 extracted (signoff/pending: extracted_delay_1mv, extracted_energy) were not run.
+
+**With the committed sizes (sizer round 1, evaluation 19).** The benches now simulate the
+drawn core from its extraction (signoff/shutcal.toml's layout key for shutcal_core; the
+top instantiates shutcal_core and drops the 5 fF estimates on dip and din). The extraction
+carries 23.2 fF of wiring on dip and 23.3 fF on din. First runs on a worktree of commit
+60bfd54 with that change (NOR output latch), 2026-12-25, `signoff sim signoff/shutcal.toml
+BENCH --corner X`: trim range at slow_cold 25.71 mV above and 26.22 mV below code 64,
+largest step 0.71 mV; delay_1mv 1.490 ns at slow and 1.447 ns at slow_cold (1.233 ns on the
+schematic); energy 361.7 fJ at typ (317.3 fJ on the schematic). The range row is met on
+the extracted core with the precharge and tail sizes of the sizer; the wiring's cost now
+falls on energy (signoff/pending) and on the delay margin.
