@@ -16,7 +16,8 @@ xm2 din xn tail vss sg13_lv_nmos w=8.4u   l=0.28u ng=6
 xm0 tail ck vss vss  sg13_lv_nmos w=1.89u  l=0.3u  ng=1
 
 * precharge: must finish in the reset phase at slow_cold on the node with the
-* most trim capacitance, or it cancels part of the trim and leaves a history term
-xm3 dip ck vdd vdd   sg13_lv_pmos w=0.88u  l=0.13u ng=1
-xm4 din ck vdd vdd   sg13_lv_pmos w=0.88u  l=0.13u ng=1
+* most trim capacitance, or it cancels part of the trim and leaves a history term;
+* 1.2 um (sizer 0.88): the drawn core's wiring left 0.11 mV of history at slow_cold
+xm3 dip ck vdd vdd   sg13_lv_pmos w=1.2u   l=0.13u ng=1
+xm4 din ck vdd vdd   sg13_lv_pmos w=1.2u   l=0.13u ng=1
 .ends shutcal_input

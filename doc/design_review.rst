@@ -111,17 +111,16 @@ committed cells at the row's corner, unless the line names another run.
      - 3 fF more on dip and din takes the range at slow_cold below 24 mV.
      - high
      - Sized with 10 fF of allowance on each node (sizer round 1, evaluation 19:
-       28.2 mV at slow_cold with the allowance). Open: the drawn core puts 22.6 fF
-       on each node, and its extraction gave 10 mV with the first-cut sizes
-       (signoff/pending core_wiring).
-     - trim rows; sizing/size.log; trim bench on a copy with the core extracted
-       (notes/layout-dip-wiring-load.md).
+       28.2 mV at slow_cold with the allowance). The drawn core puts 23.2 fF on
+       each node; its extraction gives 25.7 and 26.2 mV at slow_cold with these
+       sizes (10 mV with the first-cut sizes).
+     - trim rows on the extracted core (notes/layout-dip-wiring-load.md).
    * - C2
      - 6.8 fF more on dip and din takes the energy over 300 fJ.
      - high
-     - Open after three recorded attempts (sizer, latch and clock levers,
-       dynamic-bias tail): 317 fJ on the schematic at the committed sizes, 348 fJ
-       with the allowance (notes/energy-attempts.md).
+     - Open after four recorded attempts (sizer, latch and clock levers,
+       dynamic-bias tail, a stop of stage 1 reviewed in P1 to P7): 359 to 361 fJ at
+       typ on the extracted core, 314 fJ on the schematic (notes/energy-attempts.md).
      - energy row; signoff/pending.
    * - C3
      - Trim mismatch modelled with shared draws; the carry steps are never held over
@@ -144,10 +143,12 @@ committed cells at the row's corner, unless the line names another run.
    * - C5
      - The trip point depends on the previous decision.
      - medium
-     - Precharge 0.88 um (was 0.4), strong enough to finish in the reset phase at
-       slow_cold (notes/trip-history.md).
-     - row history at slow_cold, typ and fast_hot: 0.043 mV at slow_cold
-       (was 0.57).
+     - Precharge 1.2 um (was 0.4, then 0.88 from the sizer), strong enough to finish
+       in the reset phase at slow_cold with the drawn core's wiring
+       (notes/trip-history.md); the rest of the term came from the output latch's
+       load on op and on (Q1 to Q7, notes/srlatch-history.md).
+     - row history at slow_cold, typ and fast_hot, extracted core: 0.020 mV at
+       slow_cold (0.113 with 0.88 um, 0.57 with 0.4 um).
    * - C6
      - The review table was not where the specification keeps it.
      - low

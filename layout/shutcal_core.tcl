@@ -9,7 +9,7 @@
 #                     type  w      l     fingers
 set size(pair)      {nmos  8.4    0.28  8}
 set size(tail)      {nmos  1.89   0.30  1}
-set size(pre)       {pmos  0.88   0.13  1}
+set size(pre)       {pmos  1.2    0.13  1}
 set size(lat_tail)  {pmos  1.42   0.13  2}
 set size(lat_p)     {pmos  1.4    0.18  1}
 set size(lat_n)     {nmos  0.7    0.18  1}

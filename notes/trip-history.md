@@ -45,3 +45,12 @@ the sizing. The row is missed at slow_cold with the 0.4 µm precharge. The +0.08
 left at typ and fast_hot with the 1.0 µm precharge sits within 0.02 mV of the limit.
 Runs: build/meas/hist_sc, hist_typ, hist_fast_hot, the same with _pre1u, hist_sc_origtrim
 and hist_fh_vpre.
+
+**On the extracted core.** With the benches on the drawn core's extraction (23.2 fF of
+wiring a node), the whole CI run of commit 187c027 (2026-12-26) gave 0.113 mV at slow_cold
+with the 0.88 um precharge: dip and din ended the reset phase 1.1 to 1.4 mV short of vdd,
+and dip - din was +0.21 mV after a 0 and -0.23 mV after a 1, the cause of C5 again. With
+1.2 um (cells/shutcal_input.spice and the layout's size table, core drc and lvs clean,
+width unchanged) the history bench gave 0.020 mV at slow_cold and 0.004 mV at typ and
+fast_hot, delay_1mv 1.481 ns at slow (1.475 ns with 0.88 um) and energy 361.2 fJ at typ
+(358.7 fJ), extracted core (`signoff sim` in a copy of the tree, 2026-12-26).
