@@ -27,40 +27,45 @@ corner and on every mismatch sample.
 ## Results
 
 Figures of the whole sign-off run on a clean clone of main (`.ci/run` with an empty HOME,
-commit b1d26a9, 2026-12-25, started 19:43 UTC; `signoff run signoff/shutcal.toml` and
-`signoff run signoff/core.toml`). "Schematic" means the hand-written SPICE of cells/ with the
-kit's models and mismatch and the top's estimated wire loads. The core is drawn and passes
-drc, lvs and its rows in signoff/core.toml, but the benches do not yet simulate its
-extraction (signoff/pending `core_wiring`), so no row below comes from an extracted layout,
-and the model is not built. The worst figure over the row's corners and samples is given.
+commit 70ca01c, 2026-12-26, started 01:36 UTC; `signoff run signoff/shutcal.toml` and
+`signoff run signoff/core.toml`). The transistor rows simulate the drawn core
+(layout/shutcal_core.tcl, `make layout`) from its Magic extraction with wiring capacitance,
+and the blocks outside it (input switches, clock driver, output latch) from the hand-written
+SPICE of cells/ with the top's estimated wire loads: "extracted core" below. Mismatch is the
+kit's, on the devices of both. The model is not built. The worst figure over the row's
+corners and samples is given.
 
 | row | limit | figure (worst) | where | met | from |
 |---|---|---|---|---|---|
-| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.233 ns | slow (0.54 at fast) | on the schematic; extracted open | schematic |
-| energy per decision at 250 MHz | at most 300 fJ | 317.3 fJ | typ | no (signoff/pending, notes/energy-attempts.md) | schematic |
-| raw_offset_sigma | at most 8 mV | 7.33 mV | typ, 1.08 V, 30 samples | yes | schematic |
-| trim_range_pos | at least 24 mV | 34.57 mV | slow_cold | yes | schematic |
-| trim_range_neg | at least 24 mV | 35.08 mV | slow_cold | yes | schematic |
-| trim_step | at most 1.5 mV | 1.225 mV | fast_hot | yes | schematic |
-| residual | at most 1.5 mV | 0.762 mV | fast_hot, 10 samples at each of 5 corners | yes | schematic, logic acting |
-| ready | at most 80 cycles | 50 cycles | every sample and corner | yes | schematic, logic acting |
-| function_typ, function | 0 wrong decisions | 0 | every corner | yes | schematic, logic acting |
+| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.481 ns | slow | yes | extracted core |
+| energy per decision at 250 MHz | at most 300 fJ | 361.2 fJ | typ | no (signoff/pending) | extracted core |
+| raw_offset_sigma | at most 8 mV | 5.41 mV | typ, 1.08 V, 30 samples | yes | extracted core |
+| trim_range_pos | at least 24 mV | 25.82 mV | slow_cold | yes | extracted core |
+| trim_range_neg | at least 24 mV | 26.37 mV | slow_cold | yes | extracted core |
+| trim_step | at most 1.5 mV | 0.905 mV | fast_hot | yes | extracted core |
+| residual | at most 1.5 mV | 0.488 mV | typ sample 3, 10 samples at each of 5 corners | yes | extracted core, logic acting |
+| ready | at most 80 cycles | 50 cycles | every sample and corner | yes | extracted core, logic acting |
+| function_typ, function | 0 wrong decisions | 0 | every corner | yes | extracted core, logic acting |
 | yield, yield_samples, model_agreement | | not measured | slow | no: the model is not built | model |
 | logic_bench, logic_reset | | not measured | | no: not built | logic |
 | flow_setup_slack, flow_hold_slack, flow_violations | | not measured | | no: the flow is not built | routed logic |
-| noise (stretch) | at most 0.5 mV rms | 0.279 mV rms | slow | yes (an estimate from .noise) | schematic |
-| low_supply (stretch) | 0 wrong decisions at 0.95 V | 0 | typ, 0.95 V | yes | schematic, logic acting |
+| noise (stretch) | at most 0.5 mV rms | 0.260 mV rms | fast_hot | yes (an estimate from .noise) | extracted core |
+| low_supply (stretch) | 0 wrong decisions at 0.95 V | 0 | typ, 0.95 V | yes | extracted core, logic acting |
 | tgsw_ron (project row) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic |
-| trim_carry_step (project row) | at most 1.5 mV | 0.859 mV | fast_hot, 10 samples | yes | schematic |
-| history (project row) | at most 0.1 mV | 0.121 mV | fast_hot (0.043 slow_cold, 0.106 typ) | no (signoff/pending) | schematic |
-| recalibration_drift (project row) | at most 1.5 mV | 0.578 mV | slow_cold, 10 samples | yes | schematic, logic acting |
-| range_end_pos, range_end_neg (project rows) | at most 1.5 mV | 0.098, 0.527 mV (codes 106, 22) | slow_cold | yes | schematic, logic acting |
+| trim_carry_step (project row) | at most 1.5 mV | 0.641 mV | fast_hot sample 8, 10 samples | yes | extracted core |
+| history (project row) | at most 0.1 mV | 0.019 mV | 0.004 fast_hot, 0.019 slow_cold, 0.004 typ | yes | extracted core |
+| recalibration_drift (project row) | at most 1.5 mV | 0.516 mV | slow_cold sample 1, 10 samples | yes | extracted core, logic acting |
+| range_end_pos, range_end_neg (project rows) | at most 1.5 mV | 0.254, 0.019 mV (codes 121, 8) | slow_cold | yes | extracted core, logic acting |
 | core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout |
-| latchup_tie_distance, wide_metal_spacing | at most 20 um, none | 12.4 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
+| latchup_tie_distance, wide_metal_spacing | at most 20 um, none | 12.79 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
 
-Per-corner figures: build/signoff/shutcal/spec/table.md and values.csv of a run. The verdict
-of that run is SIGNOFF OPEN: every row that is not met is on signoff/pending, which also
-lists every part not yet built; only SIGNOFF PASS is signed off.
+Per-corner figures: build/signoff/shutcal/spec/table.md and values.csv of a run. That run
+ended SIGNOFF FAIL on one row, range_end_neg, whose figure of 0.0195 mV (one bisection step)
+signoff took for a figure printed without its unit's prefix; the end benches now list it as
+printed (signoff/shutcal.toml), and `signoff sim signoff/shutcal.toml end_neg --corner
+slow_cold` on the same commit here gave 0.0586 mV, met. The two runs differ by two bisection
+steps on the same netlists (signoff/pending run_to_run). Every other row not met is on
+signoff/pending, which also lists every part not yet built; only SIGNOFF PASS is signed off.
 
 ## Sign-off
 
@@ -87,7 +92,7 @@ installs what it uses and runs `make test`.
 ## Using the IP
 
 - Pins: `shutcal inp inn vcmp vcmn clk cal t6 t5 t4 t3 t2 t1 t0 q qb vdd vss`. q = 1 means
-  inp > inn at the rising clk edge; q is valid about 1.25 ns after the edge at the slow
+  inp > inn at the rising clk edge; q is valid about 1.5 ns after the edge at the slow
   corners and held until the next decision; capture it on the next rising edge.
 - Clock 250 MHz, 50% duty: clk high evaluates, clk low precharges.
 - Calibration: hold rst_n of shutcal_cal low at power-up and release it; the logic drives

@@ -45,3 +45,17 @@ The drift row was cut to slow_cold alone to save about 50 CPU-minutes. What woul
 run back under 45 minutes is open: fewer bisection steps where the row's resolution allows,
 or a trim netlist whose per-instance fixed capacitance the extraction confirms so that the
 array can be grouped again without sharing mismatch draws.
+
+**After the calibrate cuts, with the extracted core (2026-12-26).** The calibrate bench now
+measures the trip points at codes 64 and 65 only at slow (the model agreement row's corner)
+and the moves of the recalibration rule inside its slow_cold samples, in place of the
+separate drift bench (notes/calibrate-bench.md); one transient more a sample reads back the
+overridden code. `.ci/run` on a clean clone of commit 187c027 with an empty HOME, from 00:11:43
+to 01:16:07 UTC (3864 s, 64 min), alone on the 8 cores: the spec rows of signoff/shutcal.toml
+took 3555 s against 4313 s before, and the planted fault 285 s (it remakes the layout). That
+run ended SIGNOFF FAIL on the history row at slow_cold (notes/trip-history.md). Still over the
+45-minute ceiling; the calibrate bench's 50 power-up transients and the carry bench's
+bisections are what is left to cut.
+The run of commit 70ca01c (precharge 1.2 um), from 01:36:07 to 02:36:42 UTC (3635 s, 61 min):
+spec rows 3353 s, planted fault 257 s; SIGNOFF FAIL on range_end_neg's unit check only
+(README, Results).
