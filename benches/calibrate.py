@@ -105,12 +105,18 @@ def move_block(tag, temp, vdd):
     return "\n".join(c) + "\n" + bisect_block(tag, "v_inp", "v_inn", -0.008, 0.008, 9)
 
 
+def read_code(var, vdd):
+    """Control lines: the code on the trim lines at the last point, into var."""
+    c = ["let last = length(v(ta0)) - 1", f"let {var} = 0"]
+    for b in range(7):
+        c += [f"if v(ta{b})[last] > {vdd / 2}", f"  let {var} = {var} + {1 << b}", "end"]
+    return c
+
+
 def readback_block(vdd):
     """One more run under the override: the code on the trim lines at its end."""
-    c = ["setplot const", "let code_applied = -1", "tran $&bis_tstep $&bis_tstop",
-         "let rb_last = length(v(ta0)) - 1", "let rb = 0"]
-    for b in range(7):
-        c += [f"if v(ta{b})[rb_last] > {vdd / 2}", f"  let rb = rb + {1 << b}", "end"]
+    c = ["setplot const", "let code_applied = -1", "tran $&bis_tstep $&bis_tstop"]
+    c += read_code("rb", vdd)
     c += ["let const.code_applied = rb", "setplot const",
           'echo "code_applied $&code_applied" >> plan.txt']
     return "\n".join(c) + "\n"
@@ -147,11 +153,9 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     c.append("alter v_cmp pwl = [ " + " ".join(f"{x:.6e}" for x in wp) + " ]")
     c.append("alter v_cmn pwl = [ " + " ".join(f"{x:.6e}" for x in wn) + " ]")
     c += ["let code = 0", "let rdy = 0", f"tran 10p {TCLK0 + K_STOP * TPER}",
-          "wrdata powerup v(clk) v(q) v(ready) v(cala) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)",
-          "let last = length(v(ready)) - 1", "let cc = 0"]
+          "wrdata powerup v(clk) v(q) v(ready) v(cala) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)"]
     # the found code, read at the end of the run, frozen by the override
-    for b in range(7):
-        c += [f"if v(ta{b})[last] > {vdd / 2}", f"  let cc = cc + {1 << b}", "end"]
+    c += read_code("cc", vdd)
     c += ["let const.code = cc", "let const.rdy = v(ready)[last]", "setplot const",
           'echo "code_end $&code $&rdy" >> plan.txt',
           f"alter v_vdd pwl = [ 0 {vdd} 1 {vdd} ]", f"alter v_vddb pwl = [ 0 {vdd} 1 {vdd} ]",

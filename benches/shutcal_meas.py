@@ -18,6 +18,9 @@ import sys
 
 import numpy as np
 
+# the integration nodes, inside the core instance of the top
+DIP, DIN = "v(x_dut.xco.dip)", "v(x_dut.xco.din)"
+
 
 class MeasureError(Exception):
     """A bench's output cannot be turned into a figure."""
@@ -304,7 +307,7 @@ def read_column(path):
 def stage1_difference(wave, vdd, t_edge, tper, level=0.6):
     """dip - din when their mean first falls to level*vdd after t_edge."""
     t = wave["time"]
-    dip, din = wave["v(x_dut.xco.dip)"], wave["v(x_dut.xco.din)"]
+    dip, din = wave[DIP], wave[DIN]
     win = (t >= t_edge) & (t <= t_edge + tper / 2)
     tw, cm = t[win], (dip[win] + din[win]) / 2
     x = crossings(tw, cm, level * vdd, rising=False)
@@ -339,7 +342,7 @@ def trim_figures(d):
         if tr[1] != 1:
             raise MeasureError(f"code {c}: the trip point lies outside the bisection bracket")
         trips[c] = tr[0]
-    need = ["time", "v(x_dut.xco.dip)", "v(x_dut.xco.din)"]
+    need = ["time", DIP, DIN]
     wa = read_wave(os.path.join(d, "sweep_-3e-3"), need)
     wb = read_wave(os.path.join(d, "sweep_3e-3"), need)
     la = read_column(os.path.join(d, "levels_-3e-3"))
@@ -411,7 +414,7 @@ def reset_end(wave, vdd, t_edge, tper):
     up = up[(up > t_edge - tper / 4) & (up < t_edge + tper / 2)]
     if len(up) == 0:
         raise MeasureError(f"no ck edge near {t_edge:g} s")
-    return float(np.interp(up[0], t, wave["v(x_dut.xco.dip)"])), float(np.interp(up[0], t, wave["v(x_dut.xco.din)"]))
+    return float(np.interp(up[0], t, wave[DIP])), float(np.interp(up[0], t, wave[DIN]))
 
 
 def history_figures(d):
@@ -426,7 +429,7 @@ def history_figures(d):
             raise MeasureError(f"plan has no trip point after a decision of {first}")
         trips.append(tr)
     lines = []
-    need = ["time", "v(x_dut.ck)", "v(x_dut.xco.dip)", "v(x_dut.xco.din)"]
+    need = ["time", "v(x_dut.ck)", DIP, DIN]
     for first in (0, 1):
         wave = read_wave(os.path.join(d, f"wave_after{first}"), need)
         dip, din = reset_end(wave, vdd, tclk0 + tper, tper)
@@ -450,7 +453,7 @@ def integration_time(wave, vdd, level=0.6):
     ck_up = crossings(t, wave["v(x_dut.ck)"], vdd / 2, rising=True)
     if len(ck_up) == 0:
         raise MeasureError("ck never rose")
-    cm = (wave["v(x_dut.xco.dip)"] + wave["v(x_dut.xco.din)"]) / 2
+    cm = (wave[DIP] + wave[DIN]) / 2
     fall = crossings(t, cm, level * vdd, rising=False)
     fall = fall[fall > ck_up[0]]
     if len(fall) == 0:
@@ -516,7 +519,7 @@ def read_density(path):
 def noise_figures(d):
     plan = read_plan(os.path.join(d, "plan.txt"))
     vdd = plan_value(plan, "vdd")
-    wave = read_wave(os.path.join(d, "integ"), ["time", "v(x_dut.ck)", "v(x_dut.xco.dip)", "v(x_dut.xco.din)"])
+    wave = read_wave(os.path.join(d, "integ"), ["time", "v(x_dut.ck)", DIP, DIN])
     t_int = integration_time(wave, vdd)
     f, out, inp = read_density(os.path.join(d, "density"))
     gain = low_frequency_gain(f, out, inp)

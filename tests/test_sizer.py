@@ -180,7 +180,8 @@ def test_illegal_width_clamped_in_the_written_cell(tmp_path):
     assert cells["shutcal_trim"].devices["xcp1_0"][1][3]["w"] == "0.3u"      # 2 fingers of 0.15 um
     assert cells["shutcal_trim"].devices["xi0n"][1][3]["w"] == "0.15u"       # a driver, not a finger
     text = open(os.path.join(best["folder"], "cells", "shutcal_input.spice")).read()
-    assert "c_alloc_dip dip vss 10f" in text and "c_alloc_din din vss 10f" in text
+    alloc = f"{s['allowance_ff']:g}f"
+    assert f"c_alloc_dip dip vss {alloc}" in text and f"c_alloc_din din vss {alloc}" in text
     log = open(os.path.join(tmp_path, "size.log")).read()
     assert "round 1 audit: pre_w" in log and "round 1 audit: trim_wf" in log
 

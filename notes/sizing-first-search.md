@@ -97,3 +97,9 @@ Its figures against the allowance targets follow.
 penalty uses four samples. Round 2 ran 8 of its 12 evaluations. The drawn core puts more
 than the 10 fF allowance on dip and din (signoff/pending, core_wiring), so the next round
 should use the extracted core or an allowance of that size.
+
+**Allowance after the core was drawn.** sizing/search.toml's allowance is now 23.2 fF a node,
+the drawn core's extracted wiring on dip and din (notes/layout-dip-wiring-load.md); the
+sizer simulates its candidates' schematics (`signoff sim --schematic`), whose top no longer
+holds the 5 fF estimate. No round has been run with it; round 1 above used 10 fF plus the
+top's 5 fF.
