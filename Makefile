@@ -1,9 +1,6 @@
-# shutcal: build, demo and test.
-#   make            build the calibration logic for ngspice's d_cosim (build/)
-#   make demo       function bench at the typical corner: code, ready cycle, decisions
-#   make test       what CI runs: build, pytest, signoff run on each configuration,
-#                   then print signoff/pending
-#   make sim BENCH=trim CORNER=slow_cold    one bench at one corner, while designing
+# ----------------------------------------------------------------------------
+# Makefile: build, demo and test of shutcal
+# ----------------------------------------------------------------------------
 SHELL   := /bin/bash
 BUILD   := build
 COSIM   := $(BUILD)/shutcal_cal_cosim.so
@@ -20,6 +17,7 @@ all: cosim
 
 cosim: $(COSIM)
 
+# ---- Logic for d_cosim -----------------------------------------------------
 # vlnggen names its output after the first argument ending in .v; with only .sv
 # sources the name is empty and it writes '.so', which is renamed here.
 # It runs in a folder of its own.
@@ -30,11 +28,14 @@ $(COSIM): $(RTL) $(WRAP)
 	test -f $(BUILD)/vlng/.so || { cat $(BUILD)/vlng/vlnggen.log; exit 1; }
 	cp $(BUILD)/vlng/.so $@
 
+# ---- Benches and sign-off --------------------------------------------------
+# function bench at typ: code, ready cycle, decisions
 demo: $(COSIM)
 	signoff sim signoff/shutcal.toml function --corner typ
 	@d=build/signoff/shutcal.sim.function/spec/function/typ; \
 	  python3 benches/shutcal_meas.py function $$d
 
+# one bench at one corner, e.g. make sim BENCH=trim CORNER=slow_cold
 sim: $(COSIM)
 	signoff sim signoff/shutcal.toml $(BENCH) --corner $(CORNER)
 
@@ -51,19 +52,20 @@ pending:
 	@echo "== signoff/pending (open items, run and printed, not yet met or built)"
 	@cat signoff/pending
 
-# pending is printed whatever the sign-off says; make test fails if it failed
+# what CI runs; pending is printed whatever the sign-off says
 test: cosim pytest
 	@rc=0; $(MAKE) --no-print-directory signoff || rc=1; \
 	  $(MAKE) --no-print-directory pending; exit $$rc
 
-# region search of the core sizes (sizing/search.toml): 4 ngspice at once,
-# one line an evaluation in build/size/size.log; takes hours, not part of test
+# ---- Sizer, outside CI -----------------------------------------------------
+# region search of the core sizes: 4 ngspice at once, takes hours
 .PHONY: size
 size:
 	python3 sizing/shutcal_size.py --search sizing/search.toml --out $(BUILD)/size --workers 4
 
-# the drawn core on the kit's Magic generators (about a second); magic's exit
-# status says nothing of a script error, so the GDS is removed first and looked for
+# ---- Layout ----------------------------------------------------------------
+# drawn core; magic's exit status says nothing of a script error, so the GDS
+# is removed first and looked for
 .PHONY: layout
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
@@ -73,8 +75,8 @@ layout:
 	@test -f $(BUILD)/layout/shutcal_core.gds || { cat $(BUILD)/layout/magic.log; \
 	  echo "layout: no GDS written"; exit 1; }
 
-# corner crossings (sizing/crossings.toml), each block's shortest bench once;
-# outside CI, figures recorded in notes/corner-crossings.md
+# ---- Corner crossings, outside CI ------------------------------------------
+# each block's shortest bench (notes/corner-crossings.md)
 CROSS_BENCHES := tgsw_ron delay history end_pos end_neg
 CROSS_CORNERS := ff_hot_lv,tt_pass_bcs,tt_pass_wcs,ss_pass_bcs,ff_pass_wcs
 .PHONY: crossings

@@ -1,15 +1,10 @@
-* shutcal calibrate session: the circuit of one calibration run.
-* benches/calibrate.py writes the run's deck from this file: title, the
-* corner's model header and cell netlist, this circuit with $ROOT filled in,
-* then the control block of the session. Sources it alters:
-*   v_vdd, v_vddb  supply: DC for the trip-point runs, a ramp for power-up
-*   v_inp, v_inn   signal (normal-mode trip points at the pins)
-*   v_cmp, v_cmn   calibration references; in the power-up run, the seeded
-*                  input-referred noise on vcmp - vcmn, one value a period
-*   v_rst, v_ovr, v_calovr, v_c0 .. v_c6   reset and the wrapper's override
-* The override sources are PWL and step from 0 to their level 10 ps into each
-* transient: d_cosim starts every transient with its inputs at 0 and hears only
-* the inputs that change (notes: cosim-inputs-at-tran-start).
+* ----------------------------------------------------------------------------
+* calibrate_session.sp: circuit of one calibration session
+* ----------------------------------------------------------------------------
+* benches/calibrate.py writes the session's deck around this circuit
+* (notes/bench-methods.md). The override sources step from 0 to their level
+* 10 ps into each transient, because d_cosim starts every transient with its
+* inputs at 0 and hears only inputs that change (notes/cosim-inputs-at-tran-start.md).
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc
 .include $ROOT/benches/shutcal_logic.inc

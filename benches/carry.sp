@@ -2,11 +2,6 @@ shutcal carry: trim steps at the 31/32, 63/64 and 95/96 carries, by bisection
 * ----------------------------------------------------------------------------
 * carry.sp: trim steps at three carries
 * ----------------------------------------------------------------------------
-* Each pair: the lower code by bisection over +-150 mV (13 steps, 0.04 mV),
-* then the upper code within +-4 mV of it (8 steps, 0.03 mV). Both decisions
-* are the second of their run (benches/trip_bisect.ctl). The post script
-* (benches/shutcal_meas.py carry) prints the three signed steps and the
-* largest magnitude, carry_step_max_mv.
 * DC start: the supply is up at t = 0, latches start from the operating point.
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc

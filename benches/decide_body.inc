@@ -1,10 +1,8 @@
-* shutcal decision body: power-up, calibration with the logic acting, then
-* ndec test decisions. Included by benches/function.sp and benches/lowvdd.sp,
-* which define tramp, tper, tclk0, trel, k0, ndec, vcm, vth (the calibration
-* reference vcmp - vcmn) and the eight levels d0 .. d7 about vth (decision j
-* takes d(j mod 8)), and include the fixture, the logic and the model m_cal.
-* The post script (benches/shutcal_meas.py function) judges the decisions.
-* inputs change 1.9 ns before the edge that judges them (in the reset phase)
+* ----------------------------------------------------------------------------
+* decide_body.inc: power-up, calibration and test decisions
+* ----------------------------------------------------------------------------
+* The including deck sets the timing, references and levels
+* (notes/bench-methods.md).
 .param ta={tclk0+k0*tper-1.9n}
 .csparam vsup={vdd} tper={tper} tclk0={tclk0} trel={trel} k0={k0} ndec={ndec} vth={vth}
 .csparam d0={d0} d1={d1} d2={d2} d3={d3} d4={d4} d5={d5} d6={d6} d7={d7}

@@ -1,12 +1,9 @@
 shutcal delay: decision delay at 1 mV over the trip point, codes 0, 64, 127
-* For each code the trip point V_trip(code) is found first in the same run
-* (benches/trip_bisect.ctl, the second decision of each run, to 0.04 mV), then the
-* inputs step to V_trip - 1 mV, + 1 mV, - 1 mV, + 1 mV, - 1 mV (one decision
-* each, after one at - 1 mV) and the post script (benches/shutcal_meas.py delay)
-* takes clk 50% to q 50% for each rising and falling decision. delay_ns is the
-* worst; a code whose q does not follow its input prints a failing figure.
-* DC start: the supply is up at t = 0 and the latches start from the operating
-* point with ck = 0 (stage 1 precharged, op/on low); the first decision sets q.
+* ----------------------------------------------------------------------------
+* delay.sp: decision delay at 1 mV overdrive
+* ----------------------------------------------------------------------------
+* DC start: the supply is up at t = 0, latches start from the operating point
+* with ck = 0 (stage 1 precharged, op/on low); the first decision sets q.
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc
 .param vstart={vdd} tramp=10p tper=4n tclk0=0.5n

@@ -1,10 +1,7 @@
 shutcal energy: energy per decision at 250 MHz, about V_trip(64) +- 1 mV
-* V_trip(64) is found first in the same run (benches/trip_bisect.ctl), then the
-* input alternates V_trip + 1 mV, - 1 mV for 2 + 16 decisions. The post script
-* (benches/shutcal_meas.py energy) integrates the IP's supply current (v_vdd
-* feeds the IP alone: comparator, trim and switches, clock driver; not the
-* flip-flop, the clock buffer or the trim buffers) over the last 16 periods and
-* divides by 16. If q does not alternate, the figure fails.
+* ----------------------------------------------------------------------------
+* energy.sp: energy per decision at 250 MHz
+* ----------------------------------------------------------------------------
 * DC start: the supply is up at t = 0, latches start from the operating point.
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc

@@ -1,11 +1,7 @@
 shutcal function: power-up, calibration with the logic acting, 32 decisions
-* The whole circuit from a supply ramp: reset is released, the logic calibrates
-* against vcmp - vcmn = +8 mV with the transistors deciding, and after ready
-* the comparator judges 32 inputs at +-2, +-10, +-100 and +-800 mV about that
-* +8 mV threshold, each four times, signs alternating. The post script
-* (benches/shutcal_meas.py function) counts wrong or unresolved decisions:
-* q must sit within 10% of the right rail before the next edge and the
-* flip-flop must hold it after that edge.
+* ----------------------------------------------------------------------------
+* function.sp: calibration and 32 decisions from power-up
+* ----------------------------------------------------------------------------
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc
 .include $ROOT/benches/shutcal_logic.inc

@@ -2,14 +2,6 @@ shutcal history: trip after a decision of 1 minus trip after a decision of 0
 * ----------------------------------------------------------------------------
 * history.sp: trip point against the previous decision
 * ----------------------------------------------------------------------------
-* Code 64. Every bisection run (benches/history_bisect.ctl) makes a first
-* decision at plus or minus vpre, moves the input in the reset phase 1.9 ns
-* before the next edge and reads the second decision. The trip after a 0 is
-* bisected over +-60 mV (13 steps, 0.015 mV), the trip after a 1 within +-2 mV
-* of it (9 steps, 0.008 mV). One more run of each history at the mean of the
-* two trip points writes dip, din and ck for the post script
-* (benches/shutcal_meas.py history), which prints history_mv (signed),
-* history_abs_mv and dip/din short of vdd at the end of the reset phase.
 * DC start: the supply is up at t = 0, latches start from the operating point.
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc

@@ -1,15 +1,8 @@
 *ng_script
-* history_bisect.ctl: trip point after a decision of a given sign, by bisection
-* Sourced from a bench's .control block, in the const plot. Each step runs
-* "tran hist_tstep hist_tstop" with the differential input at hist_first's
-* sign times hist_vpre until hist_tmove, then at the test level (50 ps ramp),
-* and reads node hist_out at the last time point: the decision after the
-* first one. p is driven at hist_vcm + vd/2 and n at hist_vcm - vd/2.
-* In:  vectors hist_first (0 or 1), hist_lo hist_hi (V, the bracket),
-*      hist_steps, hist_vcm, hist_vsup, hist_vpre, hist_tmove, hist_tstep,
-*      hist_tstop; variables hist_p hist_n (source names), hist_out (node).
-* Out: vector hist_trip (V, the middle of the last bracket) and hist_ok, which
-*      is 1 only if both decisions were seen; variable hist_plot, the last run's plot.
+* ----------------------------------------------------------------------------
+* history_bisect.ctl: trip point after a decision of a given sign
+* ----------------------------------------------------------------------------
+* Interface: notes/bench-methods.md.
 setplot const
 let hist_a = hist_lo
 let hist_b = hist_hi

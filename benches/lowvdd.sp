@@ -1,8 +1,7 @@
 shutcal lowvdd: decisions at 10 mV after calibration, for a 0.95 V supply
-* The stretch row runs this at typical process, 27 C and 0.95 V. Power-up from
-* a supply ramp, calibration against vcmp - vcmn = 0 with the logic acting, then
-* 16 decisions at +-10 mV, signs alternating. The post script
-* (benches/shutcal_meas.py function) counts wrong or unresolved decisions.
+* ----------------------------------------------------------------------------
+* lowvdd.sp: decisions at 10 mV after calibration
+* ----------------------------------------------------------------------------
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc
 .include $ROOT/benches/shutcal_logic.inc

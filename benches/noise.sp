@@ -3,15 +3,8 @@ shutcal noise: input-referred noise of stage 1, an estimate from .noise
 * noise.sp: input-referred noise estimate of stage 1
 * ----------------------------------------------------------------------------
 * ngspice has no periodic noise analysis and its devices are silent in a
-* transient, so this is an estimate. A transient of the whole IP (fixture,
-* code 64, inputs at vcm) gives the integration time T: ck 50% to the mean of
-* dip and din falling to 0.6 vdd, near latch firing. A second copy of stage 1
-* with its switches is frozen mid-integration (ck high, dip and din held at
-* 0.8 vdd, inputs at vcm through the bench's noiseless 1 kOhm). .noise gives
-* the output density of the differential drain current and the gain from a
-* differential input; the post script integrates the output noise through the
-* window, sigma_Q^2 = int S_out |T sinc(pi f T)|^2 df, and divides by the
-* signal charge of 1 V, |G(0)| T (benches/shutcal_meas.py noise).
+* transient, so a copy of stage 1 is frozen mid-integration for .noise and
+* the post script applies the integration window (notes/bench-methods.md).
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc
 * the frozen copy of stage 1 is its schematic (its devices' noise); where the

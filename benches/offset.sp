@@ -1,8 +1,8 @@
 shutcal offset: raw offset before trim, V_trip(64) by bisection
-* Trim at code 64, cal = 0, inputs through 1 kOhm: the trip point at the pins
-* by bisection (benches/trip_bisect.ctl, the second decision of each run) to
-* 0.04 mV over +-150 mV. Code 64 sits half a step above midscale, so the mean
-* of offset_mv over samples is about +1/2 step; its sigma is the raw offset sigma.
+* ----------------------------------------------------------------------------
+* offset.sp: raw offset before trim
+* ----------------------------------------------------------------------------
+* Code 64 sits half a step above midscale, so offset_mv averages about +1/2 step.
 * DC start: the supply is up at t = 0, latches start from the operating point.
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc

@@ -1,13 +1,9 @@
-// shutcal_cal_cosim: bench-only wrapper of shutcal_cal for ngspice's d_cosim
-// (Verilator, built by `ngspice vlnggen`). Never synthesised.
-//
+// ----------------------------------------------------------------------------
+// shutcal_cal_cosim: d_cosim wrapper of the calibration logic, benches only
+// ----------------------------------------------------------------------------
 // One input and one output vector, because vlnggen orders ports as Verilator
-// declares them:
-//   din  = {code_ovr[6:0], cal_ovr, ovr, rst_n, dec, clk}   (din[0] = clk)
-//   dout = {ready, cal, trim[6:0]}                           (dout[0] = trim[0])
-// ovr = 1 forces trim = code_ovr and cal = cal_ovr, so that a bench can measure
-// the trip point at any code in either mode within the same session (design
-// review R6); the calibration logic itself runs on underneath and is unchanged.
+// declares them. ovr = 1 forces the code and cal, so that a session can measure
+// any code in either mode; the logic runs on underneath, unchanged.
 `timescale 1ps/1ps
 module shutcal_cal_cosim (
     input  logic [11:0] din,

@@ -16,7 +16,7 @@ module shutcal_cal_reset_tb;
     localparam real OFFSET   = -5.3;                // mV at code 64
     localparam real STEP     = 0.375;               // mV a code
 
-    // ---- inputs, unknown at time zero ----
+    // ---- inputs, unknown at time zero -------------------------------------
     // Instance a has rst_n asserted from time zero, instance b only from
     // 1 ns. dec stays unknown through reset and the first three edges after
     // release, the edges at which the logic must not use it.
@@ -36,7 +36,7 @@ module shutcal_cal_reset_tb;
         forever #(TPER / 2) clk = ~clk;
     end
 
-    // ---- devices under test ----
+    // ---- devices under test -----------------------------------------------
     logic [6:0] trim_a, trim_b;
     logic       cal_a, cal_b, ready_a, ready_b;
 
@@ -49,7 +49,7 @@ module shutcal_cal_reset_tb;
         .trim(trim_b), .cal(cal_b), .ready(ready_b)
     );
 
-    // ---- comparator model ----
+    // ---- comparator model -------------------------------------------------
     // Noiseless, judging instance a's code; the decision of an edge reaches
     // dec through the output flip-flop one edge later.
     logic decision, captured;
@@ -64,7 +64,7 @@ module shutcal_cal_reset_tb;
 
     assign dec = dec_known ? captured : 1'bx;
 
-    // ---- count ----
+    // ---- count ------------------------------------------------------------
     function automatic int unknown_bits(input logic [8:0] v);
         int n = 0;
         for (int i = 0; i < 9; i++)

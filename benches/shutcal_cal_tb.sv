@@ -14,7 +14,7 @@ module shutcal_cal_tb;
     localparam time TLOW    = 1000;                 // resets act in the low phase
     localparam real FORCE   = 1.0e3;                // mV, a decision beyond any trip point
 
-    // ---- checks ----
+    // ---- checks -----------------------------------------------------------
     localparam int CODE_ZERO   = 0;
     localparam int CODE_NOISE  = 1;
     localparam int NEAR_IDEAL  = 2;
@@ -44,7 +44,7 @@ module shutcal_cal_tb;
         endcase
     endfunction
 
-    // ---- device under test ----
+    // ---- device under test ------------------------------------------------
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
     logic       dec   = 1'b0;
@@ -58,13 +58,13 @@ module shutcal_cal_tb;
 
     always #(TPER / 2) clk = ~clk;
 
-    // ---- one calibration's vectors ----
+    // ---- one calibration's vectors ----------------------------------------
     int  index, kind, ideal, target, reset_edge;
     real offset_mv, half_mv, mode_mv;
     real weight_mv [0:BITS-1];
     real noise_mv  [0:DECS-1];
 
-    // ---- comparator model ----
+    // ---- comparator model -------------------------------------------------
     // Trip point in calibration: offset at code 64, the bit weights away from
     // it, then the mode term and the -1/2 step. The decision of an edge judges
     // the code on the trim lines at that edge (the logic writes after it),
@@ -98,7 +98,7 @@ module shutcal_cal_tb;
         dec <= decision;
     end
 
-    // ---- failure bookkeeping ----
+    // ---- failure bookkeeping ----------------------------------------------
     int failures = 0;
     int checks   = 0;
     int checked  [0:CHECKS-1];
@@ -130,7 +130,7 @@ module shutcal_cal_tb;
         end
     endtask
 
-    // ---- expected codes ----
+    // ---- expected codes ---------------------------------------------------
     // During the search the bits above the one under test are those of the
     // final code, the bit under test is 1 and the rest are 0.
     function automatic logic [6:0] search_code(input int n, input logic [6:0] final_code);
@@ -146,7 +146,7 @@ module shutcal_cal_tb;
         return $sformatf("edge %0d trim %0d cal %b ready %b", n, trim, cal, ready);
     endfunction
 
-    // ---- sequence steps ----
+    // ---- sequence steps ---------------------------------------------------
     task automatic assert_reset(input int check, input int n);
         @(negedge clk);
         #(TLOW);
@@ -202,7 +202,7 @@ module shutcal_cal_tb;
         end
     endtask
 
-    // ---- vectors ----
+    // ---- vectors ----------------------------------------------------------
     int  fd, calibrations, hold;
     bit  bad_vectors = 1'b0;
 
@@ -224,7 +224,7 @@ module shutcal_cal_tb;
             || reset_edge < 0 || reset_edge >= READY_N) bad_vectors = 1'b1;
     endtask
 
-    // ---- main sequence ----
+    // ---- main sequence ----------------------------------------------------
     initial begin
         string path, tail;
         int    r;

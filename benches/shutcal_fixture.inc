@@ -1,14 +1,8 @@
-* shutcal bench fixture: the IP as a column sees it, without the logic.
-* Included by every transistor bench. The including deck defines:
-*   vstart, tramp  the supply starts at vstart and reaches vdd at tramp
-*                  (vstart = 0: power-up from a ramp; vstart = vdd: a DC start,
-*                  latches then start from the operating point at ck = 0)
-*   tper, tclk0    clock period and first rising edge
-* and drives these nodes with its own sources:
-*   inps inns cmps cmns   signal and calibration references (1 kOhm to the pins)
-*   ta0 .. ta6, cala      trim code and cal, into the stdcell buffers below
-* Supplies: vdd feeds the IP alone (its energy is i(v_vdd)); vddb feeds the
-* bench's clock buffer, the trim/cal buffers and the output flip-flop.
+* ----------------------------------------------------------------------------
+* shutcal_fixture.inc: the IP as a column sees it
+* ----------------------------------------------------------------------------
+* vdd feeds the IP alone (its energy is i(v_vdd)); vddb feeds the bench's
+* clock buffer, trim and cal buffers and output flip-flop.
 v_vdd  vdd  0 pwl(0 {vstart} {tramp} {vdd})
 v_vddb vddb 0 pwl(0 {vstart} {tramp} {vdd})
 
@@ -29,7 +23,7 @@ x_dut inp inn vcmp vcmn clk cal t6 t5 t4 t3 t2 t1 t0 q qb vdd 0 shutcal
 * The SR latch is bistable with ck low: a DC start takes q = 0 (a nodeset, a
 * hint to the operating point only; from a supply ramp the latch starts as
 * ngspice finds it, since every node is then at 0). Without it the operating
-* point could take the metastable q = qb (notes: core-trip-bench-state).
+* point could take the metastable q = qb (notes/core-trip-bench-state.md).
 .nodeset v(q)=0 v(qb)={vdd}
 
 * its load: the output flip-flop, on its own supply, never reset

@@ -1,12 +1,11 @@
-* shutcal bench logic: the calibration logic in d_cosim drives ta0..ta6 and
-* cala of the fixture (benches/shutcal_fixture.inc) and raises ready.
-* The including deck gives the model m_cal (d_cosim, with its path under $ROOT)
-* and drives rst_a, ovr_a, calovr_a and c0_a .. c6_a (the wrapper's override).
-* Vectors are listed MSB first, as d_cosim maps them:
-*   din = {code_ovr[6:0], cal_ovr, ovr, rst_n, dec, clk}, dout = {ready, cal, trim[6:0]}.
-* The decision is the flip-flop's Q. Bridges and the d_cosim output delay (the
-* model's delay=, default 1 ns, set to 1 ps in each deck) are 1 ps (design review R5), below
-* the flip-flop's clk-to-Q, so the logic sees the old Q at an edge.
+* ----------------------------------------------------------------------------
+* shutcal_logic.inc: calibration logic in d_cosim
+* ----------------------------------------------------------------------------
+* d_cosim maps vectors MSB first:
+*   din = {code_ovr[6:0], cal_ovr, ovr, rst_n, dec, clk}, dout = {ready, cal, trim[6:0]}
+* Bridges and the d_cosim output delay (delay=, default 1 ns, set to 1 ps in
+* each deck) are 1 ps, below the flip-flop's clk-to-Q, so the logic sees the
+* old Q at an edge.
 a_adc [clk qff rst_a ovr_a calovr_a c0_a c1_a c2_a c3_a c4_a c5_a c6_a]
 + [d_clk d_dec d_rst d_ovr d_calovr d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6] m_adc
 .model m_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p

@@ -1,10 +1,9 @@
 *ng_script
-* step_input.ctl: a differential input that holds one value per decision.
-* Sourced from a bench's .control block. Decision k is made at the clock edge
-* te_k = stp_tclk0 + k*stp_tper; its value stp_lv[k] (V, differential) is
-* applied stp_lead before that edge, in the reset phase, with stp_edge ramps.
-* The two PWL sources stp_p and stp_n (variables) sit at stp_vcm +- lv/2.
-* In: vectors stp_lv, stp_vcm, stp_tper, stp_tclk0, stp_lead, stp_edge.
+* ----------------------------------------------------------------------------
+* step_input.ctl: differential input, one value a decision
+* ----------------------------------------------------------------------------
+* Each value is applied stp_lead before its edge, in the reset phase.
+* Interface: notes/bench-methods.md.
 setplot const
 let stp_n_dec = length(stp_lv)
 let stp_wp = vector(4 * stp_n_dec - 2)

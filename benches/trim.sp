@@ -1,15 +1,7 @@
 shutcal trim: trim transfer T(code) = V_trip(code) - V_trip(64), all 128 codes
-* 1. Bisection (benches/trip_bisect.ctl, to 0.04 mV) at codes 0, 64, 127 and 63.
-* 2. Fast method: two transients sweep all 128 codes, one a period (and one
-*    period of warm-up at code 0), the input at level A = Tlin(code) - 3 mV and
-*    B = Tlin(code) + 3 mV, where Tlin is the bisected trip point interpolated
-*    piecewise linearly through codes 0, 64, 127. The post script
-*    (benches/shutcal_meas.py trim) reads dip - din when their mean falls to
-*    0.6 vdd, near latch firing, and finds each code's trip by interpolating
-*    between the two levels; it cross-checks codes 0, 63 and 127 against the
-*    bisection and prints range_pos_mv = T(127), range_neg_mv = -T(0) (both
-*    signed: a reversed array gives negative ranges) and step_max_mv, the
-*    largest of the 127 steps from the sweep.
+* ----------------------------------------------------------------------------
+* trim.sp: trim transfer over all 128 codes
+* ----------------------------------------------------------------------------
 * DC start: the supply is up at t = 0, latches start from the operating point.
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc

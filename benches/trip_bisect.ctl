@@ -1,21 +1,11 @@
 *ng_script
-* trip_bisect.ctl: trip point of the comparator by bisection, one transient a step.
-* Sourced from a bench's .control block, in the const plot. It sets the
-* differential input vd of two PWL sources, p at bis_vcm + vd/2 and n at
-* bis_vcm - vd/2, runs "tran bis_tstep bis_tstop" and reads node bis_out at the
-* last time point: above bis_vsup/2 means vd is above the trip point. A bench
-* reads the second decision of the run, just after its reset phase began (the SR
-* latch holds it): the first decision starts from the operating point, where dip
-* and din sit at vdd, while in steady clocking the 2 ns precharge leaves them a few
-* mV short, more so on the larger capacitance; at code 127 (typ) the first decision
-* trips 1.3 mV away from the second, and the second agrees with the sixth within
-* 0.04 mV (notes: trip-first-decision).
-* In:  vectors bis_lo bis_hi (V, the bracket), bis_steps, bis_vcm, bis_vsup,
-*      bis_tstep bis_tstop; variables bis_p bis_n (source names), bis_out (node).
-* Plots are kept, not destroyed: destroying one breaks d_cosim's outputs in later
-* transients of the session (notes: cosim-inputs-at-tran-start).
-* Out: vector bis_trip (V, the middle of the last bracket) and bis_ok, which is 1
-*      only if both decisions were seen, so the trip lies inside the bracket.
+* ----------------------------------------------------------------------------
+* trip_bisect.ctl: trip point by bisection, one transient a step
+* ----------------------------------------------------------------------------
+* Benches read the second decision of a run: the first starts with dip and din
+* at vdd and can trip 1.3 mV away (notes/trip-first-decision.md). Plots are
+* kept, because destroying one breaks d_cosim's outputs in later transients
+* (notes/cosim-inputs-at-tran-start.md). Interface: notes/bench-methods.md.
 setplot const
 let bis_a = bis_lo
 let bis_b = bis_hi

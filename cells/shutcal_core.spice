@@ -1,10 +1,8 @@
 * ----------------------------------------------------------------------------
 * shutcal_core: input stage, trim array and latch stage
 * ----------------------------------------------------------------------------
-* The drawn level of the comparator (layout/shutcal_core.tcl). The three blocks
-* keep their own files, read here by .include from this folder, so their sizes
-* and comments stay in one place. dip and din are labelled in the layout's top
-* cell, so benches can still probe v(x.dip) and v(x.din).
+* Drawn by layout/shutcal_core.tcl, which labels dip and din, so benches can
+* still probe them in the extracted core.
 .include shutcal_input.spice
 .include shutcal_trim.spice
 .include shutcal_latch.spice

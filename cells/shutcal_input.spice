@@ -1,10 +1,9 @@
 * ----------------------------------------------------------------------------
 * shutcal_input: integrating input stage of the comparator
 * ----------------------------------------------------------------------------
-* Sizes: sizer round 1, evaluation 19 (sizing/size.log), with the extraction
-* allowance of 10 fF a node, rounded to the 10 nm that the kit's generators
-* draw (tail 1.885, precharge 0.875 um proposed); pair kept from the offset-area resize
-* (notes/core-offset-area.md). Junction areas from w and ng (the kit's as=0 rule).
+* Junction areas: the kit computes as/ad/ps/pd from w and ng (as=0).
+* Sizes from sizer round 1, evaluation 19, on the 10 nm drawing grid; the pair
+* from the offset-area resize (notes/cells-overview.md).
 .subckt shutcal_input xp xn dip din ck vdd vss
 
 * input pair: W*L 2.35 um2 a device; moderate inversion, I/gm 63 to 120 mV over the

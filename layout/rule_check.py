@@ -4,19 +4,8 @@
 # ----------------------------------------------------------------------------
 """Measures two of the kit's rules on a GDS file with the klayout module.
 
-    python3 layout/rule_check.py build/layout/shutcal_core.gds [--cell NAME] [--netlist FILE]
-
-prints
-
-    lub_max_um = ...             largest distance from N+ Activ outside NWell to a substrate tie
-    wide_space_violations = ...  gaps beside wide lines narrower than the rule
-
 Both follow the derivations of the kit's KLayout deck (LU.b, M1.e/f, Mn.e/f,
-TM2.bR). With --netlist (the sign-off's $SIGNOFF_NETLIST, extracted from this
-GDS), the cell must be that netlist's subcircuit, with a label for each of its
-ports, so the figures belong to the circuit signed off. It exits non-zero on a
-missing or unreadable file, a cell or port mismatch, a file with no N+ area,
-or N+ with no substrate tie at all.
+TM2.bR); notes/bench-methods.md describes the script's use.
 """
 import argparse
 import math
@@ -32,7 +21,7 @@ except ImportError:
         os.execv(other, [other] + sys.argv)
     sys.exit("rule_check: the klayout module is missing (pip install klayout, or set PYTHON_EXE)")
 
-# ---- Layers (layer, datatype) of the kit ------------------------------------
+# ---- Layers (layer, datatype) of the kit -----------------------------------
 ACTIV      = (1, 0)
 PSD        = (14, 0)
 NSD_BLOCK  = (7, 21)
@@ -47,7 +36,7 @@ METALS = {
     "TopMetal2": (134, 0),
 }
 
-# ---- Rules (um) -------------------------------------------------------------
+# ---- Rules (um) ------------------------------------------------------------
 LU_B_MAX = 20.0
 #              layer        wider than  run above  space
 WIDE_RULES = [("Metal1",     0.30,       1.0,      0.22),

@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------------
 # shutcal_core.tcl: comparator core drawn on the kit's generators
 # ----------------------------------------------------------------------------
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-#       layout/shutcal_core.tcl            (writes build/layout/shutcal_core.gds)
+# run by make layout; writes build/layout/shutcal_core.gds
 
-# ---- Device sizes (um) ------------------------------------------------------
+# ---- Device sizes (um) -----------------------------------------------------
 # Totals as in cells/; fingers is how the drawing splits a device.
 #                     type  w      l     fingers
 set size(pair)      {nmos  8.4    0.28  8}
@@ -19,7 +18,7 @@ set size(unit)      {nmos  0.18   0.20  1}
 set drive_w         {0.15 0.15 0.15 0.3 0.5 0.8 1.5 0.15}
 set drive_l         0.13
 
-# ---- Floorplan (um) ---------------------------------------------------------
+# ---- Floorplan (um) --------------------------------------------------------
 set half       4.9                          ;# core spans -half .. +half
 set strap      4.65                         ;# M5 supply straps: vss at -strap, vdd at +strap
 set unit_reach 0.47                         ;# trim unit: gate contact to channel edge
@@ -30,7 +29,7 @@ set track      0.42                         ;# M2/M3 track pitch
 set x_dip     -0.6                         ;# dip and din lines below the trim array
 set x_din      0.6
 
-# ---- Drawing procedures -----------------------------------------------------
+# ---- Drawing procedures ----------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
     paint $layer
@@ -138,7 +137,7 @@ proc pin {name layer x y {port 1}} {
     if {$port} { port make }
 }
 
-# ---- Top cell ---------------------------------------------------------------
+# ---- Top cell --------------------------------------------------------------
 cellname create shutcal_core
 load shutcal_core
 tech unlock *
@@ -337,7 +336,7 @@ via 2 $x_din $bar_y h v
 set y [expr {$bar_y - 1.0}]
 rail vss $y
 
-# ---- Precharge: sources to vdd, drains onto dip and din, gates to ck --------
+# ---- Precharge: sources to vdd, drains onto dip and din, gates to ck -------
 lassign $size(pre) type w l
 set pre [device pmos $w $l 1 topc 0]
 set vdd_y [expr {$y - 1.6}]
@@ -366,7 +365,7 @@ stack $tx $vdd_y 1 3
 track $ck_y [concat $ck_gates -$x_ck $x_ck]
 foreach x [list -$x_ck $x_ck] { stack $x $ck_y 2 4 }
 
-# ---- Input pair: two rows of a cross-quad, dummies at the ends --------------
+# ---- Input pair: two rows of a cross-quad, dummies at the ends -------------
 # Row 1 reads A A B B B B A A (A = xp, drain dip), row 2 the reverse; pairs of
 # fingers share a drain, every other diffusion is the tail. The dummies are
 # tied to the tail on every terminal.
@@ -452,7 +451,7 @@ set line_top(xp) $ga2
 set line_top(xn) $ga1
 set line_top(tail) $mid(3)
 
-# ---- Tail: source to the pair's lower rail, drain onto the tail line --------
+# ---- Tail: source to the pair's lower rail, drain onto the tail line -------
 lassign $size(tail) type w l
 set tail [device nmos $w $l 1 topc 0]
 lassign [term $tail D] dx
@@ -469,7 +468,8 @@ riser [at $tail G $x $ty] $ck2_y
 track $ck2_y [list $x -$x_ck $x_ck]
 foreach x [list -$x_ck $x_ck] { stack $x $ck2_y 2 4 }
 
-# ---- Latch stage: NMOS row, gate tracks, PMOS row, mirrored about the axis --
+# ---- Latch stage, mirrored about the axis ----------------------------------
+# NMOS row, gate tracks, PMOS row
 # Left half drives op (xm5 from dip, xm3 from on), right half on; the PMOS
 # cross pair xm1/xm2 sits either side of the clocked tail xm0.
 set y [expr {$ck2_y - 0.9}]
@@ -564,7 +564,7 @@ set line_top(op) $dn2
 set line_top(on) $dn1
 set line_top(ckb) $lx
 
-# ---- Lines between rows and pins at the bottom edge -------------------------
+# ---- Lines between rows and pins at the bottom edge ------------------------
 set bottom_y [expr {$vdd_y - 0.8}]
 foreach net {dip din tail} {
     vwire m3 [set x_$net] $line_top($net) $line_end($net)
@@ -580,13 +580,13 @@ pin ck m4 $x_ck [expr {$bottom_y - 0.05}]
 pin dip m3 $x_dip [expr {$mid(1) - 0.21}] 0
 pin din m3 $x_din [expr {$mid(2) - 0.21}] 0
 
-# ---- Supply straps ----------------------------------------------------------
+# ---- Supply straps ---------------------------------------------------------
 vwire m5 -$strap $bottom_y $top_y 0.5
 vwire m5 $strap $bottom_y $top_y 0.5
 pin vss m5 -$strap [expr {$bottom_y + 0.1}]
 pin vdd m5 $strap [expr {$bottom_y + 0.1}]
 
-# ---- Output -----------------------------------------------------------------
+# ---- Output ----------------------------------------------------------------
 select top cell
 puts "core bbox [box values]"
 file mkdir build/layout

@@ -1,21 +1,10 @@
-// shutcal_cal: power-up offset calibration of the shutcal comparator.
-//
-// A successive-approximation search over the 7-bit offset-binary trim code,
-// from code 64, one bit at a time from the MSB. For each tentative code the
-// logic takes VOTES decisions of the comparator and keeps the bit when most of
-// them are 1 (during calibration dec = 1 means V_trip + shift < 0: the trip point
-// is still below zero, so the code must rise). cal = 1 and code 64 hold from
-// reset until the search ends; then cal falls, the code is frozen and ready rises.
-//
-// Latency (architecture "Timing"): a code written at clock edge w is first
-// judged by the comparator's decision of edge w+1, which the output flip-flop
-// captures at w+2 and this logic registers at w+3. Votes are registered at
-// w+3 .. w+2+VOTES and the next code is written at the last of them, so a bit
-// takes VOTES+2 cycles: 7 with VOTES = 5, 49 for the search.
-//
-// dec is the comparator's flip-flop output, already synchronous to clk.
-// rst_n is asynchronous, active low; its release must meet the flip-flops'
-// recovery time to clk (the column's reset is synchronised upstream).
+// ----------------------------------------------------------------------------
+// shutcal_cal: power-up offset calibration of the comparator
+// ----------------------------------------------------------------------------
+// In calibration dec = 1 means the trip point is still below zero, so the bit
+// is kept. The first decision on a new code reaches the logic three edges after
+// the write, so a bit takes VOTES+2 cycles (notes/cal-logic-timing.md). The
+// release of rst_n must meet the flip-flops' recovery time to clk.
 module shutcal_cal #(
     parameter int VOTES = 5                  // odd: a strict majority exists
 ) (

@@ -2,14 +2,7 @@
 # ----------------------------------------------------------------------------
 # shutcal_size.py: region search of the comparator core sizes
 # ----------------------------------------------------------------------------
-"""Region search of the shutcal core sizes.
-
-    python3 sizing/shutcal_size.py [--search sizing/search.toml] [--out build/size]
-                                   [--workers 4] [--no-confirm]
-
-Writes OUT/size.log, one line an evaluation, and the candidates' cells and
-runs under OUT/r<round>/e<evaluation>/. The cells/ folder is only read.
-"""
+"""Region search of the shutcal core sizes; the cells/ folder is only read."""
 import argparse
 import concurrent.futures
 import csv
@@ -42,18 +35,9 @@ class EvaluationError(Exception):
 # Legal sizes
 # ============================================================================
 
-# sg13_lv MOS as the kit's Magic generator draws them (libs.tech/magic,
-# ihp-sg13g2-fet.tcl: sg13g2::mos_check, sg13g2::mos_convert, and the
-# defaults lmin 0.13 and wmin 0.15 of sg13_lv_nmos and sg13_lv_pmos). The
-# generator takes the SPICE w as the total of nf fingers and draws w/nf a
-# finger; it needs l >= 0.13 um, w/nf >= 0.15 um, nf and m whole and >= 1. It
-# warns when the estimated extent, (w + 1 um) m + 1 um by (l + 1 um) nf + 1 um,
-# passes 30 um both ways (the 15 um tap spacing); with one finger and m = 1
-# that is w and l above 28 um, the bound kept here.
-# Grid: the kit's DRC checks 5 nm (klayout rule_decks/geometry/3_1_offgrid.drc),
-# but the generator rounds a finger width or length up to 10 nm (0.175 x 0.195
-# um was drawn, and extracted, as 0.18 x 0.20 um; 0.155 x 0.135 as 0.16 x 0.14),
-# and lvs then fails. Sizes go on 10 nm here.
+# sg13_lv MOS as the kit's Magic generator draws them (notes/sizer-grid.md).
+# Sizes go on 10 nm, not the 5 nm of the kit's DRC: the generator rounds a
+# finger up to 10 nm and lvs then fails.
 GRID_UM   = 0.01
 L_MIN_UM  = 0.13
 WF_MIN_UM = 0.15
@@ -284,14 +268,8 @@ def write_candidate(template_dir, folder, variables, point, allowance_ff, title)
 # Figures and penalties
 # ============================================================================
 
-# Residual estimate from the residual budget of the architecture: the search
-# ends within half a step of zero, the calibration-to-normal mode term has a
-# budget of 0.3 mV (not simulated here), and noise can lose a vote near a
-# code boundary. A majority of five decisions, each with noise sigma_n, has a
-# slope at p = 1/2 of 30/16 = 1.875 times that of one decision, so it acts as
-# one decision with sigma_n / 1.875; a vote is lost out to about that
-# distance. residual = step_max / 2 + 0.3 mV + sigma_n / 1.875, with step_max
-# and sigma_n at fast_hot, where both are largest.
+# residual = step_max / 2 + mode term + sigma_n / 1.875, at fast_hot; a vote of
+# five acts as one decision with 1/1.875 of the noise (notes/sizer-grid.md)
 MODE_TERM_MV = 0.3
 VOTE_GAIN    = 1.875
 

@@ -1,9 +1,9 @@
 shutcal_tgsw: Ron of the series and shunt transmission gates at mid-rail
-* Each gate is measured alone in its own copy of the cell, its two ends 0.5 mV either side
-* of vdd/2: Ron = 1 mV / the current through it.
-* X1, cal=0: the series gate inp-xp conducts; ron_ohm.
-* X2, cal=1: the shunt gate vcmp-xp conducts; ron_shunt_ohm.
-* The other pins sit at vdd/2, so no other path carries current into the measured source.
+* ----------------------------------------------------------------------------
+* shutcal_tgsw_ron.sp: Ron of the input switches at mid-rail
+* ----------------------------------------------------------------------------
+* Each gate is measured alone in its own copy of the cell, 1 mV across it
+* about vdd/2 (notes/bench-methods.md).
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vmid mid 0 {vdd/2}

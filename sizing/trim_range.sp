@@ -1,12 +1,9 @@
 shutcal trim range: trip points at codes 64, 0 and 127 by bisection
-* ------------------------------------------------------------------------
-* trim_range.sp  trim range by bisection, for the sizer
-* ------------------------------------------------------------------------
-* The trim bench's range figures without its two code sweeps. Each trip point
-* is read at the second decision of a run (benches/trip_bisect.ctl): code 64
-* over +-10 mV in 8 steps (nominal devices trip half a step above zero), codes
-* 0 and 127 over 100 mV on their side of it in 11 steps (0.05 mV). A trip point outside its bracket ends the run with an
-* error, so the sizer's evaluation fails rather than reading a clipped range.
+* ----------------------------------------------------------------------------
+* trim_range.sp: trim range by bisection, for the sizer
+* ----------------------------------------------------------------------------
+* A trip point outside its bracket ends the run with an error, so the sizer
+* never reads a clipped range.
 * DC start: the supply is up at t = 0, latches start from the operating point.
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc

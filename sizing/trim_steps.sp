@@ -1,16 +1,10 @@
 shutcal trim steps: end-code and midscale steps by bisection
-* ------------------------------------------------------------------------
-* trim_steps.sp  largest trim step by bisection, for the sizer
-* ------------------------------------------------------------------------
-* The steps 0/1, 126/127 and 63/64, each the difference of two bisected trip
-* points (benches/trip_bisect.ctl, second decision of each run). Code 64 as
-* in trim_range.sp, codes 0 and 127 over 128 mV in 12 steps (0.03 mV); codes
-* 1, 126 and 63 then over 5 mV beside their neighbour in 9 steps (0.01 mV).
-* The end codes carry the largest steps of a log-law array (their capacitance
-* ratio moves most) and 63/64 is the largest carry, so step_max_mv, the
-* largest of the three, stands in for the trim bench's step_max_mv; the trim
-* bench sweeps all 127 steps. A trip point outside its bracket (a step above
-* 4 mV or below -1 mV) ends the run with an error.
+* ----------------------------------------------------------------------------
+* trim_steps.sp: largest trim step by bisection, for the sizer
+* ----------------------------------------------------------------------------
+* The end steps and the 63/64 carry are the largest of the array, so their
+* largest stands in for the trim bench's sweep (notes/bench-methods.md). A trip
+* point outside its bracket ends the run with an error.
 * DC start: the supply is up at t = 0, latches start from the operating point.
 .include $ROOT/cells/shutcal.spice
 .include $ROOT/benches/shutcal_fixture.inc

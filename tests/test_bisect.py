@@ -1,9 +1,6 @@
-"""Known-answer tests of the bisection script benches/trip_bisect.ctl.
-
-An ideal comparator (tests/cases/bisect_known.sp) with a set trip point stands
-in for the IP; ngspice runs the script on it. A trip point outside the bracket
-must come back flagged, never as a figure.
-"""
+# ----------------------------------------------------------------------------
+# test_bisect.py: known answers of benches/trip_bisect.ctl
+# ----------------------------------------------------------------------------
 import os
 import re
 import shutil
@@ -14,6 +11,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
+# an ideal comparator with a set trip point stands in for the IP
 def run_case(tmp_path, vos, lo=-0.15, hi=0.15):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")

@@ -44,7 +44,7 @@ repair_antennas
 """
 
 
-# ---- Corner slack ------------------------------------------------------------
+# ---- Corner slack ----------------------------------------------------------
 
 @pytest.mark.parametrize("first", ["slow", "fast"])
 def test_worst_setup_and_hold_in_both_orders(first):
@@ -77,7 +77,7 @@ def test_missing_or_garbled_slack_fails(text):
         flow.parse_corner_slack(text)
 
 
-# ---- Route DRC and antennas --------------------------------------------------
+# ---- Route DRC and antennas ------------------------------------------------
 
 def test_route_drc_counts_markers():
     assert flow.parse_route_drc(DRC_THREE) == 3
@@ -115,7 +115,7 @@ def test_check_setup_must_be_empty():
         flow.parse_check_setup("Warning: There is 1 input port missing set_input_delay.\n  rst_n\n")
 
 
-# ---- Whole set of reports ----------------------------------------------------
+# ---- Whole set of reports --------------------------------------------------
 
 def write_reports(work, skip=()):
     files = {

@@ -41,7 +41,7 @@ def tb_text(records, fails=(), codes=None, checked=None, summary=True, extra=())
     return "\n".join(lines) + "\n"
 
 
-# ---- testbench output ----
+# ---- testbench output ------------------------------------------------------
 
 def test_clean_output_gives_no_failure():
     assert logic.parse_tb(tb_text(RECORDS), RECORDS) == 0
@@ -88,7 +88,7 @@ def test_a_check_that_never_ran_fails():
         logic.parse_tb(tb_text(records), records)
 
 
-# ---- reset test output ----
+# ---- reset test output -----------------------------------------------------
 
 def reset_text(unknown_a=0, unknown_b=0, ready=(50, 50), edges=None):
     e = logic.RESET_EDGES if edges is None else edges
@@ -117,7 +117,7 @@ def test_reset_garbled_or_short_fails(text):
         logic.parse_reset(text)
 
 
-# ---- vectors ----
+# ---- vectors ---------------------------------------------------------------
 
 def test_vote_slots_follow_the_latency():
     # the code written at edge w is judged from w+1; seven edges a bit
@@ -168,7 +168,7 @@ def test_write_vectors_round_trip(tmp_path):
     assert len(words) == 5 + 3 + 7 + logic.DECS
 
 
-# ---- end to end, Icarus ----
+# ---- end to end, Icarus ----------------------------------------------------
 
 def test_bench_end_to_end(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))

@@ -37,7 +37,7 @@ def run(path, *options):
     return done.returncode, figures
 
 
-# ---- Pieces -----------------------------------------------------------------
+# ---- Pieces ----------------------------------------------------------------
 def n_area(x, y, size=1.0):
     return [(ACTIV, x, y, x + size, y + size)]
 
@@ -50,7 +50,7 @@ def lines(layer, width, gap, run):
     return [(layer, 0, 0, run, width), (layer, 0, width + gap, run, 2 * width + gap)]
 
 
-# ---- LU.b distance ----------------------------------------------------------
+# ---- LU.b distance ---------------------------------------------------------
 def test_clean(tmp_path):
     rc, figures = run(write(tmp_path / "clean.gds", n_area(0, 0) + tie(6, 0) + lines(METAL2, 0.5, 0.5, 4)))
     assert rc == 0
@@ -93,7 +93,7 @@ def test_no_tie_fails(tmp_path):
     assert rc != 0
 
 
-# ---- Wide-metal spacing -----------------------------------------------------
+# ---- Wide-metal spacing ----------------------------------------------------
 def test_wide_metal2_pair(tmp_path):
     rc, figures = run(write(tmp_path / "wide.gds", n_area(0, -3) + tie(2, -3) + lines(METAL2, 0.5, 0.22, 2.0)))
     assert rc == 0
@@ -125,7 +125,7 @@ def test_metal1_and_very_wide(tmp_path):
     assert figures["wide_space_violations"] == 2
 
 
-# ---- Netlist of the measured circuit ------------------------------------------
+# ---- Netlist of the measured circuit ---------------------------------------
 def test_netlist_ports_match(tmp_path):
     netlist = tmp_path / "top.spice"
     netlist.write_text("* extracted\n.subckt top a b\n+ vss\nX0 a b vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n")
@@ -154,7 +154,7 @@ def test_missing_netlist_fails(tmp_path):
     assert rc != 0
 
 
-# ---- Inputs that must fail ----------------------------------------------------
+# ---- Inputs that must fail -------------------------------------------------
 def test_missing_file_fails(tmp_path):
     rc, figures = run(str(tmp_path / "absent.gds"))
     assert rc != 0

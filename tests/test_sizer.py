@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_sizer.py: the sizer's search, audit and result reading
 # ----------------------------------------------------------------------------
-"""Cases of the sizer (sizing/shutcal_size.py) that run no ngspice.
-
-A stand-in for signoff sim writes what signoff would (its result lines, the
-offset samples' run logs and values.csv) into the run folders.
-"""
 import math
 import os
 import sys
@@ -143,7 +138,7 @@ def test_search_keeps_to_its_budget_and_box():
     assert np.allclose(best_x, lo, atol=0.05)
 
 
-# ---- 2. an illegal width is clamped before anything is simulated -------------
+# ---- 2. an illegal width is clamped before anything is simulated -----------
 
 def test_audit_clamps_box():
     cells = size.load_cells(CELLS)
@@ -209,7 +204,7 @@ def test_allowance_below_10ff_is_refused(tmp_path):
         size.write_candidate(CELLS, str(tmp_path), variables, {}, 5.0, "test")
 
 
-# ---- 3. a corrupt ngspice result fails the evaluation ------------------------
+# ---- 3. a corrupt ngspice result fails the evaluation ----------------------
 
 def test_clean_result_scores(tmp_path):
     best, line = evaluate(tmp_path, FakeSignoff())
@@ -257,7 +252,7 @@ def test_failed_point_never_beats_a_poor_one(tmp_path):
     assert best["status"] == "ok" and best["penalty"] == pytest.approx((9.0 - 1.3) / 1.3)
 
 
-# ---- penalties ---------------------------------------------------------------
+# ---- penalties -------------------------------------------------------------
 
 def test_penalties_known_answers():
     targets = [dict(figure="delay_ns", max=1.3), dict(figure="range_pos_mv", min=26),
@@ -271,7 +266,7 @@ def test_penalties_known_answers():
         size.penalties({"delay_ns": 1.0, "range_pos_mv": math.nan, "residual_mv": 1.0}, targets)
 
 
-# ---- summary of a log ----------------------------------------------------------
+# ---- summary of a log ------------------------------------------------------
 
 def test_summary_names_targets_met_apart(tmp_path):
     log = tmp_path / "size.log"
