@@ -122,6 +122,43 @@ def readback_block(vdd):
     return "\n".join(c) + "\n"
 
 
+# This sample's trim transfer for the model's replay, one half at a time: the
+# transfer is not additive across the 63/64 carry (at slow, the MSB measured
+# from code 0 overstates the 63/64 step by 0.75 mV; notes/model-replay.md), so
+# codes from 64 up sum the weights measured up from 64, codes below 64 sum those
+# measured down from 63, and the 63/64 step is measured. Brackets: the nominal
+# weight from the 64/65 step, +-6% and 0.25 mV; 0.02 to 0.04 mV at the end.
+WEIGHT_STEPS = {0: 5, 1: 5, 2: 5, 3: 5, 4: 6, 5: 7}
+
+
+def weight_codes():
+    """{name: code} of the trip points the replay needs beyond 64 and 65."""
+    codes = {f"up{k}": 64 | (1 << k) for k in WEIGHT_STEPS if k > 0}
+    codes["carry"] = 63
+    codes.update({f"down{k}": 63 ^ (1 << k) for k in WEIGHT_STEPS})
+    return codes
+
+
+def weight_blocks(vdd):
+    """Control lines: the trip points of weight_codes(), about nominal weights."""
+    c = ["setplot const", "let stp = t65 - t64"]
+    for name, code in weight_codes().items():
+        if name == "carry":
+            mid, half, steps = "t64 - stp", "(abs(stp) + 0.00025)", 6
+        else:
+            k = int(name[-1])
+            base, sign = ("t64", 1) if name.startswith("up") else ("t63", -1)
+            mid = f"{base} + {sign * (1 << k)} * stp"
+            half, steps = f"({0.06 * (1 << k):g} * abs(stp) + 0.00025)", WEIGHT_STEPS[k]
+        c.append(set_override(code, 0, vdd)
+                 + bisect_block(f"trip_norm_{code}", "v_inp", "v_inn",
+                                f"{mid} - {half}", f"{mid} + {half}", steps))
+        c.append("setplot const")
+        if name == "carry":
+            c.append("let t63 = bis_trip")
+    return "\n".join(c) + "\n"
+
+
 def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     """The control block: trip points, power-up calibration, residual, moves."""
     vcm = vdd / 2
@@ -138,7 +175,9 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
         # codes 65 and 64 in calibration mode lie within a few steps of V_trip(64)
         c.append("setplot const\nlet t64 = bis_trip\n")
         c.append(set_override(65, 0, vdd) + bisect_block("trip_norm_65", "v_inp", "v_inn", "t64 - 0.003", "t64 + 0.003", 7))
+        c.append("setplot const\nlet t65 = bis_trip\n")
         c.append(set_override(64, 1, vdd) + bisect_block("trip_cal_64", "v_cmp", "v_cmn", "t64 - 0.003", "t64 + 0.003", 7))
+        c.append(weight_blocks(vdd))
     # b. power-up: supply ramp, reset released at TREL, noise on vcmp - vcmn
     c += ["setplot const", step_to("v_ovr", 0), step_to("v_calovr", 0)]
     c += [step_to(f"v_c{b}", 0) for b in range(7)]
@@ -238,7 +277,63 @@ def trip_lines(plan):
             f"mode_term_mv = {mode_term*1e3:.4f}"]
 
 
-def figures(d, trips=True, moves=()):
+def sample_weights(plan):
+    """This sample's trip at 64, its 63/64 step, and its weights up and down (V)."""
+    need = {64: "trip_norm_64", 65: "trip_norm_65"}
+    need.update({code: f"trip_norm_{code}" for code in weight_codes().values()})
+    trip = {}
+    for code, k in need.items():
+        v = plan.get(k)
+        if not v or len(v) != 2 or v[1] != 1:
+            raise meas.MeasureError(f"{k}: no trip point inside its bisection bracket")
+        trip[code] = v[0]
+    up = [trip[64 | (1 << k)] - trip[64] for k in range(6)]
+    down = [trip[63] - trip[63 ^ (1 << k)] for k in range(6)]
+    return trip[64], trip[64] - trip[63], up, down
+
+
+def shift(code, carry, up, down):
+    """T(code) - T(64): weights summed up from 64, or down from 63."""
+    if code >= 64:
+        return sum(((code >> k) & 1) * w for k, w in enumerate(up))
+    return -carry - sum((1 - ((code >> k) & 1)) * w for k, w in enumerate(down))
+
+
+def vote_noise(noise):
+    """The input noise at each vote, bit 6 first: edge w_b + 1 .. w_b + VOTES."""
+    out = []
+    for i in range(BITS):
+        w = K_W0 + i * (VOTES + 2)
+        out += [noise[w + j] for j in range(1, VOTES + 1)]
+    return out
+
+
+def replay_lines(plan, noise, code, residual):
+    """The model's calibration of this sample, replayed, against the transistors'."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import shutcal_model as model
+    try:
+        trip64, carry, up, down = sample_weights(plan)
+    except meas.MeasureError as e:
+        return [f"note: the replay has no trim transfer ({e})",
+                "model_diff_mv = 1000", "model_gap_mv = 1000"]
+    cal64 = plan["trip_cal_64"][0]
+    code_m = model.sar(lambda c: (cal64 + shift(c, carry, up, down)) * 1e3,
+                       [x * 1e3 for x in vote_noise(noise)], votes=VOTES)
+    res_m = trip64 + shift(code_m, carry, up, down)
+    lines = [f"carry_63_64_mv = {carry * 1e3:.4f}"]
+    lines += [f"weight_up{k}_mv = {w * 1e3:.4f}" for k, w in enumerate(up)]
+    lines += [f"weight_down{k}_mv = {w * 1e3:.4f}" for k, w in enumerate(down)]
+    lines += [f"model_code = {code_m}", f"codes_differ = {int(code_m != code)}",
+              f"model_residual_signed_mv = {res_m * 1e3:.4f}"]
+    if residual is None:
+        return lines + ["note: the transistors' residual is not measured",
+                        "model_diff_mv = 1000", "model_gap_mv = 1000"]
+    return lines + [f"model_diff_mv = {abs(res_m - residual) * 1e3:.4f}",
+                    f"model_gap_mv = {(abs(res_m) - abs(residual)) * 1e3:.4f}"]
+
+
+def figures(d, trips=True, moves=(), noise=None):
     plan, wave = powerup(d)
     lines = trip_lines(plan) if trips else []
     cycles = meas.ready_cycles(wave, plan)
@@ -248,6 +343,8 @@ def figures(d, trips=True, moves=()):
         lines.append("residual_mv = 1000")
         if moves:
             lines.append("residual_drift_mv = 1000")
+        if trips:
+            lines += ["model_diff_mv = 1000", "model_gap_mv = 1000"]
         return lines
     code = final_code(plan)
     lines.append(f"code = {code}")
@@ -263,6 +360,8 @@ def figures(d, trips=True, moves=()):
     else:
         lines.append(f"residual_signed_mv = {fin[0]*1e3:.4f}")
         lines.append(f"residual_mv = {abs(fin[0])*1e3:.4f}")
+    if trips:
+        lines += replay_lines(plan, noise, code, fin[0] if fin[1] == 1 else None)
     if moves:
         lines += move_lines(plan, moves)
     return lines
@@ -350,7 +449,7 @@ def main():
         if vref:
             lines = end_figures(d, vref)
         else:
-            lines = figures(d, trips=trips, moves=moves)
+            lines = figures(d, trips=trips, moves=moves, noise=noise)
     except meas.MeasureError as e:
         raise SystemExit(f"calibrate: {e}")
     print(f"seed = {seed}")

@@ -239,6 +239,31 @@ def delay_figures(d):
     return lines
 
 
+def delay_curve_figures(d):
+    """Worst clk-to-q delay at each overdrive of the delay_curve bench."""
+    plan = read_plan(os.path.join(d, "plan.txt"))
+    vdd = plan_value(plan, "vdd")
+    tper, tclk0 = plan_value(plan, "tper"), plan_value(plan, "tclk0")
+    overdrives = plan.get("overdrives")
+    trip = plan.get("trip")
+    if not overdrives:
+        raise MeasureError("plan has no overdrives")
+    if not trip or len(trip) != 2 or trip[1] != 1:
+        raise MeasureError("no trip point inside the bisection bracket")
+    lines = []
+    for n, od in enumerate(overdrives):
+        wave = read_wave(os.path.join(d, f"delay_od{n}"), ["time", "v(clk)", "v(q)"])
+        worst = 0.0
+        for k in range(2, len(DELAY_PATTERN)):
+            dly = delay_of_cycle(wave, vdd, tclk0 + k * tper, tper, DELAY_PATTERN[k] == 1)
+            if dly is None:
+                raise MeasureError(f"q did not follow the input at {od*1e3:g} mV")
+            worst = max(worst, dly)
+        lines.append(f"delay_od{n}_ns = {worst*1e9:.4f}")
+        lines.append(f"overdrive{n}_mv = {od*1e3:g}")
+    return lines
+
+
 FAIL_ENERGY_FJ = 1e6        # printed when q does not alternate: fails the row
 
 
@@ -329,7 +354,8 @@ def trip_by_interpolation(va, da, vb, db):
     return va - da * (vb - va) / (db - da)
 
 
-def trim_figures(d):
+def trim_transfer(d):
+    """Bisected trips at codes 0, 63, 64, 127 and the swept T(code) (V)."""
     plan = read_plan(os.path.join(d, "plan.txt"))
     vdd = plan_value(plan, "vdd")
     tper, tclk0 = plan_value(plan, "tper"), plan_value(plan, "tclk0")
@@ -356,6 +382,11 @@ def trim_figures(d):
         v0[c] = trip_by_interpolation(la[k], stage1_difference(wa, vdd, te, tper),
                                       lb[k], stage1_difference(wb, vdd, te, tper))
     t_fast = v0 - v0[64]
+    return trips, t_fast
+
+
+def trim_figures(d):
+    trips, t_fast = trim_transfer(d)
     steps = np.diff(t_fast)
     lines = []
     for c in (0, 63, 127):
@@ -539,6 +570,7 @@ def noise_figures(d):
 
 def main(argv):
     benches = {"function": function_figures, "delay": delay_figures,
+               "delay_curve": delay_curve_figures,
                "energy": energy_figures, "trim": trim_figures,
                "noise": noise_figures, "carry": carry_figures,
                "history": history_figures}

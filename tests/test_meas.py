@@ -182,6 +182,27 @@ def test_delay_trip_outside_bracket_fails_the_row(tmp_path):
     assert figure(m.delay_figures(d), "delay_ns") >= 1000
 
 
+def test_delay_curve_known_per_overdrive(tmp_path):
+    d = str(tmp_path)
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=TCLK0, overdrives=[1e-3, 10e-3], trip=[0.0003, 1])
+    delay_wave(os.path.join(d, "delay_od0"), 0.90e-9, 1.20e-9)
+    delay_wave(os.path.join(d, "delay_od1"), 0.50e-9, 0.40e-9)
+    lines = m.delay_curve_figures(d)
+    assert figure(lines, "delay_od0_ns") == pytest.approx(1.20, abs=0.01)
+    assert figure(lines, "delay_od1_ns") == pytest.approx(0.50, abs=0.01)
+
+
+def test_delay_curve_no_toggle_or_missing_fails(tmp_path):
+    d = str(tmp_path)
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=TCLK0, overdrives=[1e-3, 10e-3], trip=[0.0003, 1])
+    delay_wave(os.path.join(d, "delay_od0"), 0.9e-9, 1.2e-9, follow=False)
+    with pytest.raises(m.MeasureError):
+        m.delay_curve_figures(d)
+    delay_wave(os.path.join(d, "delay_od0"), 0.9e-9, 1.2e-9)
+    with pytest.raises(m.MeasureError):
+        m.delay_curve_figures(d)
+
+
 # ---- energy bench ----
 
 def energy_case(d, current, alternate=True):
@@ -388,6 +409,53 @@ def test_final_code_needs_the_override_to_apply_it():
         cal.final_code({"code_end": [59, 1.32]})
     with pytest.raises(m.MeasureError):
         cal.final_code({"code_applied": [59]})
+
+
+# ---- calibrate: this sample's weights and votes for the model's replay ----
+
+def transfer_plan(up, down, carry, offset=2e-3, bad=None):
+    """Trip points at 64, 65 and weight_codes() of a transfer with these weights."""
+    trips = {64: offset, 65: offset + up[0], 63: offset - carry}
+    for k in range(1, 6):
+        trips[64 | (1 << k)] = offset + up[k]
+    for k in range(6):
+        trips[63 ^ (1 << k)] = offset - carry - down[k]
+    return {f"trip_norm_{c}": [t, 0 if c == bad else 1] for c, t in trips.items()}
+
+
+UP = [0.54e-3 * (1 << k) * (1 - 0.01 * k) for k in range(6)]
+DOWN = [0.53e-3 * (1 << k) for k in range(6)]
+
+
+def test_sample_weights_known_each_half():
+    trip64, carry, up, down = cal.sample_weights(transfer_plan(UP, DOWN, 0.5e-3))
+    assert (trip64, carry) == pytest.approx((2e-3, 0.5e-3))
+    assert up == pytest.approx(UP) and down == pytest.approx(DOWN)
+    # up from 64 by the upper weights, down from 63 by the lower ones
+    assert cal.shift(96, carry, up, down) == pytest.approx(UP[5])
+    assert cal.shift(63, carry, up, down) == pytest.approx(-0.5e-3)
+    assert cal.shift(31, carry, up, down) == pytest.approx(-0.5e-3 - DOWN[5])
+    assert cal.shift(0, carry, up, down) == pytest.approx(-0.5e-3 - sum(DOWN))
+    assert cal.shift(127, carry, up, down) == pytest.approx(sum(UP))
+
+
+def test_sample_weights_outside_bracket_or_missing_fails():
+    with pytest.raises(m.MeasureError):
+        cal.sample_weights(transfer_plan(UP, DOWN, 0.5e-3, bad=55))
+    plan = transfer_plan(UP, DOWN, 0.5e-3)
+    del plan["trip_norm_63"]
+    with pytest.raises(m.MeasureError):
+        cal.sample_weights(plan)
+
+
+def test_vote_noise_takes_the_votes_edges():
+    noise = np.arange(cal.K_READY + 2, dtype=float)      # noise[k] = k: the edge
+    votes = cal.vote_noise(noise)
+    assert len(votes) == cal.BITS * cal.VOTES
+    # bit 6: code written at edge 9, decisions of edges 10 to 14; bit 0 ends at the ready edge - 2
+    assert votes[:5] == [10, 11, 12, 13, 14]
+    assert votes[5:10] == [17, 18, 19, 20, 21]
+    assert votes[-1] == cal.K_READY - 2
 
 
 # ---- calibrate: moves of the recalibration rule ----

@@ -1,0 +1,399 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py: yield model's parameters at the corner, then its yield
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import shutcal_meas as meas    # noqa: E402
+import shutcal_model as model  # noqa: E402
+
+TPER, TCLK0  = 4e-9, 0.5e-9
+LEAD         = 1.9e-9       # a decision's code and input change this long before its edge
+WARMUP       = 1            # decisions before the first one read (notes/trip-first-decision.md)
+SPAN_1       = 3e-3         # first pass: code 64 at +-3 mV, the others at 0
+SPAN         = 2e-3         # second pass: +-2 mV about the first pass's trip point
+JUMP         = 10e-3        # an input step above this gets a settling decision
+LEVEL        = 0.6          # dip - din read where their mean falls to 0.6 vdd
+UNIT_RAMP    = (0.2e-9, 1.2e-9)
+UNIT_DVT     = 0.01         # gate shift standing for a threshold shift of the unit finger
+
+# codes read: 64, 63 (the carry of bit 6), then 64 with one bit turned over
+CODES = [64, 63] + [64 ^ (1 << b) for b in range(model.BITS)]
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None:
+        raise SystemExit(f"model: {name} is not set (run it through signoff)")
+    return v
+
+
+# ----------------------------------------------------------------------------
+# device sizes from the simulated netlist
+# ----------------------------------------------------------------------------
+UNIT_SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+
+
+def size_um(text):
+    """'1.05u', '0.28e-6' or '2.8e-07' in um."""
+    m = re.fullmatch(r"([-+0-9.eE]+?)([unpm]?)", text)
+    if not m:
+        raise meas.MeasureError(f"size {text!r} does not parse")
+    v = float(m.group(1))
+    if m.group(2):
+        return v * UNIT_SCALE[m.group(2)]
+    return v * 1e6 if v < 1e-3 else v
+
+
+def mos_lines(path):
+    """(name, d, g, s, model, w um, l um, m) of every sg13_lv_nmos/pmos instance."""
+    if not os.path.isfile(path):
+        raise meas.MeasureError(f"no netlist {path}")
+    out = []
+    with open(path) as f:
+        for line in f:
+            words = line.split()
+            if len(words) < 6 or not words[0][0] in "xX" or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                continue
+            kv = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+            if "w" not in kv or "l" not in kv:
+                raise meas.MeasureError(f"{path}: device without w or l: {line.strip()}")
+            out.append((words[0], words[1], words[2], words[3], words[5],
+                        size_um(kv["w"]), size_um(kv["l"]), int(float(kv.get("m", "1")))))
+    return out
+
+
+def core_sizes(path):
+    """Pair and latch input areas, the pair's instances, the trim unit's W and L and
+    its fingers a bit."""
+    devices = mos_lines(path)
+    pair = {"xp": [], "xn": []}
+    latch = {"dip": [], "din": []}
+    units = []
+    count = {"dip": [0] * model.BITS, "din": [0] * model.BITS}
+    for name, d, g, s, kind, w, l, m in devices:
+        ends = {d, s}
+        if kind == "sg13_lv_nmos" and g in pair and ends & {"dip", "din"}:
+            pair[g] += [(w, l)] * m
+        elif kind == "sg13_lv_nmos" and g in latch and ends & {"op", "on"}:
+            latch[g] += [(w, l)] * m
+        elif kind == "sg13_lv_nmos" and g in ("dip", "din") and d == s:
+            units += [(w, l)] * m
+            line = re.search(r"t([bt])(\d)$", d)
+            if line and line.group(2) != "7":
+                side = "dip" if line.group(1) == "b" else "din"
+                if side != g:
+                    raise meas.MeasureError(f"{path}: {name}: drive {d} on {g}")
+                count[side][int(line.group(2))] += m
+    for side, devs in list(pair.items()) + list(latch.items()):
+        if not devs:
+            raise meas.MeasureError(f"{path}: no device found with gate {side}")
+    if len(pair["xp"]) != len(pair["xn"]) or len(latch["dip"]) != len(latch["din"]):
+        raise meas.MeasureError(f"{path}: the two sides of the pair or of the latch differ")
+    if count["dip"] != count["din"] or 0 in count["dip"]:
+        raise meas.MeasureError(f"{path}: trim fingers a bit, dip {count['dip']}, din {count['din']}")
+    if len(set(units)) != 1:
+        raise meas.MeasureError(f"{path}: trim fingers of more than one size: {sorted(set(units))}")
+    area = lambda devs: sum(w * l for w, l in devs)     # noqa: E731
+    w_pair, l_pair = pair["xp"][0]
+    return dict(pair_area=area(pair["xp"]), pair_count=len(pair["xp"]), pair_w=w_pair, pair_l=l_pair,
+                latch_area=area(latch["dip"]), unit_w=units[0][0], unit_l=units[0][1],
+                fingers=tuple(count["dip"]))
+
+
+# ----------------------------------------------------------------------------
+# decks
+# ----------------------------------------------------------------------------
+def run_ngspice(deck, d, name):
+    path = os.path.join(d, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    log = os.path.join(d, name + ".log")
+    with open(log, "w") as lf:
+        r = subprocess.run(["ngspice", "-b", path], cwd=d, stdout=lf, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if r.returncode != 0 or "\nError" in text or text.startswith("Error"):
+        sys.stderr.write(text[-3000:])
+        raise SystemExit(f"model: ngspice failed in {name} (see {log})")
+
+
+def noise_deck(header, netlist):
+    with open(os.path.join(HERE, "noise.sp")) as f:
+        body = f.read().split("\n", 1)[1]
+    body = body.replace("$ROOT", ROOT).rstrip()
+    if not body.endswith(".end"):
+        raise SystemExit("model: benches/noise.sp does not end in .end")
+    return f"shutcal model: noise estimate\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
+
+
+def stepped(values):
+    """PWL holding values[k] for decision k, changing LEAD before its edge."""
+    pts = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        t = TCLK0 + k * TPER - LEAD
+        pts += [(t, values[k - 1]), (t + 50e-12, values[k])]
+    return pwl(pts)
+
+
+def schedule(centres, span):
+    """Decisions (code, cal, level V) and the two read for each key: warm-up, then
+    each code, and calibration mode at code 64, at centre -+ span.
+
+    A change of mode or an input step above JUMP gets one decision more before the
+    two read: the first decision after the step to code 0 read 0.6 mV off at slow.
+    """
+    dec = [(64, 0, 0.0)] * WARMUP
+    reads = {}
+    for key in CODES + ["cal"]:
+        code, cal = (64, 1) if key == "cal" else (key, 0)
+        lo, hi = centres[key] - span, centres[key] + span
+        if cal != dec[-1][1] or abs(lo - dec[-1][2]) > JUMP:
+            dec.append((code, cal, lo))
+        reads[key] = (len(dec) - WARMUP, len(dec) + 1 - WARMUP)
+        dec += [(code, cal, lo), (code, cal, hi)]
+    return dec, reads
+
+
+def first_schedule():
+    """Decisions of the first pass: code 64 at -+ SPAN_1, every other code once at 0."""
+    dec = [(64, 0, 0.0)] * WARMUP + [(64, 0, -SPAN_1), (64, 0, SPAN_1)]
+    dec += [(c, 0, 0.0) for c in CODES[1:]]
+    return dec + [(64, 1, 0.0), (64, 1, 0.0)]
+
+
+def first_estimates(diffs):
+    """Trip points from the first pass: code 64 by interpolation, the others linear in G1."""
+    trip64 = meas.trip_by_interpolation(-SPAN_1, diffs[0], SPAN_1, diffs[1])
+    gain = (diffs[0] - diffs[1]) / (2 * SPAN_1)
+    base = (diffs[0] + diffs[1]) / 2
+    out = {64: trip64, "cal": trip64 + (diffs[-1] - base) / gain}
+    for i, c in enumerate(CODES[1:]):
+        out[c] = trip64 + (diffs[2 + i] - base) / gain
+    return out
+
+
+def unit_fingers(vdd, w, l):
+    """Unit fingers alone: on and off, nominal, W + dW, L + dL and a gate shift."""
+    lo = LEVEL * vdd
+    t0, t1 = UNIT_RAMP
+    lines = ["* unit trim fingers, each on its own gate ramp from vdd to the read level"]
+    variants = [("nom", w, l, 0.0), ("dw", w + model.DW_UM, l, 0.0),
+                ("dl", w, l + model.DL_UM, 0.0), ("dvt", w, l, UNIT_DVT)]
+    for tag, wv, lv, shift in variants:
+        for state, drive in (("on", 0.0), ("off", vdd)):
+            k = f"{tag}_{state}"
+            ramp = pwl([(0, vdd - shift), (t0, vdd - shift), (t1, lo - shift), (1, lo - shift)])
+            lines += [f"v_ug_{k} ug_{k} 0 {ramp}",
+                      f"v_ud_{k} ud_{k} 0 {drive}",
+                      f"x_u_{k} ud_{k} ug_{k} ud_{k} 0 sg13_lv_nmos w={wv:.4f}u l={lv:.4f}u ng=1 mm_ok=0"]
+    return "\n".join(lines), [f"{tag}_{state}" for tag, _, _, _ in variants for state in ("on", "off")]
+
+
+def params_deck(header, netlist, vdd, decisions, unit=None):
+    vcm = vdd / 2
+    inp = [vcm + lv / 2 if not cal else vcm for _, cal, lv in decisions]
+    inn = [vcm - lv / 2 if not cal else vcm for _, cal, lv in decisions]
+    cmp_ = [vcm + lv / 2 if cal else vcm for _, cal, lv in decisions]
+    cmn = [vcm - lv / 2 if cal else vcm for _, cal, lv in decisions]
+    lines = ["shutcal model: stage-1 difference against input, trim bits and mode",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT}/cells/shutcal.spice", f".include {ROOT}/benches/shutcal_fixture.inc",
+             f".param vstart={{vdd}} tramp=10p tper={TPER:g} tclk0={TCLK0:g}",
+             f"v_inp inps 0 {stepped(inp)}", f"v_inn inns 0 {stepped(inn)}",
+             f"v_cmp cmps 0 {stepped(cmp_)}", f"v_cmn cmns 0 {stepped(cmn)}",
+             f"v_cala cala 0 {stepped([cal * vdd for _, cal, _ in decisions])}"]
+    for b in range(model.BITS):
+        lines.append(f"v_ta{b} ta{b} 0 {stepped([((c >> b) & 1) * vdd for c, _, _ in decisions])}")
+    save = [meas.DIP, meas.DIN]
+    if unit:
+        text, tags = unit_fingers(vdd, *unit)
+        lines.append(text)
+        save += [f"i(v_ug_{k})" for k in tags]
+    tstop = TCLK0 + len(decisions) * TPER
+    lines += [".option method=gear reltol=1e-4",
+              ".save " + " ".join(save),
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 10p {tstop:.6e}",
+              "wrdata wave " + " ".join(save),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# readers
+# ----------------------------------------------------------------------------
+def differences(wave, vdd, count):
+    """dip - din at the read level, one a decision after the warm-up."""
+    return [meas.stage1_difference(wave, vdd, TCLK0 + k * TPER, TPER, LEVEL)
+            for k in range(WARMUP, count)]
+
+
+def trips(diffs, decisions, reads):
+    """Trip point of each key by interpolation, and G1 at code 64."""
+    read = decisions[WARMUP:]
+    out = {}
+    for key, (i, j) in reads.items():
+        va, vb = read[i][2], read[j][2]
+        out[key] = meas.trip_by_interpolation(va, diffs[i], vb, diffs[j])
+    i, j = reads[64]
+    gain = (diffs[i] - diffs[j]) / (read[j][2] - read[i][2])
+    return out, gain
+
+
+def figure(lines, name):
+    """The value printed as 'name = number'; missing or garbled raises."""
+    found = [l.split("=", 1)[1] for l in lines if l.split("=", 1)[0].strip() == name]
+    if len(found) != 1:
+        raise meas.MeasureError(f"{len(found)} lines give {name}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise meas.MeasureError(f"{name} = {found[0].strip()} is not a number")
+
+
+def read_unit(wave, vdd):
+    """Switched charge (on minus off) of each unit finger over the read swing."""
+    t0, t1 = UNIT_RAMP
+    charge = {}
+    for k in [f"{tag}_{s}" for tag in ("nom", "dw", "dl", "dvt") for s in ("on", "off")]:
+        name = f"i(v_ug_{k})"
+        if name not in wave:
+            raise meas.MeasureError(f"no vector {name}")
+        charge[k] = meas.integral(wave["time"], wave[name], t0 - 0.1e-9, t1 + 0.1e-9)
+    switched = {tag: charge[f"{tag}_on"] - charge[f"{tag}_off"] for tag in ("nom", "dw", "dl", "dvt")}
+    if not abs(switched["nom"]) > 0:
+        raise meas.MeasureError("the unit finger switches no charge")
+    return switched
+
+
+def unit_sigma(switched, w, l):
+    """Relative sigma of one finger's switched charge from the kit's W, L and Vth errors."""
+    q = switched["nom"]
+    rel_w = (switched["dw"] - q) / q                   # per DW_UM, one sigma
+    rel_l = (switched["dl"] - q) / q                   # per DL_UM, one sigma
+    svt_mv = model.AVT_N_MV_UM / np.sqrt(w * l)
+    rel_vt = (switched["dvt"] - q) / q * svt_mv / (UNIT_DVT * 1e3)
+    return float(np.sqrt(rel_w ** 2 + rel_l ** 2 + rel_vt ** 2)), rel_w, rel_l, rel_vt
+
+
+def read_pass(path, vdd, count):
+    """A pass's wave and its stage-1 differences; a short or garbled file raises."""
+    wave = meas.read_wave(path, ["time", meas.DIP, meas.DIN])
+    end = TCLK0 + count * TPER
+    if wave["time"][-1] < end - TPER / 2:
+        raise meas.MeasureError(f"{path} ends at {wave['time'][-1]:g} s, before its last decision")
+    return wave, differences(wave, vdd, count)
+
+
+def transient(header, netlist, d, name, vdd, decisions, unit=None):
+    run_ngspice(params_deck(header, netlist, vdd, decisions, unit), d, name)
+    os.replace(os.path.join(d, "wave"), os.path.join(d, name + ".wave"))
+    return read_pass(os.path.join(d, name + ".wave"), vdd, len(decisions))
+
+
+def measure(header, netlist, d, vdd):
+    """The corner's parameters and the lines that report them."""
+    sizes = core_sizes(netlist)
+
+    # noise, pair current and I/gm
+    run_ngspice(noise_deck(header, netlist), d, "noise")
+    noise = meas.noise_figures(d)
+    sigma_n = figure(noise, "noise_mv")
+    i_over_gm = figure(noise, "pair_i_over_gm_mv")
+
+    # two passes: a linear estimate, then each trip point by interpolation about it
+    first = first_schedule()
+    wave, diffs = transient(header, netlist, d, "pass1", vdd, first,
+                            unit=(sizes["unit_w"], sizes["unit_l"]))
+    switched = read_unit(wave, vdd)
+    centres = first_estimates(diffs)
+    second, reads = schedule(centres, SPAN)
+    _, diffs = transient(header, netlist, d, "pass2", vdd, second)
+    tr, gain = trips(diffs, second, reads)
+    if not gain > 0:
+        raise meas.MeasureError(f"stage-1 gain {gain:g} is not positive")
+    off_centre = max(abs(tr[k] - centres[k]) for k in tr)
+    if off_centre > 2 * SPAN:
+        raise meas.MeasureError(f"a trip point lies {off_centre*1e3:.2f} mV from its first estimate")
+
+    weights = [tr[64 ^ 1 << b] - tr[64] for b in range(model.BITS - 1)] + [tr[64] - tr[0]]
+    low_scale = (tr[63] - tr[0]) / sum(weights[:-1])
+    shift = weights[0] / 2
+    mode = tr["cal"] - (tr[64] - shift)
+    su, rel_w, rel_l, rel_vt = unit_sigma(switched, sizes["unit_w"], sizes["unit_l"])
+    p = model.Params(
+        i_over_gm_mv=i_over_gm, g1=gain, pair_area_um2=sizes["pair_area"],
+        pair_count=sizes["pair_count"], pair_w_um=sizes["pair_w"], pair_l_um=sizes["pair_l"],
+        latch_area_um2=sizes["latch_area"], weights_mv=tuple(w * 1e3 for w in weights),
+        fingers=sizes["fingers"], unit_sigma=su, shift_mv=shift * 1e3, sigma_n_mv=sigma_n,
+        mode_mv=mode * 1e3, offset_mv=tr[64] * 1e3, low_scale=low_scale)
+    lines = [f"pair_area_um2 = {sizes['pair_area']:.4f}",
+             f"pair_instances = {sizes['pair_count']}",
+             f"latch_input_area_um2 = {sizes['latch_area']:.4f}",
+             f"unit_w_um = {sizes['unit_w']:.3f}", f"unit_l_um = {sizes['unit_l']:.3f}",
+             f"msb_fingers = {sizes['fingers'][-1]}",
+             f"integration_ns = {figure(noise, 'integration_ns'):.4f}",
+             f"interp_off_centre_mv = {off_centre*1e3:.4f}",
+             f"unit_charge_fc = {abs(switched['nom'])*1e15:.4f}",
+             f"unit_sigma_w_pct = {rel_w*100:.3f}", f"unit_sigma_l_pct = {rel_l*100:.3f}",
+             f"unit_sigma_vt_pct = {rel_vt*100:.3f}"]
+    return p, lines
+
+
+def parameter_lines(p):
+    svt, sbeta = model.pair_sigmas(p)
+    raw_sigma = np.sqrt(svt ** 2 + (p.i_over_gm_mv * sbeta) ** 2 + (model.latch_sigma(p) / p.g1) ** 2)
+    w = np.asarray(p.weights_mv)
+    steps = [model.transfer(w, c + 1, p.low_scale) - model.transfer(w, c, p.low_scale)
+             for c in range(127)]
+    lines = [f"i_over_gm_mv = {p.i_over_gm_mv:.3f}", f"g1 = {p.g1:.4f}",
+             f"sigma_dvth_pair_mv = {svt:.4f}", f"sigma_beta_pair_pct = {sbeta*100:.4f}",
+             f"sigma_latch_input_mv = {model.latch_sigma(p):.4f}",
+             f"raw_sigma_mv = {raw_sigma:.4f}", f"offset_mv = {p.offset_mv:.4f}"]
+    lines += [f"w{b}_mv = {w[b]:.4f}" for b in range(model.BITS)]
+    lines += [f"range_pos_mv = {w[:-1].sum():.4f}", f"range_neg_mv = {w[-1]:.4f}",
+              f"low_scale = {p.low_scale:.5f}", f"step_63_64_mv = {steps[63]:.4f}",
+              f"step_max_mv = {max(abs(s) for s in steps):.4f}",
+              f"unit_sigma_pct = {p.unit_sigma*100:.4f}", f"shift_mv = {p.shift_mv:.4f}",
+              f"sigma_n_mv = {p.sigma_n_mv:.4f}", f"mode_term_mv = {p.mode_mv:.4f}"]
+    return lines
+
+
+def yield_lines(p, d):
+    samples, codes, residuals, y = model.run(p)
+    np.savetxt(os.path.join(d, "residuals_mv.txt"), residuals, fmt="%.5f")
+    worst = int(np.argmax(np.abs(residuals)))
+    return [f"draws_raw_sigma_mv = {np.std(samples.raw_mv):.4f}",
+            f"codes_min = {codes.min()}", f"codes_max = {codes.max()}",
+            f"residual_worst_mv = {residuals[worst]:.4f}",
+            f"draws_failed = {int(np.sum(~(np.abs(residuals) <= model.LIMIT_MV)))}",
+            f"samples = {len(residuals)}",
+            f"yield_pct = {y:.2f}"]
+
+
+def main():
+    header, netlist, d = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    try:
+        p, lines = measure(header, netlist, d, vdd)
+        lines += parameter_lines(p) + yield_lines(p, d)
+    except meas.MeasureError as e:
+        raise SystemExit(f"model: {e}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

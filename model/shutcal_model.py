@@ -1,0 +1,227 @@
+# ----------------------------------------------------------------------------
+# shutcal_model.py: offset, trim, calibration and yield model
+# ----------------------------------------------------------------------------
+import dataclasses
+
+import numpy as np
+
+BITS      = 7
+VOTES     = 5
+START     = 64
+LIMIT_MV  = 1.5
+DRAWS     = 2000
+SEED      = 20261226
+
+# ----------------------------------------------------------------------------
+# kit mismatch, per device: sigma = A / sqrt(W L), W and L in um
+# ----------------------------------------------------------------------------
+# lv NMOS only: the pair, the latch input devices and the trim fingers
+AVT_N_MV_UM    = 3.9
+ABETA_N_PCT_UM = 0.5
+DW_UM          = 0.004      # one width error an instance, not scaled
+DL_UM          = 0.002      # one length error an instance, not scaled
+
+
+@dataclasses.dataclass
+class Params:
+    """The figures of one corner; every voltage in mV."""
+    i_over_gm_mv:   float   # input pair, per device
+    g1:             float   # stage-1 gain, input to dip - din at the latch decision
+    pair_area_um2:  float   # W L of one side of the pair, all its instances
+    pair_count:     int     # instances a side (each with its own W and L error)
+    pair_w_um:      float   # width of one instance
+    pair_l_um:      float   # length of one instance
+    latch_area_um2: float   # W L of one latch input device (gate on dip or din)
+    weights_mv:     tuple   # nominal bit weights w0 .. w6
+    fingers:        tuple   # unit fingers a side, bits 0 .. 6
+    unit_sigma:     float   # relative sigma of one finger's switched charge
+    shift_mv:       float   # calibration shift, one unit on din (nominal)
+    sigma_n_mv:     float   # input-referred decision noise
+    mode_mv:        float   # calibration-mode trip minus (normal trip - shift)
+    offset_mv:      float = 0.0     # V_trip(64) with nominal devices
+    low_scale:      float = 1.0     # bits 0 to 5 with bit 6 off: their weights times this
+    mode_sigma_mv:  float = 0.0     # random part of the mode term
+
+
+@dataclasses.dataclass
+class Sample:
+    raw_mv:     float       # V_trip(64), normal mode
+    weights_mv: np.ndarray  # w0 .. w6 of this sample
+    shift_mv:   float       # this sample's calibration unit
+    mode_mv:    float
+    low_scale:  float = 1.0
+
+
+@dataclasses.dataclass
+class Samples:
+    raw_mv:     np.ndarray  # (n,)
+    weights_mv: np.ndarray  # (n, 7)
+    shift_mv:   np.ndarray  # (n,)
+    mode_mv:    np.ndarray  # (n,)
+    low_scale:  float = 1.0
+
+    def __len__(self):
+        return len(self.raw_mv)
+
+    def __getitem__(self, i):
+        return Sample(float(self.raw_mv[i]), self.weights_mv[i],
+                      float(self.shift_mv[i]), float(self.mode_mv[i]), self.low_scale)
+
+
+def design_params():
+    """Design values, for benches that run no transistors."""
+    step = 26.0 / 64                                  # trim range budget: 26 mV at slow_cold over 64 steps
+    return Params(
+        i_over_gm_mv   = 28.0,                        # trim range budget: pair I/gm at least 28 mV
+        g1             = 4.0,                         # raw offset budget: latch over stage-1 gain 2 mV
+        pair_area_um2  = 1.2,                         # raw offset budget: pair W L 1.2 um2 a device
+        pair_count     = 1,
+        pair_w_um      = 4.0,                         # 4 x 0.3 um: the same 1.2 um2
+        pair_l_um      = 0.3,
+        latch_area_um2 = 2 * (AVT_N_MV_UM / 8.0) ** 2,   # 8 mV at the latch input over G1 = 4
+        weights_mv     = tuple(step * 2 ** i for i in range(BITS)),
+        fingers        = tuple(2 ** i for i in range(BITS)),
+        unit_sigma     = 0.03,                        # unit finger 0.18/0.2 um: kit W and L errors, rounded up
+        shift_mv       = step / 2,                    # half a step
+        sigma_n_mv     = 0.4,                         # noise budget
+        mode_mv        = 0.3,                         # residual budget: mode term
+    )
+
+
+# ----------------------------------------------------------------------------
+# raw offset and trim, one draw a sample
+# ----------------------------------------------------------------------------
+def pair_sigmas(p):
+    """(sigma dVth mV, sigma dbeta/beta) of the pair, both devices."""
+    svt = np.sqrt(2) * AVT_N_MV_UM / np.sqrt(p.pair_area_um2)
+    sfac = np.sqrt(2) * ABETA_N_PCT_UM / 100 / np.sqrt(p.pair_area_um2)
+    sgeo = np.sqrt(2) * np.hypot(DW_UM / p.pair_w_um, DL_UM / p.pair_l_um) / np.sqrt(p.pair_count)
+    return svt, np.hypot(sfac, sgeo)
+
+
+def latch_sigma(p):
+    """sigma of dV(latch) at the latch input, mV: its input devices."""
+    return np.sqrt(2) * AVT_N_MV_UM / np.sqrt(p.latch_area_um2)
+
+
+def draw(p, n=DRAWS, seed=SEED):
+    rng = np.random.default_rng(seed)
+    svt, sbeta = pair_sigmas(p)
+
+    # Vos = dVth(pair) + (I/gm) dbeta/beta + dV(latch)/G1
+    dvth = rng.normal(0.0, svt, n)
+    dbeta = rng.normal(0.0, sbeta, n)
+    dlatch = rng.normal(0.0, latch_sigma(p), n)
+    raw = p.offset_mv + dvth + p.i_over_gm_mv * dbeta + dlatch / p.g1
+
+    # trim: fingers[i] a side for bit i, one charge error a finger
+    nominal = np.asarray(p.weights_mv, float)
+    weights = np.empty((n, BITS))
+    imbalance = np.zeros(n)
+    for i in range(BITS):
+        unit = nominal[i] / (2 * p.fingers[i])
+        dip = rng.normal(0.0, p.unit_sigma, (n, p.fingers[i]))
+        din = rng.normal(0.0, p.unit_sigma, (n, p.fingers[i]))
+        weights[:, i] = nominal[i] + unit * (dip.sum(1) + din.sum(1))
+        # code 64: bit 6 on dip, bits 0 to 5 on din
+        imbalance += unit * (dip.sum(1) if i == BITS - 1 else -din.sum(1))
+    raw = raw + imbalance
+    shift = p.shift_mv * (1 + rng.normal(0.0, p.unit_sigma, n))
+    mode = p.mode_mv + rng.normal(0.0, p.mode_sigma_mv, n) if p.mode_sigma_mv else np.full(n, p.mode_mv)
+    return Samples(raw, weights, shift, mode, p.low_scale)
+
+
+def transfer(weights_mv, code, low_scale=1.0):
+    """T(code) = V_trip(code) - V_trip(64).
+
+    Below code 64 bits 0 to 5 take low_scale times their weight: the weights are
+    measured about code 64, and the scale puts T(63) where it was measured.
+    """
+    lower = np.dot([(code >> i) & 1 for i in range(BITS - 1)], weights_mv[:-1])
+    if code >> (BITS - 1):
+        return float(lower)
+    return float(low_scale * lower - weights_mv[-1])
+
+
+def trip(sample, code):
+    """Normal-mode trip point at the pins."""
+    return sample.raw_mv + transfer(sample.weights_mv, code, sample.low_scale)
+
+
+def trip_cal(sample, code):
+    """Calibration-mode trip point, on vcmp - vcmn."""
+    return trip(sample, code) - sample.shift_mv + sample.mode_mv
+
+
+# ----------------------------------------------------------------------------
+# calibration: rtl/shutcal_cal.sv
+# ----------------------------------------------------------------------------
+def vote(noise_mv, trip_mv):
+    """The comparator's decision: 1 when the input lies above the trip point."""
+    return 1 if noise_mv > trip_mv else 0
+
+
+def sar(trip_cal_mv, vote_noise_mv, votes=VOTES):
+    """Code of the search from 64, MSB first; a majority of 1 keeps the bit."""
+    noise = list(vote_noise_mv)
+    if len(noise) != BITS * votes:
+        raise ValueError(f"{len(noise)} noise values for {BITS * votes} votes")
+    code, k = START, 0
+    for b in reversed(range(BITS)):
+        code |= 1 << b
+        ones = 0
+        for _ in range(votes):
+            ones += vote(noise[k], trip_cal_mv(code))
+            k += 1
+        if 2 * ones < votes:
+            code &= ~(1 << b)
+    return code
+
+
+def votes_from_edges(noise_by_edge, first_write_edge, votes=VOTES):
+    """Vote-order noise from one value a clock edge.
+
+    A code written at edge w is judged by the decisions of edges w+1 .. w+votes
+    and the next code is written at w+votes+2.
+    """
+    out = []
+    for i in range(BITS):
+        w = first_write_edge + i * (votes + 2)
+        if w + votes >= len(noise_by_edge):
+            raise ValueError(f"noise sequence ends before edge {w + votes}")
+        out += list(noise_by_edge[w + 1:w + votes + 1])
+    return out
+
+
+def calibrate(sample, p, rng):
+    """(code, residual mV) of one sample with fresh noise on every vote."""
+    noise = rng.normal(0.0, p.sigma_n_mv, BITS * VOTES) if p.sigma_n_mv else np.zeros(BITS * VOTES)
+    code = sar(lambda c: trip_cal(sample, c), noise)
+    return code, trip(sample, code)
+
+
+# ----------------------------------------------------------------------------
+# yield
+# ----------------------------------------------------------------------------
+def calibrate_all(samples, p, seed=SEED):
+    """Codes and residuals of every sample, with seeded vote noise."""
+    rng = np.random.default_rng(seed + 1)
+    codes = np.empty(len(samples), int)
+    residuals = np.empty(len(samples))
+    for i in range(len(samples)):
+        codes[i], residuals[i] = calibrate(samples[i], p, rng)
+    return codes, residuals
+
+
+def yield_pct(residuals):
+    """Share of samples with |residual| within the limit, %; a NaN counts as a failure."""
+    residuals = np.asarray(residuals, float)
+    if residuals.size == 0:
+        raise ValueError("no samples")
+    return 100.0 * float(np.mean(np.abs(residuals) <= LIMIT_MV))
+
+
+def run(p, n=DRAWS, seed=SEED):
+    samples = draw(p, n, seed)
+    codes, residuals = calibrate_all(samples, p, seed)
+    return samples, codes, residuals, yield_pct(residuals)

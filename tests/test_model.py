@@ -1,0 +1,322 @@
+# ----------------------------------------------------------------------------
+# test_model.py: yield model and the model bench's readers
+# ----------------------------------------------------------------------------
+import dataclasses
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+
+import shutcal_model as sm        # noqa: E402
+import shutcal_meas as meas       # noqa: E402
+import model as bench             # noqa: E402
+
+VDD = 1.2
+
+
+def ideal(**changes):
+    """Design values with binary weights, no trim mismatch, no noise, no mode term."""
+    p = dataclasses.replace(sm.design_params(), unit_sigma=0.0, sigma_n_mv=0.0, mode_mv=0.0)
+    p = dataclasses.replace(p, shift_mv=p.weights_mv[0] / 2)
+    return dataclasses.replace(p, **changes)
+
+
+def one(raw, p):
+    w = np.asarray(p.weights_mv, float)
+    return sm.Sample(raw, w, p.shift_mv, p.mode_mv)
+
+
+# ---- calibration ----
+
+def test_zero_noise_ideal_weights_half_step():
+    p = ideal()
+    step = p.weights_mv[0]
+    samples = sm.draw(p, 500, seed=3)
+    codes, res = sm.calibrate_all(samples, p)
+    assert np.all(np.abs(samples.raw_mv) < 24)
+    assert np.max(np.abs(res)) <= step / 2 + 1e-9
+    assert len(set(codes)) > 20
+
+
+def test_known_code_for_known_offset():
+    p = ideal()
+    step = p.weights_mv[0]
+    # V_trip(c) = raw + (c - 64) step: raw = -10.2 steps is cancelled by code 74,
+    # -10.7 steps by code 75 (the shift rounds to the nearest code)
+    for raw, code in ((-10.2, 74), (-10.7, 75), (10.2, 54), (10.7, 53)):
+        c, r = sm.calibrate(one(raw * step, p), p, np.random.default_rng(0))
+        assert c == code
+        assert r == pytest.approx((raw + code - 64) * step)
+
+
+def test_offset_beyond_range_fails():
+    p = ideal()
+    rng = np.random.default_rng(0)
+    res = [sm.calibrate(one(raw, p), p, rng)[1] for raw in (0.0, 30.0, -30.0)]
+    assert sm.calibrate(one(30.0, p), p, rng)[0] == 0
+    assert sm.calibrate(one(-30.0, p), p, rng)[0] == 127
+    assert sm.yield_pct(res) == pytest.approx(100 / 3)
+
+
+def test_yield_counts_nan_as_failure_and_needs_samples():
+    assert sm.yield_pct([0.1, float("nan"), 1.6, -1.4]) == 50.0
+    with pytest.raises(ValueError):
+        sm.yield_pct([])
+
+
+def test_sar_on_known_trip_line():
+    line = lambda c: 0.5 * (c - 80.3)      # noqa: E731
+    assert sm.sar(line, np.zeros(35)) == 80
+    assert sm.sar(lambda c: -line(c) - 200, np.zeros(35)) == 127
+    assert sm.sar(lambda c: line(c) + 200, np.zeros(35)) == 0
+
+
+def test_vote_sign():
+    assert sm.vote(1.0, 0.5) == 1
+    assert sm.vote(0.5, 1.0) == 0
+
+
+def test_vote_sign_swap_is_caught(monkeypatch):
+    line = lambda c: 0.5 * (c - 80.3)      # noqa: E731
+    monkeypatch.setattr(sm, "vote", lambda noise, trip: 1 if noise < trip else 0)
+    assert sm.sar(line, np.zeros(35)) != 80
+
+
+def test_majority_of_five():
+    # bit 6 at code 64 with the trip at 0: votes of 1 where the noise is positive
+    noise_keep = [1, 1, 1, -1, -1] + [0] * 30
+    noise_drop = [1, 1, -1, -1, -1] + [0] * 30
+    flat = lambda c: 0.0 if c == 64 else 1000.0   # noqa: E731
+    assert sm.sar(flat, noise_keep) == 64
+    assert sm.sar(flat, noise_drop) == 0
+
+
+def test_sar_needs_every_vote():
+    with pytest.raises(ValueError):
+        sm.sar(lambda c: 0.0, np.zeros(34))
+
+
+def test_votes_from_edges_latency():
+    edges = np.arange(70.0)
+    v = sm.votes_from_edges(edges, 9)
+    assert v[:5] == [10, 11, 12, 13, 14]
+    assert v[5:10] == [17, 18, 19, 20, 21]
+    assert len(v) == 35
+    with pytest.raises(ValueError):
+        sm.votes_from_edges(np.arange(40.0), 9)
+
+
+# ---- draws ----
+
+def test_trim_weight_sigma_per_finger():
+    p = ideal(unit_sigma=0.1)
+    s = sm.draw(p, 4000, seed=5)
+    for b in (0, 3, 6):
+        expected = p.weights_mv[b] * 0.1 / np.sqrt(2 ** (b + 1))
+        assert np.std(s.weights_mv[:, b]) == pytest.approx(expected, rel=0.08)
+
+
+def test_raw_sigma_from_the_equation():
+    p = ideal(pair_area_um2=2.0, pair_count=1, pair_w_um=10.0, pair_l_um=0.2,
+              i_over_gm_mv=100.0, latch_area_um2=0.5, g1=2.0)
+    svt, sbeta = sm.pair_sigmas(p)
+    assert svt == pytest.approx(np.sqrt(2) * 3.9 / np.sqrt(2.0))
+    geo = np.hypot(0.004 / 10.0, 0.002 / 0.2)
+    assert sbeta == pytest.approx(np.sqrt(2) * np.hypot(0.005 / np.sqrt(2.0), geo))
+    latch = np.sqrt(2) * 3.9 / np.sqrt(0.5)
+    expected = np.sqrt(svt ** 2 + (100 * sbeta) ** 2 + (latch / 2.0) ** 2)
+    s = sm.draw(p, 20000, seed=7)
+    assert np.std(s.raw_mv) == pytest.approx(expected, rel=0.03)
+
+
+def test_transfer_below_64_scaled():
+    w = np.array([1, 2, 4, 8, 16, 32, 64.0])
+    assert sm.transfer(w, 63, 1.02) == pytest.approx(63 * 1.02 - 64)
+    assert sm.transfer(w, 1, 1.02) == pytest.approx(1.02 - 64)
+    assert sm.transfer(w, 65, 1.02) == 1
+    assert sm.transfer(w, 0, 1.02) == -64
+    s = sm.draw(ideal(low_scale=1.02), 3, seed=1)
+    assert sm.trip(s[0], 63) - sm.trip(s[0], 0) == pytest.approx(1.02 * s.weights_mv[0, :-1].sum())
+
+
+def test_transfer_sign():
+    w = np.array([1, 2, 4, 8, 16, 32, 64.0])
+    assert sm.transfer(w, 64) == 0
+    assert sm.transfer(w, 65) == 1
+    assert sm.transfer(w, 0) == -64
+    assert sm.transfer(w, 127) == 63
+
+
+# ---- bench readers ----
+
+def pass_wave(path, diffs, count, extra=None):
+    """dip and din falling after each edge; dip - din = diffs[k] where their mean is 0.6 vdd."""
+    t = [0.0]
+    dip, din = [VDD], [VDD]
+    for k in range(count):
+        te = bench.TCLK0 + k * bench.TPER
+        d = diffs[k] / 0.8
+        t += [te, te + 0.5e-9, te + 2.1e-9]
+        dip += [VDD, 0.5 * VDD + d / 2, VDD]
+        din += [VDD, 0.5 * VDD - d / 2, VDD]
+    t.append(bench.TCLK0 + count * bench.TPER)
+    dip.append(VDD)
+    din.append(VDD)
+    cols = {"time": t, meas.DIP: dip, meas.DIN: din}
+    cols.update(extra or {})
+    with open(path, "w") as f:
+        f.write(" ".join(cols) + "\n")
+        np.savetxt(f, np.column_stack([cols[n] for n in cols]))
+
+
+def known_pass(tmp_path, g1=4.0):
+    """A second pass on a comparator of stage-1 gain g1 and known trip points."""
+    trips = {64: 0.5e-3, 63: -0.1e-3, 65: 1.1e-3, 66: 1.7e-3, 68: 2.9e-3, 72: 5.3e-3,
+             80: 10.1e-3, 96: 19.7e-3, 0: -37.9e-3, "cal": 0.1e-3}
+    centres = {k: v + 0.3e-3 for k, v in trips.items()}
+    dec, reads = bench.schedule(centres, bench.SPAN)
+    code_of = lambda c, cal: "cal" if cal else c    # noqa: E731
+    diffs = [g1 * (trips[code_of(c, cal)] - lv) for c, cal, lv in dec]
+    path = str(tmp_path / "pass2.wave")
+    pass_wave(path, diffs, len(dec))
+    return path, dec, reads, trips
+
+
+def test_schedule_settles_after_steps():
+    centres = {k: 0.0 for k in bench.CODES + ["cal"]}
+    centres[0] = -30e-3
+    dec, reads = bench.schedule(centres, bench.SPAN)
+    i, j = reads[0]
+    read = dec[bench.WARMUP:]
+    assert read[i - 1] == read[i] and read[i][:2] == read[j][:2] == (0, 0)
+    assert (read[i][2], read[j][2]) == (pytest.approx(-32e-3), pytest.approx(-28e-3))
+    i, j = reads["cal"]
+    assert read[i - 1][1] == read[i][1] == read[j][1] == 1
+    i, j = reads[63]
+    assert read[i - 1][0] == 64
+
+
+def test_pass_reader_known_trips_and_gain(tmp_path):
+    path, dec, reads, trips = known_pass(tmp_path)
+    _, diffs = bench.read_pass(path, VDD, len(dec))
+    got, gain = bench.trips(diffs, dec, reads)
+    assert gain == pytest.approx(4.0, rel=1e-3)
+    for k, v in trips.items():
+        assert got[k] == pytest.approx(v, abs=2e-6)
+
+
+def test_pass_reader_truncated_fails(tmp_path):
+    path, dec, _, _ = known_pass(tmp_path)
+    lines = open(path).read().split("\n")
+    open(path, "w").write("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(meas.MeasureError):
+        bench.read_pass(path, VDD, len(dec))
+    open(path, "w").write("\n".join(lines[:10]) + "\n1.0e-9 0.5\n")
+    with pytest.raises(meas.MeasureError):
+        bench.read_pass(path, VDD, len(dec))
+
+
+def test_pass_reader_nan_and_missing_vector_fail(tmp_path):
+    path, dec, _, _ = known_pass(tmp_path)
+    text = open(path).read().split("\n")
+    text[5] = " ".join(["nan"] * 3)
+    open(path, "w").write("\n".join(text))
+    with pytest.raises(meas.MeasureError):
+        bench.read_pass(path, VDD, len(dec))
+    text = open(path).read().split("\n")
+    text[0] = text[0].replace(meas.DIN, "v(other)")
+    text[5] = text[6]
+    open(path, "w").write("\n".join(text))
+    with pytest.raises(meas.MeasureError):
+        bench.read_pass(path, VDD, len(dec))
+
+
+def test_pass_reader_reversed_gain_fails(tmp_path):
+    path, dec, reads, _ = known_pass(tmp_path, g1=-4.0)
+    _, diffs = bench.read_pass(path, VDD, len(dec))
+    with pytest.raises(meas.MeasureError):
+        bench.trips(diffs, dec, reads)
+
+
+def test_figure_missing_or_garbled_fails():
+    lines = ["integration_ns = 0.4255", "noise_mv = 0.2270", "gain_lf_us = x"]
+    assert bench.figure(lines, "noise_mv") == pytest.approx(0.227)
+    for name in ("pair_i_over_gm_mv", "gain_lf_us"):
+        with pytest.raises(meas.MeasureError):
+            bench.figure(lines, name)
+    with pytest.raises(meas.MeasureError):
+        bench.figure(lines + ["noise_mv = 0.3"], "noise_mv")
+
+
+def test_unit_reader_missing_current_fails():
+    wave = {"time": np.linspace(0, 2e-9, 50)}
+    with pytest.raises(meas.MeasureError):
+        bench.read_unit(wave, VDD)
+
+
+def test_unit_sigma_known():
+    # 1% per W error, 0.5% per L error, -0.2% per 10 mV of threshold
+    sw = {"nom": 1.0, "dw": 1.01, "dl": 1.005, "dvt": 0.998}
+    su, rw, rl, rv = bench.unit_sigma(sw, 0.18, 0.2)
+    svt = 3.9 / np.sqrt(0.036)
+    assert rv == pytest.approx(-0.002 * svt / 10)
+    assert su == pytest.approx(np.sqrt(0.01 ** 2 + 0.005 ** 2 + (0.002 * svt / 10) ** 2))
+
+
+NETLIST = """\
+.subckt shutcal_core xp xn ck ckb cal t6 t5 t4 t3 t2 t1 t0 op on vdd vss
+X1 dip xp tail vss sg13_lv_nmos w=1.05u l=0.28u
+X2 tail xp dip vss sg13_lv_nmos w=1.05u l=0.28u
+X3 din xn tail vss sg13_lv_nmos w=1.05u l=0.28u
+X4 tail xn din vss sg13_lv_nmos w=1.05u l=0.28u
+X5 op dip vss vss sg13_lv_nmos w=1.04u l=0.13u
+X6 vss din on vss sg13_lv_nmos w=1.04u l=0.13u
+X7 op on vss vss sg13_lv_nmos w=0.7u l=0.18u
+{units}.ends
+"""
+
+
+def netlist(tmp_path, msb=64, extra=""):
+    lines = ""
+    for bit in range(7):
+        n = msb if bit == 6 else 2 ** bit
+        lines += "".join(f"Xp{bit}_{k} xtr_tb{bit} dip xtr_tb{bit} vss sg13_lv_nmos w=0.18u l=0.2u\n"
+                         for k in range(n))
+        lines += "".join(f"Xn{bit}_{k} tt{bit} din tt{bit} vss sg13_lv_nmos w=0.18u l=0.2u\n"
+                         for k in range(n))
+    lines += "Xcal calb din calb vss sg13_lv_nmos w=0.18u l=0.2u\n"
+    p = tmp_path / "cells.spice"
+    p.write_text(NETLIST.format(units=lines + extra))
+    return str(p)
+
+
+def test_core_sizes_known(tmp_path):
+    s = bench.core_sizes(netlist(tmp_path))
+    assert s["pair_area"] == pytest.approx(2 * 1.05 * 0.28)
+    assert s["pair_count"] == 2
+    assert s["latch_area"] == pytest.approx(1.04 * 0.13)
+    assert (s["unit_w"], s["unit_l"]) == (pytest.approx(0.18), pytest.approx(0.2))
+    assert s["fingers"] == (1, 2, 4, 8, 16, 32, 64)
+    assert bench.core_sizes(netlist(tmp_path, msb=32))["fingers"][6] == 32
+
+
+def test_core_sizes_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(meas.MeasureError):
+        bench.core_sizes(netlist(tmp_path, extra="Xx tt3 din tt3 vss sg13_lv_nmos w=0.18u l=0.2u\n"))
+    with pytest.raises(meas.MeasureError):
+        bench.core_sizes(netlist(tmp_path, extra="Xy tt3 dip tt3 vss sg13_lv_nmos w=0.18u l=0.2u\n"))
+    with pytest.raises(meas.MeasureError):
+        bench.core_sizes(netlist(tmp_path, extra="Xz tb3 dip tb3 vss sg13_lv_nmos w=0.2u l=0.2u\n"
+                                             "Xw tt3 din tt3 vss sg13_lv_nmos w=0.2u l=0.2u\n"))
+    with pytest.raises(meas.MeasureError):
+        bench.core_sizes(netlist(tmp_path, extra="X9 op din vss vss sg13_lv_nmos w=1.0x l=0.13u\n"))
+    with pytest.raises(meas.MeasureError):
+        bench.core_sizes(str(tmp_path / "none.spice"))
+    text = open(netlist(tmp_path)).read().replace("X6 vss din on", "X6 vss din n9")
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(meas.MeasureError):
+        bench.core_sizes(str(tmp_path / "cells.spice"))

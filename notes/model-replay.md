@@ -1,0 +1,26 @@
+# Model replay in the calibrate bench: the trim transfer is not additive across 63/64
+
+**Failure.** The first replay measured this sample's bit weights up from code 64 (codes 65,
+66, 68, 72, 80, 96) and the MSB down from it (code 0), and summed them: T(code) = sum of
+b_k w_k. At slow, sample 1 (extracted core, `signoff sim signoff/shutcal.toml calibrate
+--corner slow --samples 2 --out build/lead/agree1`, working tree of commit aafefac), the MSB
+measured from code 0 was 34.12 mV against 32.83 mV for bits 0 to 5 together, so the sum put
+the 63/64 step at 1.29 mV. Measured directly in the next run (build/lead/agree2), the 63/64
+step of that sample is 0.88 mV. A replay with the summed weights misplaces every code below
+64 by up to 0.4 mV, twice the 0.2 mV of the agreement goal.
+
+**Cause.** The per-code weight falls from 0.539 mV at code 64 to 0.518 mV a code by code 96,
+and the sum of the lower bits measured down from 63 reaches code 0 within 0.22 mV of the
+direct trip point. The array's effect on the trip point depends on the capacitance already
+switched in, so a weight measured from one code does not hold at another far from it.
+
+**Fix.** The replay sums weights one half at a time: codes from 64 up with weights measured up
+from 64, codes below 64 with weights measured down from 63 (codes 62, 61, 59, 55, 47, 31),
+and the 63/64 step measured. The brackets sit on the nominal weight from the 64/65 step,
++-6% and 0.25 mV, to 0.02 to 0.04 mV at the end; a trip point outside its bracket prints
+model_gap_mv = 1000 rather than stopping the sample. With this, two samples at slow gave a
+model code equal to the transistors' and residuals within 0.009 and 0.013 mV of them
+(build/lead/agree2, same tree with the first brackets of +-10% and 0.4 mV).
+
+The model bench keeps its own form (notes/model-parameters.md): it measures the step at
+code 63 directly and scales bits 0 to 5 below code 64 to keep it.
