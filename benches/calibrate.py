@@ -30,8 +30,7 @@ TEMP_RANGE, VDD_RANGE = (-20.0, 85.0), (1.08, 1.32)
 MODES = {"": 0.0, "end_pos": 0.023, "end_neg": -0.023}
 
 # where the plain calibration measures more than its residual: the trip points
-# at codes 64 and 65 for the model agreement row (slow), and the moves of the
-# recalibration rule for the recalibration_drift row (slow_cold)
+# of the model's replay (slow), and the moves of the recalibration rule (slow_cold)
 TRIP_CORNERS = ("slow",)
 DRIFT_CORNERS = ("slow_cold",)
 
@@ -122,12 +121,8 @@ def readback_block(vdd):
     return "\n".join(c) + "\n"
 
 
-# This sample's trim transfer for the model's replay, one half at a time: the
-# transfer is not additive across the 63/64 carry (at slow, the MSB measured
-# from code 0 overstates the 63/64 step by 0.75 mV; notes/model-replay.md), so
-# codes from 64 up sum the weights measured up from 64, codes below 64 sum those
-# measured down from 63, and the 63/64 step is measured. Brackets: the nominal
-# weight from the 64/65 step, +-6% and 0.25 mV; 0.02 to 0.04 mV at the end.
+# Replay weights, one trim half at a time: the transfer is not additive across
+# the 63/64 carry (notes/model-replay.md)
 WEIGHT_STEPS = {0: 5, 1: 5, 2: 5, 3: 5, 4: 6, 5: 7}
 
 

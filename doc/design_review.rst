@@ -50,7 +50,8 @@ committed cells at the row's corner, unless the line names another run.
      - Vote latency race between the flip-flop and the logic.
      - high
      - Votes registered at w+3 to w+7; bridges of 1 ps.
-     - function bench, read edge by edge; the logic bench is open (signoff/pending).
+     - function bench, read edge by edge; the logic bench (benches/logic.py) models the
+       flip-flop's latency and catches votes one edge early or late (notes/logic-bench.md).
    * - R6
      - No state gives the raw offset at code 64 in the calibration run.
      - medium
@@ -78,8 +79,10 @@ committed cells at the row's corner, unless the line names another run.
      - Model agreement can pass without per-sample information.
      - medium
      - The model replays each sample's measured raw offset, weights, mode term and
-       noise.
-     - open: the model is not built (signoff/pending).
+       noise. The weights are measured one trim half at a time, because the transfer
+       is not additive across the 63/64 carry (notes/model-replay.md).
+     - calibrate prints model_gap_mv, model_diff_mv and codes_differ at slow on each
+       sample (rows model_agreement and model_agreement_each).
    * - R11
      - CI time of the first plan was several hours.
      - medium
