@@ -30,13 +30,13 @@ $(COSIM): $(RTL) $(WRAP)
 
 # ---- Benches and sign-off --------------------------------------------------
 # function bench at typ: code, ready cycle, decisions
-demo: $(COSIM)
+demo: $(COSIM) layout
 	signoff sim signoff/shutcal.toml function --corner typ
 	@d=build/signoff/shutcal.sim.function/spec/function/typ; \
 	  python3 benches/shutcal_meas.py function $$d
 
 # one bench at one corner, e.g. make sim BENCH=trim CORNER=slow_cold
-sim: $(COSIM)
+sim: $(COSIM) layout
 	signoff sim signoff/shutcal.toml $(BENCH) --corner $(CORNER)
 
 pytest:
@@ -80,7 +80,7 @@ layout:
 CROSS_BENCHES := tgsw_ron delay history end_pos end_neg
 CROSS_CORNERS := ff_hot_lv,tt_pass_bcs,tt_pass_wcs,ss_pass_bcs,ff_pass_wcs
 .PHONY: crossings
-crossings: $(COSIM)
+crossings: $(COSIM) layout
 	signoff sim sizing/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
 	    --out $(BUILD)/crossings -j 3
 

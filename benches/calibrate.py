@@ -135,22 +135,36 @@ def weight_codes():
 
 
 def weight_blocks(vdd):
-    """Control lines: the trip points of weight_codes(), about nominal weights."""
-    c = ["setplot const", "let stp = t65 - t64"]
+    """Control lines: the trip points of weight_codes().
+
+    Each bracket is centred on twice the weight just measured below it (the
+    64/65 step for the first), +-6% and 0.25 mV: a centre from the 64/65 step
+    alone is off by 16 times that step's 0.05 mV resolution at bit 4.
+    """
+    c = ["setplot const", "let wprev = t65 - t64"]
     for name, code in weight_codes().items():
         if name == "carry":
-            mid, half, steps = "t64 - stp", "(abs(stp) + 0.00025)", 6
+            mid, half, steps = "t64 - abs(wprev0)", "(abs(wprev0) + 0.00025)", 6
         else:
             k = int(name[-1])
-            base, sign = ("t64", 1) if name.startswith("up") else ("t63", -1)
-            mid = f"{base} + {sign * (1 << k)} * stp"
-            half, steps = f"({0.06 * (1 << k):g} * abs(stp) + 0.00025)", WEIGHT_STEPS[k]
+            base, sign = ("t64", "+") if name.startswith("up") else ("t63", "-")
+            scale = 1 if k == 0 else 2
+            mid = f"{base} {sign} {scale} * wprev"
+            half, steps = f"({0.06 * scale:g} * abs(wprev) + 0.00025)", WEIGHT_STEPS[k]
+        if name == "up1":
+            c.append("let wprev0 = wprev")
+        if name == "down0":
+            c.append("let wprev = wprev0")
         c.append(set_override(code, 0, vdd)
                  + bisect_block(f"trip_norm_{code}", "v_inp", "v_inn",
                                 f"{mid} - {half}", f"{mid} + {half}", steps))
         c.append("setplot const")
         if name == "carry":
             c.append("let t63 = bis_trip")
+        elif name.startswith("up"):
+            c.append("let wprev = bis_trip - t64")
+        else:
+            c.append("let wprev = t63 - bis_trip")
     return "\n".join(c) + "\n"
 
 

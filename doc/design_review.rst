@@ -267,5 +267,8 @@ committed cells at the row's corner, unless the line names another run.
      - History on mismatch samples, after two unequal decisions and at the fast_hot
        1.08 V crossing is not in the run list.
      - low
-     - Not run yet: on signoff/pending (history_more).
-     - history bench on mismatch samples and at the crossing.
+     - Four mismatch samples at slow_cold gave 0.020 to 0.027 mV and fast_hot at 1.08 V
+       gave 0.004 mV, extracted core. After two unequal decisions: not run yet, on
+       signoff/pending (history_more).
+     - `signoff sim signoff/shutcal.toml history --corner slow_cold --samples 4` and
+       `--corner fast_hot --at vdd=1.08`, commit 94fc928.

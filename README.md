@@ -1,14 +1,21 @@
 # shutcal — self-calibrating column comparator for IHP SG13G2
 
-shutcal is a comparator IP for the per-column 10-bit SAR converters of a CMOS image
-sensor on IHP SG13G2 (sg13_lv MOS, 1.08 to 1.32 V, -20 to 85 C). It is a double-tail
-dynamic comparator whose input-referred offset is cancelled at power-up by a 7-bit
-offset-binary array of switched MOS capacitors on its two integration nodes. During
-calibration the inputs are disconnected and the pair sees the column's common-mode
-references; a SystemVerilog successive-approximation search from code 64, with a majority
-vote of five decisions a bit, sets the code and raises `ready`, 50 clock cycles after
-reset. The main figure is the residual offset after calibration: at most 1.5 mV at every
-corner and on every mismatch sample.
+## 1. Description
+
+shutcal is a comparator IP for the per-column 10-bit SAR converters of a CMOS image sensor on
+IHP SG13G2 (sg13_lv MOS, 1.08 to 1.32 V, -20 to 85 C). It is a double-tail dynamic comparator
+whose input-referred offset is cancelled at power-up by a 7-bit offset-binary array of switched
+MOS capacitors on its two integration nodes. During calibration the inputs are disconnected and
+the input pair sees the column's common-mode references. A successive-approximation search in
+SystemVerilog (rtl/shutcal_cal.sv) starts from code 64, takes a majority of five decisions for
+each bit, sets the code and raises `ready` 50 clock cycles after reset. The residual offset
+after calibration is at most 1.5 mV at every corner and on every mismatch sample that was
+simulated (section 5).
+
+## 2. Block diagram
+
+The analog top is cells/shutcal.spice. The core (input stage, trim array and latch stage) is
+drawn in Magic by layout/shutcal_core.tcl and simulated from its extraction.
 
 ```
         shutcal (cells/shutcal.spice)
@@ -24,93 +31,217 @@ corner and on every mismatch sample.
                                    --> t6..t0, cal, ready (through sg13g2_buf_1)
 ```
 
-## Results
+## 3. Pins
 
-Figures of the whole sign-off run on a clean clone of main (`.ci/run` with an empty HOME,
-commit 70ca01c, 2026-12-26, started 01:36 UTC; `signoff run signoff/shutcal.toml` and
-`signoff run signoff/core.toml`). The transistor rows simulate the drawn core
-(layout/shutcal_core.tcl, `make layout`) from its Magic extraction with wiring capacitance,
-and the blocks outside it (input switches, clock driver, output latch) from the hand-written
-SPICE of cells/ with the top's estimated wire loads: "extracted core" below. Mismatch is the
-kit's, on the devices of both. The model is not built. The worst figure over the row's
-corners and samples is given.
+The analog macro `shutcal` has the following pins.
 
-| row | limit | figure (worst) | where | met | from |
-|---|---|---|---|---|---|
-| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.481 ns | slow | yes | extracted core |
-| energy per decision at 250 MHz | at most 300 fJ | 361.2 fJ | typ | no (signoff/pending) | extracted core |
-| raw_offset_sigma | at most 8 mV | 5.41 mV | typ, 1.08 V, 30 samples | yes | extracted core |
-| trim_range_pos | at least 24 mV | 25.82 mV | slow_cold | yes | extracted core |
-| trim_range_neg | at least 24 mV | 26.37 mV | slow_cold | yes | extracted core |
-| trim_step | at most 1.5 mV | 0.905 mV | fast_hot | yes | extracted core |
-| residual | at most 1.5 mV | 0.488 mV | typ sample 3, 10 samples at each of 5 corners | yes | extracted core, logic acting |
-| ready | at most 80 cycles | 50 cycles | every sample and corner | yes | extracted core, logic acting |
-| function_typ, function | 0 wrong decisions | 0 | every corner | yes | extracted core, logic acting |
-| yield, yield_samples, model_agreement | | not measured | slow | no: the model is not built | model |
-| logic_bench, logic_reset | | not measured | | no: not built | logic |
-| flow_setup_slack, flow_hold_slack, flow_violations | | not measured | | no: the flow is not built | routed logic |
-| noise (stretch) | at most 0.5 mV rms | 0.260 mV rms | fast_hot | yes (an estimate from .noise) | extracted core |
-| low_supply (stretch) | 0 wrong decisions at 0.95 V | 0 | typ, 0.95 V | yes | extracted core, logic acting |
-| tgsw_ron (project row) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic |
-| trim_carry_step (project row) | at most 1.5 mV | 0.641 mV | fast_hot sample 8, 10 samples | yes | extracted core |
-| history (project row) | at most 0.1 mV | 0.019 mV | 0.004 fast_hot, 0.019 slow_cold, 0.004 typ | yes | extracted core |
-| recalibration_drift (project row) | at most 1.5 mV | 0.516 mV | slow_cold sample 1, 10 samples | yes | extracted core, logic acting |
-| range_end_pos, range_end_neg (project rows) | at most 1.5 mV | 0.254, 0.019 mV (codes 121, 8) | slow_cold | yes | extracted core, logic acting |
-| core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout |
-| latchup_tie_distance, wide_metal_spacing | at most 20 um, none | 12.79 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
+| pin | direction | function |
+|---|---|---|
+| inp, inn | in | differential input; q = 1 when inp > inn at the rising clk edge |
+| vcmp, vcmn | in | common-mode references seen by the pair during calibration (tied together in a column) |
+| clk | in | 250 MHz, 50% duty; high evaluates, low precharges |
+| cal | in | 1 during calibration: inputs disconnected, trip shifted by -1/2 step |
+| t6 .. t0 | in | trim code, offset binary, 64 = midscale |
+| q, qb | out | decision, valid about 1.5 ns after the rising edge at the slow corners and held until the next decision |
+| vdd, vss | supply | 1.08 to 1.32 V |
 
-Per-corner figures: build/signoff/shutcal/spec/table.md and values.csv of a run. That run
-ended SIGNOFF FAIL on one row, range_end_neg, whose figure of 0.0195 mV (one bisection step)
-signoff took for a figure printed without its unit's prefix; the end benches now list it as
-printed (signoff/shutcal.toml), and `signoff sim signoff/shutcal.toml end_neg --corner
-slow_cold` on the same commit here gave 0.0586 mV, met. The two runs differ by two bisection
-steps on the same netlists (signoff/pending run_to_run). Every other row not met is on
-signoff/pending, which also lists every part not yet built; only SIGNOFF PASS is signed off.
+The calibration logic `shutcal_cal` has the following ports.
 
-## Sign-off
+| port | direction | function |
+|---|---|---|
+| clk | in | the comparator's clock |
+| rst_n | in | asynchronous reset, active low; its release must be synchronous to clk |
+| dec | in | the comparator's decision, through the column's sg13g2_dfrbp_1 |
+| trim[6:0] | out | trim code to t6 .. t0 |
+| cal | out | to the macro's cal |
+| ready | out | 1 once the code is frozen |
 
-The project's sign-off is `signoff`, a tool that this project needs and does not include
-(it is installed on the project's machines; `signoff help`). `signoff run
-signoff/shutcal.toml` runs every bench at every corner and mismatch sample of its rows and
-holds each figure to the specification's locked rows (signoff/shutcal.limits.toml, a
-byte-for-byte copy of the locked file). Its last line is the verdict, and only
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
-signoff/pending, which lists every figure not yet met and every part not yet built.
+## 4. Operation
 
-## Commands
+### 4.1 Normal operation
+
+The comparator decides on every rising clk edge. The first stage integrates the input on dip
+and din while clk is high, the latch stage regenerates from their difference, and an SR latch
+behind two inverters holds q until the next decision. The output is captured by a flip-flop on
+the next rising edge.
+
+### 4.2 Calibration
+
+rst_n is held low at power-up and released. The logic then drives cal = 1 and code 64, so the
+pair sees vcmp and vcmn and the trip point is shifted by -1/2 step. For each bit from the MSB
+it writes the tentative code, takes the five decisions that follow the output flip-flop's
+latency, and keeps the bit when at least three are 1. A bit takes seven cycles. After 49
+cycles of search ready rises, cal falls, and the code is frozen. The residual then lies
+within about half a step of zero, plus the calibration-to-normal mode term and any vote lost
+to noise.
+
+### 4.3 Recalibration
+
+The trim step follows the input pair's I/gm, which rises with temperature and supply
+(notes/trim-drift.md). The macro must be recalibrated, by a low pulse on rst_n, whenever the
+die temperature has moved by more than 7 K or the supply by more than 12 mV since the last
+calibration. With the code frozen, the residual after such a move is at most 0.516 mV at
+slow_cold over ten mismatch samples (row recalibration_drift, section 5;
+notes/recalibration-drift.md).
+
+## 5. Electrical characteristics
+
+The table gives every row of the specification and of this project, with its limit, the worst
+figure over the row's corners and samples, and where that figure comes from. "Extracted core"
+means the drawn core simulated from its Magic extraction with wiring capacitance, and the
+blocks outside it (input switches, clock driver, output latch) from the hand-written SPICE of
+cells/ with the top's estimated wire loads. Mismatch is the kit's, on the devices of both.
+The runs are these:
+
+- run A: `.ci/run` on a clean clone of commit 70ca01c with an empty HOME (2026-12-26, started
+  01:36 UTC). The circuits, and every bench of these rows except calibrate's model replay at
+  slow, are the same in the current commit.
+- run B: `signoff sim signoff/shutcal.toml model` at every corner, commit 94fc928, after
+  `make layout` (build/plots/model).
+- run C: `signoff sim signoff/shutcal.toml calibrate --corner slow --samples 10`, commit
+  94fc928 (build/plots/cal_slow), after `make layout`.
+- run D: `signoff sim signoff/shutcal.toml logic` and `... flow`, commit 39417ec
+  (build/plots/logic, build/plots/flow).
+
+| row | limit | worst figure | where | met | source | run |
+|---|---|---|---|---|---|---|
+| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.481 ns | slow | yes | extracted core | A |
+| energy per decision at 250 MHz | at most 300 fJ | 361.2 fJ | typ | no (signoff/pending) | extracted core | A |
+| raw_offset_sigma | at most 8 mV | 5.41 mV | typ, 1.08 V, 30 samples | yes | extracted core | A |
+| trim_range_pos | at least 24 mV | 25.82 mV | slow_cold | yes | extracted core | A |
+| trim_range_neg | at least 24 mV | 26.37 mV | slow_cold | yes | extracted core | A |
+| trim_step | at most 1.5 mV | 0.905 mV | fast_hot | yes | extracted core | A |
+| residual | at most 1.5 mV | 0.488 mV | typ sample 3 (10 samples at each of 5 corners) | yes | extracted core, logic acting | A |
+| ready | at most 80 cycles | 50 cycles | every sample and corner | yes | extracted core, logic acting | A |
+| function_typ, function | 0 wrong decisions | 0 | every corner | yes | extracted core, logic acting | A |
+| yield | at least 99% | 100.00% | slow, 1.08 V, 2000 draws | yes | model (extracted core's parameters) | B |
+| yield_samples | at least 2000 | 2000 | slow | yes | model | B |
+| model_agreement | within ±0.2 mV (mean) | +0.010 mV | slow, 9 of 10 samples (sample 8 missed a bracket of the replay, mended since) | yes on 9 | model against extracted core | C |
+| logic_bench | 0 failures | 0 | 443 calibrations | yes | logic in Icarus, model comparator | D |
+| logic_reset | 0 unknown outputs | 0 | 2 x 63 edges | yes | logic in Icarus | D |
+| flow_setup_slack | at least 0 ns | 1.406 ns | slow | yes | routed logic, OpenRCX | D |
+| flow_hold_slack | at least 0 ns | 0.111 ns | fast | yes | routed logic, OpenRCX | D |
+| flow_violations | 0 | 0 | routed logic | yes | routed logic | D |
+| noise (stretch) | at most 0.5 mV rms | 0.260 mV rms | fast_hot | yes (an estimate from .noise) | extracted core | A |
+| low_supply (stretch) | 0 wrong decisions at 0.95 V | 0 | typ, 0.95 V | yes | extracted core, logic acting | A |
+| tgsw_ron (project) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic | A |
+| trim_carry_step (project) | at most 1.5 mV | 0.641 mV | fast_hot sample 8, 10 samples | yes | extracted core | A |
+| history (project) | at most 0.1 mV | 0.019 mV | slow_cold | yes | extracted core | A |
+| recalibration_drift (project) | at most 1.5 mV | 0.516 mV | slow_cold sample 1, 10 samples | yes | extracted core, logic acting | A |
+| range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.254, 0.019 mV | slow_cold | yes | extracted core, logic acting | A |
+| model_yield_all (project) | at least 99% | 100.00% | every corner | yes | model | B |
+| model_trim_step (project) | at most 1.5 mV | 0.887 mV | fast_hot | yes | model | B |
+| model_agreement_each (project) | at most 0.2 mV | 0.030 mV | slow, 9 of 10 samples, every model code equal to the transistors' | yes on 9 | model against extracted core | C |
+| core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout | A |
+| LU.b tie distance, wide-metal spacing | at most 20 um, none | 12.79 um, 0 | drawn core | yes | layout (layout/rule_check.py) | A |
+
+The figures at each corner are in build/signoff/shutcal/spec/table.md and values.csv of a
+run. The delay at 1 mV is 0.92 ns at typ, 1.48 ns at slow, 1.45 ns at slow_cold, 0.61 ns at
+fast and 0.71 ns at fast_hot. The worst residual at each corner is 0.49 mV (typ), 0.41 mV
+(slow), 0.29 mV (slow_cold), 0.33 mV (fast) and 0.37 mV (fast_hot). The trim range grows
+from ±26 mV at slow_cold to ±53 mV at fast_hot. Run A ended SIGNOFF FAIL on one row,
+range_end_neg, whose figure of 0.0195 mV signoff took for one printed without its unit's
+prefix; the end benches now list it as printed.
+
+## 6. Typical curves
+
+The curves are generated files, written by doc/plots.py from the runs named under each (the
+command is in section 9).
+
+![trim transfer](doc/trim_transfer.png)
+
+Trim transfer T(code) at slow_cold, typ and fast_hot, extracted core, nominal devices
+(`signoff sim signoff/shutcal.toml trim --corner slow_cold,typ,fast_hot`, commit 94fc928 after
+`make layout`, build/plots/trim).
+
+![residual distribution](doc/residual_model.png)
+
+Residual after calibration at slow, 2000 model draws (run B), with the ten transistor samples
+of run C marked.
+
+![delay against overdrive](doc/delay_overdrive.png)
+
+Decision delay against overdrive at typ and slow, code 64, extracted core (`signoff sim
+signoff/shutcal.toml delay_curve --corner typ,slow`, commit 94fc928 after `make layout`,
+build/plots/delay_curve).
+
+![code during calibration](doc/calibration_code.png)
+
+Trim code against clock cycle during one calibration, slow sample 1 of run C.
+
+![drawn core](doc/shutcal_core.png)
+
+The drawn core, 9.8 um wide (layout/render.py).
+
+## 7. Verification
+
+### 7.1 Sign-off
+
+The project's sign-off is `signoff`, a tool that this project needs and does not include (it
+is installed on the project's machines; `signoff help`). `signoff run signoff/shutcal.toml`
+runs every bench at every corner and mismatch sample of its rows and holds each figure to the
+specification's locked rows (signoff/shutcal.limits.toml, a byte-for-byte copy of the locked
+file). `signoff run signoff/core.toml` checks the drawn core's DRC, LVS and width. The last
+line of each is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending.
+
+### 7.2 Planted faults
+
+Four faults are planted, each a patch that signoff applies to a copy of the project. Each
+patch says in its first lines that it is a deliberate test bug.
+
+| fault | patch | caught by |
+|---|---|---|
+| input pair's drains swapped, in the netlist and the layout | tests/faults/pair_drains_swapped.patch | function_typ |
+| trim MSB built from half its unit fingers, in the netlist and the layout | tests/faults/trim_msb_half.patch | model_trim_step |
+| a trim bit's fingers wired to the next bit's line, in the layout only | tests/faults/layout_trim_wiring.patch | LVS of signoff/core.toml |
+| vote threshold of the logic one low | tests/faults/vote_threshold.patch | logic_bench |
+
+The trim-MSB fault leaves the yield at 100%. A sub-binary MSB makes the search redundant, and
+the raw offsets stay far inside the range that remains, so the model's trim step holds it
+(notes/model-trim-msb-fault.md).
+
+### 7.3 Model
+
+The yield model (model/shutcal_model.py) computes the raw offset as dVth of the pair plus
+(I/gm) dbeta/beta plus the latch's dV over G1, with the kit's mismatch coefficients. The trim
+transfer is the sum of bit weights, each with the mismatch of its drawn fingers, and the
+calibration is the same search with five noisy votes a bit. Its bench (benches/model.py)
+simulates I/gm, G1, the bit weights, the 63/64 step, the decision noise and the mode term on
+the extracted core at each corner, then draws 2000 samples with a fixed seed. At slow the
+calibrate bench also replays each transistor sample through the model, from that sample's
+measured trip points and its noise sequence. The model's figures at slow are a raw sigma of
+5.05 mV, a range of +33.3/-34.0 mV (trim bench, run A: +33.8/-34.4 mV) and a worst residual of
+0.71 mV over the 2000 draws (run B).
+
+### 7.4 Open items
+
+signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
+The energy per decision is the open binding row: 361.2 fJ against 300 fJ on the extracted
+core, after four recorded attempts (notes/energy-attempts.md). The sizer's targets are not met
+by any legal point, the history term after two unequal decisions has not been run, and one
+difference between two runs of the same deck is not explained (signoff/pending).
+
+## 8. Sizing
+
+The core's sizes come from a region search (sizing/shutcal_size.py, `make size`). Each round
+proposes a box of widths and lengths, an audit clamps it to legal sg13_lv sizes, and a bounded
+search with a fixed seed runs inside it. Every evaluation carries the drawn core's extracted
+wiring (23.2 fF on each of dip and din) and is logged in sizing/size.log. No legal point met
+every target (notes/sizing-first-search.md); the cells cite the evaluation that set them.
+
+## 9. Commands
 
     make demo    # the function bench at the typical corner: calibration code, ready cycle, decisions
     make test    # build from source, pytest, signoff run on each configuration, print signoff/pending
 
-`make` alone builds the calibration logic for ngspice's d_cosim into build/
-(`ngspice vlnggen`, Verilator). `make sim BENCH=trim CORNER=slow_cold` runs one bench at one
-corner. `make layout` draws the core (build/layout/shutcal_core.gds), `make size` runs the
-sizer (hours, 4 ngspice at once) and `make crossings` the corner crossings; none of these
-three is part of CI's run except the layout, which `make test` builds. CI (`.ci/run`)
-installs what it uses and runs `make test`.
+`make` alone builds the calibration logic for ngspice's d_cosim into build/ (`ngspice vlnggen`,
+Verilator). `make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner, and `make
+layout` draws the core (build/layout/shutcal_core.gds). `make size` runs the sizer (hours, four
+ngspice at once) and `make crossings` the corner crossings; neither is part of CI. CI
+(`.ci/run`) installs what it uses and runs `make test`. The curves of section 6 are made by
 
-## Using the IP
+    python3 doc/plots.py --trim build/plots/trim --delay build/plots/delay_curve \
+        --model build/plots/model --calibrate build/plots/cal_slow
 
-- Pins: `shutcal inp inn vcmp vcmn clk cal t6 t5 t4 t3 t2 t1 t0 q qb vdd vss`. q = 1 means
-  inp > inn at the rising clk edge; q is valid about 1.5 ns after the edge at the slow
-  corners and held until the next decision; capture it on the next rising edge.
-- Clock 250 MHz, 50% duty: clk high evaluates, clk low precharges.
-- Calibration: hold rst_n of shutcal_cal low at power-up and release it; the logic drives
-  cal = 1 and code 64, searches 7 bits x 7 cycles and raises ready with cal = 0 and the code
-  frozen. vcmp and vcmn are the column's common-mode reference (tie them together).
-- Recalibrate, by a low pulse on rst_n, whenever the die temperature has moved by more
-  than 7 K or the supply by more than 12 mV since the last calibration: the trim step
-  follows the input pair's I/gm, which rises with both (notes/trim-drift.md). The calibrate
-  bench holds the residual after such a move, with the code frozen, to 1.5 mV at slow_cold
-  over the residual row's samples (row recalibration_drift, notes/recalibration-drift.md).
-
-## Layout of the repository
-
-cells/ hand-written SPICE blocks (one a file) and the top, with the trim array typed out by
-cells/shutcal_trim.py; rtl/ the calibration logic; benches/ ngspice decks, the d_cosim
-wrapper, the calibrate command and the measurement code (shutcal_meas.py); sizing/ the
-region-search sizer, its decks and its log; layout/ the core's Magic script and the rule
-check; signoff/ the configurations, the locked limits and the pending list; tests/ pytest,
-tests/cases/ inputs the project writes, tests/faults/ planted faults; doc/ the review table
-(doc/design_review.rst) and the layout plot; notes/ each design failure with its cause and
-fix.
+which needs matplotlib (not used by CI).

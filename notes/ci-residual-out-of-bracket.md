@@ -25,7 +25,7 @@ pytest case). A repeat of the failure then names its cause instead of a residual
 
 **A second case (2026-12-26).** The CI run of commit 70ca01c (a clean clone with an empty
 HOME) gave range_end_neg 0.0195 mV at slow_cold, code 8; `signoff sim signoff/shutcal.toml
-end_neg --corner slow_cold` on the same commit here gave 0.0586 mV, code 8. The netlists are
-the same and the bench has no sample draw (seed 0), so the two runs of one deck differ by two
-steps of the final bisection. Whatever makes runs differ is not found; it stays on
-signoff/pending (run_to_run).
+end_neg --corner slow_cold` on the same commit here gave 0.0586 mV, code 8. The netlists were
+not the same: this checkout's build/layout/shutcal_core.gds was older than that commit's
+precharge change, and signoff extracted it as it was (notes/stale-layout-runs.md). This case
+is explained. The first one is not, and stays on signoff/pending (run_to_run).

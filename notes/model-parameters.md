@@ -105,3 +105,7 @@ bisection's 26.37 mV there. The cause of the disturbed first decision was not an
 
 The bench needs the calibrate bench's cell list (sg13g2_buf_1, sg13g2_buf_4 and
 sg13g2_dfrbp_1 with the four blocks), because it includes benches/shutcal_fixture.inc.
+
+**Note on the core simulated.** The runs above extracted a stale build/layout/shutcal_core.gds
+with the 0.88 um precharge of the core before commit 70ca01c (notes/stale-layout-runs.md).
+The model figures of the datasheet come from runs made after `make layout`.

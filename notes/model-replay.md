@@ -24,3 +24,12 @@ model code equal to the transistors' and residuals within 0.009 and 0.013 mV of 
 
 The model bench keeps its own form (notes/model-parameters.md): it measures the step at
 code 63 directly and scales bits 0 to 5 below code 64 to keep it.
+
+**Bracket miss (2026-12-26).** With the brackets centred on multiples of the 64/65 step, slow
+sample 8 (`signoff sim signoff/shutcal.toml calibrate --corner slow --samples 10 --out
+build/plots/cal_slow`, commit 94fc928) missed the brackets of codes 80, 96, 47 and 31. The
+64/65 step is bisected to 0.047 mV, and 16 or 32 times that error is as large as the bracket.
+The sample printed model_gap_mv = 1000, which fails the agreement rows. Each bracket is now
+centred on twice the weight measured just below it. The other nine samples gave model codes
+equal to the transistors' and |residual| differences of 0.0004 to 0.030 mV, with a mean gap of
++0.010 mV.

@@ -36,3 +36,8 @@ halved range below code 64 alone still lies more than 3 sigma of raw offset out.
 the 1.5 mV of the trim step row). The trim bench was not run on the faulted copy. No row
 holds the model bench's range or step, so the fault is not caught by any row that the model
 bench serves. The yield row is not eased for it, and the design is not changed.
+
+**Note on the core simulated.** The column without the fault came from this checkout's stale
+build/layout/shutcal_core.gds, with the 0.88 um precharge of the core before commit 70ca01c
+(notes/stale-layout-runs.md); the faulted copy drew its own core with `make layout`. The
+model figures of the datasheet come from runs made after `make layout`.
