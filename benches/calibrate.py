@@ -174,7 +174,7 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     c = [".control", "set wr_singlescale", "set wr_vecnames", "setplot const",
          f"let vsup = {vdd}",
          f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}",
-         "let bis_tstep = 10e-12", f"let bis_tstop = {TCLK0 + TPER + 2.3e-9}",
+         "let bis_tstep = 40e-12", f"let bis_tstop = {TCLK0 + TPER + 2.3e-9}",
          f'echo "vdd {vdd}" > plan.txt', f'echo "tper {TPER}" >> plan.txt',
          f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
          f'echo "kw0 {K_W0}" >> plan.txt', f'echo "votes {VOTES}" >> plan.txt']
@@ -200,7 +200,7 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
         wn += [t, vcm - noise[k - 1] / 2, t + 50e-12, vcm - noise[k] / 2]
     c.append("alter v_cmp pwl = [ " + " ".join(f"{x:.6e}" for x in wp) + " ]")
     c.append("alter v_cmn pwl = [ " + " ".join(f"{x:.6e}" for x in wn) + " ]")
-    c += ["let code = 0", "let rdy = 0", f"tran 10p {TCLK0 + K_STOP * TPER}",
+    c += ["let code = 0", "let rdy = 0", f"tran 40p {TCLK0 + K_STOP * TPER}",
           "wrdata powerup v(clk) v(q) v(ready) v(cala) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)"]
     # the found code, read at the end of the run, frozen by the override
     c += read_code("cc", vdd)

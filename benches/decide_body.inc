@@ -38,7 +38,7 @@ v_c6 c6_a 0 0
 
 .option method=gear reltol=1e-4
 .save v(clk) v(q) v(qff) v(ready) v(cala) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
-.tran 10p {tclk0+(k0+ndec+1)*tper}
+.tran 40p {tclk0+(k0+ndec+1)*tper}
 .control
 run
 echo "vdd $&vsup" > plan.txt

@@ -37,7 +37,7 @@ let hist_vcm = vsup / 2
 let hist_vsup = vsup
 let hist_vpre = vpre
 let hist_tmove = tclk0 + tper - 1.9e-9
-let hist_tstep = 10e-12
+let hist_tstep = 40e-12
 let hist_tstop = tclk0 + tper + 2.3e-9
 set hist_p = v_inp
 set hist_n = v_inn

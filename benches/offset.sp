@@ -32,7 +32,7 @@ let bis_hi = 0.15
 let bis_steps = 13
 let bis_vcm = vsup / 2
 let bis_vsup = vsup
-let bis_tstep = 10e-12
+let bis_tstep = 40e-12
 let bis_tstop = tclk0 + tper + 2.3e-9
 set bis_p = v_inp
 set bis_n = v_inn

@@ -59,3 +59,21 @@ bisections are what is left to cut.
 The run of commit 70ca01c (precharge 1.2 um), from 01:36:07 to 02:36:42 UTC (3635 s, 61 min):
 spec rows 3353 s, planted fault 257 s; SIGNOFF FAIL on range_end_neg's unit check only
 (README, Results).
+
+**The transient's step cap (2026-12-26).** Every bisection step, the calibrate power-up and
+the function benches ran `tran` with a 10 ps step, which ngspice also takes as the largest
+time step. Most of each run is the quiet part of the cycle, where the truncation-error
+control would take longer steps. On one core, the same decks with the cap raised:
+
+| deck | 10 ps | 20 ps | 40 ps | result |
+|---|---|---|---|---|
+| delay_curve's bisection at code 64, typ, 16 steps | 91.0 s | 60.8 s | 49.9 s | trip -0.0389 mV in all three (0.005 mV resolution) |
+| history at slow_cold, nominal (13 + 9 steps and two runs) | not timed | 81.8 s | 70.4 s | trips after 0 and after 1 -0.0220 and -0.0415 mV in all three |
+| calibrate power-up, typ sample 1, 245 ns | 176.8 s | 134.6 s | 119.4 s | code 50 in all three |
+
+(CPU times; the first and third rows on the stale core of notes/stale-layout-runs.md, which
+does not bear on a comparison of steps.) The bisection transients (trip_bisect.ctl and
+history_bisect.ctl, through bis_tstep and hist_tstep), the calibrate power-up and the
+function and low-supply transients now run with a 40 ps cap. The transients whose waveforms
+are measured at a time point or integrated keep 10 ps: the delay and energy measurements, the
+trim sweeps, the model bench and noise.
