@@ -478,6 +478,25 @@ def history_figures(d):
     return lines
 
 
+def history2_figures(d):
+    """The decision two back: its move of the trip point after a last 0 and after a last 1."""
+    plan = read_plan(os.path.join(d, "plan.txt"))
+    trips = {}
+    for pair in ("00", "10", "01", "11"):
+        tr = plan.get(f"trip_after{pair}")
+        if not tr or len(tr) != 2:
+            raise MeasureError(f"plan has no trip point after {pair}")
+        trips[pair] = tr
+    lines = [f"trip_after{pair}_mv = {tr[0]*1e3:.4f}" for pair, tr in trips.items()]
+    if any(tr[1] != 1 for tr in trips.values()):
+        return lines + ["note: a trip point lies outside its bisection bracket",
+                        f"history2_abs_mv = {FAIL_HISTORY_MV:g}"]
+    after0 = (trips["10"][0] - trips["00"][0]) * 1e3
+    after1 = (trips["11"][0] - trips["01"][0]) * 1e3
+    return lines + [f"two_back_after0_mv = {after0:.4f}", f"two_back_after1_mv = {after1:.4f}",
+                    f"history2_abs_mv = {max(abs(after0), abs(after1)):.4f}"]
+
+
 def integration_time(wave, vdd, level=0.6):
     """First ck 50% rise to the mean of dip and din falling to level*vdd."""
     t = wave["time"]
@@ -573,7 +592,7 @@ def main(argv):
                "delay_curve": delay_curve_figures,
                "energy": energy_figures, "trim": trim_figures,
                "noise": noise_figures, "carry": carry_figures,
-               "history": history_figures}
+               "history": history_figures, "history2": history2_figures}
     if len(argv) < 2 or argv[1] not in benches:
         sys.stderr.write(__doc__)
         return 2

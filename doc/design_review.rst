@@ -268,7 +268,8 @@ committed cells at the row's corner, unless the line names another run.
        1.08 V crossing is not in the run list.
      - low
      - Four mismatch samples at slow_cold gave 0.020 to 0.027 mV and fast_hot at 1.08 V
-       gave 0.004 mV, extracted core. After two unequal decisions: not run yet, on
-       signoff/pending (history_more).
+       gave 0.004 mV, extracted core. The decision two back moves the trip point by at
+       most 0.004 mV at slow_cold, typ and fast_hot (one bisection step).
      - `signoff sim signoff/shutcal.toml history --corner slow_cold --samples 4` and
-       `--corner fast_hot --at vdd=1.08`, commit 94fc928.
+       `--corner fast_hot --at vdd=1.08` (commit 94fc928); the history2 bench at three
+       corners (notes/trip-history.md).

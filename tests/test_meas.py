@@ -582,3 +582,26 @@ def test_history_missing_wave_or_trip_fails(tmp_path):
     write_plan(d, vdd=VDD, tper=TPER, tclk0=TCLK0, trip_after0=[0.3e-3, 1])
     with pytest.raises(m.MeasureError):
         m.history_figures(d)
+
+
+# ---- history2 bench ----
+
+def test_history2_worst_of_both_in_both_orders(tmp_path):
+    d = str(tmp_path)
+    for a, b in ((0.03e-3, -0.05e-3), (-0.05e-3, 0.03e-3)):
+        write_plan(d, trip_after00=[0.1e-3, 1], trip_after10=[0.1e-3 + a, 1],
+                   trip_after01=[0.2e-3, 1], trip_after11=[0.2e-3 + b, 1])
+        lines = m.history2_figures(d)
+        assert figure(lines, "history2_abs_mv") == pytest.approx(0.05, abs=1e-4)
+    # the sign: a later trip after a 1 two back is positive
+    assert figure(lines, "two_back_after0_mv") == pytest.approx(-0.05, abs=1e-4)
+
+
+def test_history2_outside_bracket_fails_and_missing_raises(tmp_path):
+    d = str(tmp_path)
+    write_plan(d, trip_after00=[0.1e-3, 1], trip_after10=[0.1e-3, 0],
+               trip_after01=[0.2e-3, 1], trip_after11=[0.2e-3, 1])
+    assert figure(m.history2_figures(d), "history2_abs_mv") >= 1
+    write_plan(d, trip_after00=[0.1e-3, 1], trip_after10=[0.1e-3, 1], trip_after01=[0.2e-3, 1])
+    with pytest.raises(m.MeasureError):
+        m.history2_figures(d)

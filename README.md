@@ -130,7 +130,7 @@ The runs are these:
 | recalibration_drift (project) | at most 1.5 mV | 0.516 mV | slow_cold sample 1, 10 samples | yes | extracted core, logic acting | A |
 | range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.254, 0.019 mV | slow_cold | yes | extracted core, logic acting | A |
 | model_yield_all (project) | at least 99% | 100.00% | every corner | yes | model | B |
-| model_trim_step (project) | at most 1.5 mV | 0.887 mV | fast_hot | yes | model | B |
+| model_trim_step (project) | at most 1.5 mV | 0.881 mV | fast_hot | yes | model | B |
 | model_agreement_each (project) | at most 0.2 mV | 0.030 mV | slow, 9 of 10 samples, every model code equal to the transistors' | yes on 9 | model against extracted core | C |
 | core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout | A |
 | LU.b tie distance, wide-metal spacing | at most 20 um, none | 12.79 um, 0 | drawn core | yes | layout (layout/rule_check.py) | A |
@@ -219,8 +219,8 @@ measured trip points and its noise sequence. The model's figures at slow are a r
 signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
 The energy per decision is the open binding row: 361.2 fJ against 300 fJ on the extracted
 core, after four recorded attempts (notes/energy-attempts.md). The sizer's targets are not met
-by any legal point, the history term after two unequal decisions has not been run, and one
-difference between two runs of the same deck is not explained (signoff/pending).
+by any legal point, and one difference between two runs of the same deck is not explained
+(signoff/pending).
 
 ## 8. Sizing
 

@@ -54,3 +54,12 @@ and dip - din was +0.21 mV after a 0 and -0.23 mV after a 1, the cause of C5 aga
 width unchanged) the history bench gave 0.020 mV at slow_cold and 0.004 mV at typ and
 fast_hot, delay_1mv 1.481 ns at slow (1.475 ns with 0.88 um) and energy 361.2 fJ at typ
 (358.7 fJ), extracted core (`signoff sim` in a copy of the tree, 2026-12-26).
+
+**The decision two back (design review Q7, 2026-12-26).** benches/history2.sp bisects the trip
+point at code 64 after each pair of earlier decisions (0 0, 1 0, 0 1, 1 1; 50 mV overdrive, 40 ps
+step cap, 0.004 mV resolution). `signoff sim signoff/shutcal.toml history2 --corner
+slow_cold,typ,fast_hot --out build/lead/hist2` on the extracted core (working tree of commit
+766b3c3 with the deck) gave a move of at most 0.0039 mV at each corner, one bisection step:
+the decision two back does not bear on the trip point. The single-decision term on four
+mismatch samples at slow_cold was 0.020 to 0.027 mV, and 0.004 mV at fast_hot and 1.08 V
+(build/lead/hist_mm2 and hist_fh108b).
