@@ -91,57 +91,47 @@ figure over the row's corners and samples, and where that figure comes from. "Ex
 means the drawn core simulated from its Magic extraction with wiring capacitance, and the
 blocks outside it (input switches, clock driver, output latch) from the hand-written SPICE of
 cells/ with the top's estimated wire loads. Mismatch is the kit's, on the devices of both.
-The runs are these:
+Every figure comes from one run: `.ci/run` on a clean clone of commit 498250b with an empty
+HOME (2026-12-26, from 06:24 UTC), that is `signoff run signoff/core.toml` and `signoff run
+signoff/shutcal.toml`.
 
-- run A: `.ci/run` on a clean clone of commit 70ca01c with an empty HOME (2026-12-26, started
-  01:36 UTC). The circuits, and every bench of these rows except calibrate's model replay at
-  slow, are the same in the current commit.
-- run B: `signoff sim signoff/shutcal.toml model` at every corner, commit 94fc928, after
-  `make layout` (build/plots/model).
-- run C: `signoff sim signoff/shutcal.toml calibrate --corner slow --samples 10`, commit
-  94fc928 (build/plots/cal_slow), after `make layout`.
-- run D: `signoff sim signoff/shutcal.toml logic` and `... flow`, commit 39417ec
-  (build/plots/logic, build/plots/flow).
-
-| row | limit | worst figure | where | met | source | run |
-|---|---|---|---|---|---|---|
-| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.481 ns | slow | yes | extracted core | A |
-| energy per decision at 250 MHz | at most 300 fJ | 361.2 fJ | typ | no (signoff/pending) | extracted core | A |
-| raw_offset_sigma | at most 8 mV | 5.41 mV | typ, 1.08 V, 30 samples | yes | extracted core | A |
-| trim_range_pos | at least 24 mV | 25.82 mV | slow_cold | yes | extracted core | A |
-| trim_range_neg | at least 24 mV | 26.37 mV | slow_cold | yes | extracted core | A |
-| trim_step | at most 1.5 mV | 0.905 mV | fast_hot | yes | extracted core | A |
-| residual | at most 1.5 mV | 0.488 mV | typ sample 3 (10 samples at each of 5 corners) | yes | extracted core, logic acting | A |
-| ready | at most 80 cycles | 50 cycles | every sample and corner | yes | extracted core, logic acting | A |
-| function_typ, function | 0 wrong decisions | 0 | every corner | yes | extracted core, logic acting | A |
-| yield | at least 99% | 100.00% | slow, 1.08 V, 2000 draws | yes | model (extracted core's parameters) | B |
-| yield_samples | at least 2000 | 2000 | slow | yes | model | B |
-| model_agreement | within ±0.2 mV (mean) | +0.010 mV | slow, 9 of 10 samples (sample 8 missed a bracket of the replay, mended since) | yes on 9 | model against extracted core | C |
-| logic_bench | 0 failures | 0 | 443 calibrations | yes | logic in Icarus, model comparator | D |
-| logic_reset | 0 unknown outputs | 0 | 2 x 63 edges | yes | logic in Icarus | D |
-| flow_setup_slack | at least 0 ns | 1.406 ns | slow | yes | routed logic, OpenRCX | D |
-| flow_hold_slack | at least 0 ns | 0.111 ns | fast | yes | routed logic, OpenRCX | D |
-| flow_violations | 0 | 0 | routed logic | yes | routed logic | D |
-| noise (stretch) | at most 0.5 mV rms | 0.260 mV rms | fast_hot | yes (an estimate from .noise) | extracted core | A |
-| low_supply (stretch) | 0 wrong decisions at 0.95 V | 0 | typ, 0.95 V | yes | extracted core, logic acting | A |
-| tgsw_ron (project) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic | A |
-| trim_carry_step (project) | at most 1.5 mV | 0.641 mV | fast_hot sample 8, 10 samples | yes | extracted core | A |
-| history (project) | at most 0.1 mV | 0.019 mV | slow_cold | yes | extracted core | A |
-| recalibration_drift (project) | at most 1.5 mV | 0.516 mV | slow_cold sample 1, 10 samples | yes | extracted core, logic acting | A |
-| range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.254, 0.019 mV | slow_cold | yes | extracted core, logic acting | A |
-| model_yield_all (project) | at least 99% | 100.00% | every corner | yes | model | B |
-| model_trim_step (project) | at most 1.5 mV | 0.881 mV | fast_hot | yes | model | B |
-| model_agreement_each (project) | at most 0.2 mV | 0.030 mV | slow, 9 of 10 samples, every model code equal to the transistors' | yes on 9 | model against extracted core | C |
-| core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout | A |
-| LU.b tie distance, wide-metal spacing | at most 20 um, none | 12.79 um, 0 | drawn core | yes | layout (layout/rule_check.py) | A |
+| row | limit | worst figure | where | met | source |
+|---|---|---|---|---|---|
+| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.481 ns | slow | yes | extracted core |
+| energy per decision at 250 MHz | at most 300 fJ | 361.2 fJ | typ | no (signoff/pending) | extracted core |
+| raw_offset_sigma | at most 8 mV | 5.41 mV | typ, 1.08 V, 30 samples | yes | extracted core |
+| trim_range_pos | at least 24 mV | 25.85 mV | slow_cold | yes | extracted core |
+| trim_range_neg | at least 24 mV | 26.37 mV | slow_cold | yes | extracted core |
+| trim_step | at most 1.5 mV | 0.905 mV | fast_hot | yes | extracted core |
+| residual | at most 1.5 mV | 0.449 mV | typ sample 3 (10 samples at each of 5 corners) | yes | extracted core, logic acting |
+| ready | at most 80 cycles | 50 cycles | every sample and corner | yes | extracted core, logic acting |
+| function_typ, function | 0 wrong decisions | 0 | every corner | yes | extracted core, logic acting |
+| yield | at least 99% | 100.00% | slow, 1.08 V, 2000 draws | yes | model, on the extracted core's parameters |
+| yield_samples | at least 2000 | 2000 | slow | yes | model |
+| model_agreement | within ±0.2 mV (mean) | -0.004 mV | slow, 10 samples, every model code equal to the transistors' | yes | model against extracted core |
+| logic_bench | 0 failures | 0 | 443 calibrations | yes | logic in Icarus, model comparator |
+| logic_reset | 0 unknown outputs | 0 | 2 x 63 edges | yes | logic in Icarus |
+| flow_setup_slack | at least 0 ns | 1.406 ns | slow | yes | routed logic, OpenRCX |
+| flow_hold_slack | at least 0 ns | 0.111 ns | fast | yes | routed logic, OpenRCX |
+| flow_violations | 0 | 0 | routed logic | yes | routed logic |
+| noise (stretch) | at most 0.5 mV rms | 0.260 mV rms | fast_hot | yes (an estimate from .noise) | extracted core |
+| low_supply (stretch) | 0 wrong decisions at 0.95 V | 0 | typ, 0.95 V | yes | extracted core, logic acting |
+| tgsw_ron (project) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic |
+| trim_carry_step (project) | at most 1.5 mV | 0.641 mV | fast_hot sample 8, 10 samples | yes | extracted core |
+| history (project) | at most 0.1 mV | 0.020 mV | slow_cold | yes | extracted core |
+| recalibration_drift (project) | at most 1.5 mV | 0.516 mV | slow_cold sample 1, 10 samples | yes | extracted core, logic acting |
+| range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.254, 0.020 mV | slow_cold | yes | extracted core, logic acting |
+| model_yield_all (project) | at least 99% | 100.00% | every corner | yes | model |
+| model_trim_step (project) | at most 1.5 mV | 0.881 mV | fast_hot | yes | model |
+| model_agreement_each (project) | at most 0.2 mV | 0.025 mV | slow sample 3, 10 samples | yes | model against extracted core |
+| core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout |
+| LU.b tie distance, wide-metal spacing | at most 20 um, none | 12.79 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
 
 The figures at each corner are in build/signoff/shutcal/spec/table.md and values.csv of a
 run. The delay at 1 mV is 0.92 ns at typ, 1.48 ns at slow, 1.45 ns at slow_cold, 0.61 ns at
-fast and 0.71 ns at fast_hot. The worst residual at each corner is 0.49 mV (typ), 0.41 mV
-(slow), 0.29 mV (slow_cold), 0.33 mV (fast) and 0.37 mV (fast_hot). The trim range grows
-from ±26 mV at slow_cold to ±53 mV at fast_hot. Run A ended SIGNOFF FAIL on one row,
-range_end_neg, whose figure of 0.0195 mV signoff took for one printed without its unit's
-prefix; the end benches now list it as printed.
+fast and 0.71 ns at fast_hot. The worst residual at each corner is 0.45 mV (typ and slow),
+0.29 mV (slow_cold) and 0.33 mV (fast and fast_hot). The trim range grows from ±26 mV at
+slow_cold to ±54 mV at fast_hot.
 
 ## 6. Typical curves
 
@@ -156,8 +146,10 @@ Trim transfer T(code) at slow_cold, typ and fast_hot, extracted core, nominal de
 
 ![residual distribution](doc/residual_model.png)
 
-Residual after calibration at slow, 2000 model draws (run B), with the ten transistor samples
-of run C marked.
+Residual after calibration at slow, 2000 model draws (`signoff sim signoff/shutcal.toml model`,
+commit 94fc928 after `make layout`, build/plots/model), with the ten transistor samples of
+`signoff sim signoff/shutcal.toml calibrate --corner slow --samples 10` (same commit,
+build/plots/cal_slow) marked.
 
 ![delay against overdrive](doc/delay_overdrive.png)
 
@@ -167,7 +159,7 @@ build/plots/delay_curve).
 
 ![code during calibration](doc/calibration_code.png)
 
-Trim code against clock cycle during one calibration, slow sample 1 of run C.
+Trim code against clock cycle during one calibration, slow sample 1 of build/plots/cal_slow.
 
 ![drawn core](doc/shutcal_core.png)
 
@@ -211,8 +203,8 @@ simulates I/gm, G1, the bit weights, the 63/64 step, the decision noise and the 
 the extracted core at each corner, then draws 2000 samples with a fixed seed. At slow the
 calibrate bench also replays each transistor sample through the model, from that sample's
 measured trip points and its noise sequence. The model's figures at slow are a raw sigma of
-5.05 mV, a range of +33.3/-34.0 mV (trim bench, run A: +33.8/-34.4 mV) and a worst residual of
-0.71 mV over the 2000 draws (run B).
+5.05 mV, a range of +33.3/-34.0 mV (trim bench: +33.8/-34.5 mV) and a worst residual of
+0.71 mV over the 2000 draws (section 5's run).
 
 ### 7.4 Open items
 

@@ -77,3 +77,33 @@ history_bisect.ctl, through bis_tstep and hist_tstep), the calibrate power-up an
 function and low-supply transients now run with a 40 ps cap. The transients whose waveforms
 are measured at a time point or integrated keep 10 ps: the delay and energy measurements, the
 trim sweeps, the model bench and noise.
+
+**A run stopped (2026-12-26).** `.ci/run` on a clean clone of commit b1efc06 (model, logic
+bench, flow, calibrate's replay at slow, 10 ps cap) with an empty HOME, from 05:40:37 UTC,
+shared the 8 cores with one to three runs of this checkout. It was stopped after 43 minutes,
+with core.toml passed and signoff/shutcal.toml through delay, energy, offset, trim and 26 of
+the 50 calibrate samples (ten slow samples, about 14 minutes each with the replay's trip
+points, and ten typ samples, about 260 s each). At that pace the whole run would have taken
+well over 60 minutes. The run of the next commit with the 40 ps cap replaced it.
+
+**Whole run with the model, the logic, the flow and the 40 ps cap (2026-12-26).** `.ci/run` on a
+clean clone of commit 498250b with an empty HOME, from 06:24:04 to 07:19:44 UTC (3340 s, 56
+min), alone on the 8 cores: core.toml under 10 s, the spec rows of signoff/shutcal.toml 3045 s,
+its three planted faults 262 s, installs, the d_cosim build and pytest the rest. Exit 0, last
+line SIGNOFF OPEN (energy, on signoff/pending). The cores were busy for the whole of the spec
+rows: the runs' own wall times add up to 24015 s against 8 x 3045 s. Their shares:
+
+| bench | share of the spec rows | samples and corners |
+|---|---|---|
+| calibrate | 58.6% | 50 samples; slow about 590 s each (the replay's 24 bisections), slow_cold about 285 s (the drift moves), typ about 185 s |
+| trim | 16.6% | 5 corners, two 128-code sweeps at a 10 ps cap and four bisections each |
+| carry | 7.0% | 10 samples at fast_hot |
+| offset | 4.7% | 30 samples at typ |
+| function | 3.9% | 5 corners |
+| delay | 3.7% | 5 corners |
+| the rest | 5.5% | model, history, end benches, lowvdd, energy, flow, noise, logic, tgsw_ron |
+
+The run is over the 45-minute ceiling and the 30-minute aim, and stays on signoff/pending
+(ci_time). What is left to cut is in the calibrate power-up (245 ns a sample, of which the 35
+ns before the release of reset carry no decision) and the trim sweeps, whose cap was not
+raised because their figure is read from the waveform between decisions.
