@@ -3,7 +3,6 @@
 # calibrate.py: power-up calibration of one mismatch sample
 # ----------------------------------------------------------------------------
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -53,20 +52,6 @@ def deck_text(path, title, header, netlist):
     if body.endswith(".end"):
         body = body[:-4]
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
-
-
-def run_ngspice(deck, d, name):
-    path = os.path.join(d, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    log = os.path.join(d, name + ".log")
-    with open(log, "w") as lf:
-        r = subprocess.run(["ngspice", "-b", path], cwd=d, stdout=lf, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    if r.returncode != 0 or "\nError" in text or text.startswith("Error"):
-        sys.stderr.write(text[-3000:])
-        raise SystemExit(f"calibrate: ngspice failed in {name} (see {log})")
-    return text
 
 
 def bisect_block(tag, p, n, lo, hi, steps):
@@ -439,8 +424,9 @@ def main():
     seed_s = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed_s) if seed_s.strip() else 0
     # 1. noise estimate at this corner
-    run_ngspice(deck_text(os.path.join(HERE, "noise.sp"), "shutcal calibrate: noise estimate",
-                          header, netlist), d, "noise")
+    deck = deck_text(os.path.join(HERE, "noise.sp"), "shutcal calibrate: noise estimate",
+                     header, netlist)
+    meas.run_ngspice(deck, d, "noise", "calibrate")
     nz = meas.noise_figures(d)
     sigma = float([l for l in nz if l.startswith("noise_mv")][0].split("=")[1]) * 1e-3
     # 2. the session; noise values: one a period from edge 0 to the ready edge
@@ -451,7 +437,7 @@ def main():
     deck = deck_text(os.path.join(HERE, "calibrate_session.sp"), "shutcal calibrate session",
                      header, netlist) + session_control(vdd, noise, trips=trips,
                                                         moves=moves, vref=vref)
-    run_ngspice(deck, d, "session")
+    meas.run_ngspice(deck, d, "session", "calibrate")
     with open(os.path.join(d, "noise_seq.txt"), "w") as f:
         f.write("noise_v\n" + "\n".join(f"{x:.6e}" for x in noise) + "\n")
     try:

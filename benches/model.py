@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -113,19 +112,6 @@ def core_sizes(path):
 # ----------------------------------------------------------------------------
 # decks
 # ----------------------------------------------------------------------------
-def run_ngspice(deck, d, name):
-    path = os.path.join(d, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    log = os.path.join(d, name + ".log")
-    with open(log, "w") as lf:
-        r = subprocess.run(["ngspice", "-b", path], cwd=d, stdout=lf, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    if r.returncode != 0 or "\nError" in text or text.startswith("Error"):
-        sys.stderr.write(text[-3000:])
-        raise SystemExit(f"model: ngspice failed in {name} (see {log})")
-
-
 def noise_deck(header, netlist):
     with open(os.path.join(HERE, "noise.sp")) as f:
         body = f.read().split("\n", 1)[1]
@@ -299,7 +285,7 @@ def read_pass(path, vdd, count):
 
 
 def transient(header, netlist, d, name, vdd, decisions, unit=None):
-    run_ngspice(params_deck(header, netlist, vdd, decisions, unit), d, name)
+    meas.run_ngspice(params_deck(header, netlist, vdd, decisions, unit), d, name, "model")
     os.replace(os.path.join(d, "wave"), os.path.join(d, name + ".wave"))
     return read_pass(os.path.join(d, name + ".wave"), vdd, len(decisions))
 
@@ -309,7 +295,7 @@ def measure(header, netlist, d, vdd):
     sizes = core_sizes(netlist)
 
     # noise, pair current and I/gm
-    run_ngspice(noise_deck(header, netlist), d, "noise")
+    meas.run_ngspice(noise_deck(header, netlist), d, "noise", "model")
     noise = meas.noise_figures(d)
     sigma_n = figure(noise, "noise_mv")
     i_over_gm = figure(noise, "pair_i_over_gm_mv")

@@ -14,6 +14,8 @@ the bench fails instead of printing a stale or made-up figure.
 """
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -24,6 +26,26 @@ DIP, DIN = "v(x_dut.xco.dip)", "v(x_dut.xco.din)"
 
 class MeasureError(Exception):
     """A bench's output cannot be turned into a figure."""
+
+
+# control-script slips that ngspice reports and then runs on past
+NGSPICE_SLIPS = re.compile(r"no such command available|is not available or has zero length")
+
+
+def run_ngspice(deck, d, name, who):
+    """Writes d/name.sp, runs it in d; a failed run stops the bench 'who'."""
+    path = os.path.join(d, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    log = os.path.join(d, name + ".log")
+    with open(log, "w") as lf:
+        r = subprocess.run(["ngspice", "-b", path], cwd=d, stdout=lf, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    bad = ("\nError" in text or text.startswith("Error") or NGSPICE_SLIPS.search(text))
+    if r.returncode != 0 or bad:
+        sys.stderr.write(text[-3000:])
+        raise SystemExit(f"{who}: ngspice failed in {name} (see {log})")
+    return text
 
 
 def read_plan(path):

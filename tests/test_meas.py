@@ -605,3 +605,22 @@ def test_history2_outside_bracket_fails_and_missing_raises(tmp_path):
     write_plan(d, trip_after00=[0.1e-3, 1], trip_after10=[0.1e-3, 1], trip_after01=[0.2e-3, 1])
     with pytest.raises(m.MeasureError):
         m.history2_figures(d)
+
+
+@pytest.mark.parametrize("net, ctl", [
+    ([], ["nosuchcommand_x"]),                    # a control-script typo
+    ([], ["print v(nosuchnode)"]),                # a vector that is not there
+    (["xbad a b nosubckt"], []),                  # a netlist error
+])
+def test_run_ngspice_fails_on_a_bad_deck(tmp_path, net, ctl):
+    bad = "\n".join(["bad deck", "r1 a 0 1k", "v1 a 0 1"] + net + [".control", "op"] + ctl
+                    + [".endc", ".end"]) + "\n"
+    with pytest.raises(SystemExit, match="probe: ngspice failed in bad"):
+        m.run_ngspice(bad, str(tmp_path), "bad", "probe")
+
+
+def test_run_ngspice_returns_the_log(tmp_path):
+    good = "good deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint i(v1)\n.endc\n.end\n"
+    text = m.run_ngspice(good, str(tmp_path), "good", "probe")
+    assert "i(v1) = -1.00000e-03" in text
+    assert os.path.exists(tmp_path / "good.sp")
