@@ -21,7 +21,8 @@ v_ta5 ta5 0 pwl(0 0 1 0)
 v_ta6 ta6 0 pwl(0 0 1 0)
 v_cala cala 0 0
 
-.option method=gear reltol=1e-4
+* reltol 1e-3: the trips of 1e-4 to a bisection step (notes/ci-time.md)
+.option method=gear reltol=1e-3
 .save v(q)
 .control
 setplot const

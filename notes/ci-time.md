@@ -107,3 +107,27 @@ The run is over the 45-minute ceiling and the 30-minute aim, and stays on signof
 (ci_time). What is left to cut is in the calibrate power-up (245 ns a sample, of which the 35
 ns before the release of reset carry no decision) and the trim sweeps, whose cap was not
 raised because their figure is read from the waveform between decisions.
+
+**Tolerance of the bisection decks and the trim sweep's cap (2026-12-26, second session).** Per
+step, a bisection transient near its trip point took 5 to 7 s at slow (one decision resolving
+slowly, and about 0.9 s of it the operating point with gmin stepping), and each calibrate
+sample at slow takes about 100 such steps for the replay. The decks that only read the sign of
+a decision (calibrate's session, carry, offset) were run with reltol 1e-3 against their
+1e-4, and the trim sweep with a 40 ps cap against 10 ps. Same netlists (`make layout` at
+commit 51c32ee), `signoff sim ... --out build/lead/...` here and in a copy of the tree with the
+one change, 5 to 8 ngspice on the 8 cores; CPU times from `time`:
+
+| bench, corner, samples | 1e-4 (or 10 ps) | 1e-3 (or 40 ps) | figures |
+|---|---|---|---|
+| calibrate, slow, 1 and 2 | 1726 s | 1022 s | codes 71 and 64 in both; residuals 0.1758/0.1758 and 0.0195/0.0586 mV; each trip point within one bisection step (0.03 mV at code 64, 0.047 mV for the mode term); weights within 0.04 mV; model_diff 0.008/0.032 and 0.024/0.015 mV |
+| calibrate, slow_cold, 1 and 2 | 787 s | 411 s | codes 75 and 64 in both, residuals equal (0.2930, 0.0977 mV); the drift moves equal but one, 0.5156 against 0.5469 mV (one step of 0.031 mV) |
+| calibrate, typ, 1 and 2 | CI run of 498250b | 253 s | codes 71 and 64 and residuals 0.4102 and 0.0977 mV, as in that CI run |
+| carry, fast_hot, 1 to 3 | 578 s | 436 s | every trip point equal or within one step (0.037 mV); carry_step_max 0.6094 against 0.6406 mV |
+| offset, typ 1.08 V, 1 to 3 | 140 s | 96 s | -4.779 against -4.742 mV, the others equal |
+| trim, typ | 1161 s | 717 s | steps within 0.01 mV (largest 0.6756 against 0.6810 mV); ranges equal (bisection) |
+| trim, fast_hot | 964 s | 613 s | largest step 0.9050 against 0.9056 mV, end step at 0 0.8935 against 0.8734 mV; sweep against bisection at the ends 0.19 against 0.24 mV |
+
+With these differences within the bisections' own step, calibrate_session.sp, carry.sp and
+offset.sp now run at reltol 1e-3, and the trim sweep at a 40 ps cap. The decks that read a
+waveform's value or timing keep reltol 1e-4 and 10 ps: delay, energy, noise, history, the model
+bench and the trim's bisections.
