@@ -45,6 +45,21 @@ lies below the stop. The stop saves more on the wiring, which is linear (about 0
 of node capacitance). Not built: the design review of the plan is recorded in
 doc/design_review.rst.
 
+**Analysis: the share of dip's and din's wiring (2026-12-26, extracted core).** The energy
+bench at typ (`signoff sim signoff/shutcal.toml energy --corner typ` after `make layout` at
+commit 51c32ee: 361.2 fJ), then its deck run again by hand with every extracted wiring
+capacitor that touches dip or din (Cw lines of the core's extraction, 23.2 fF a node, of which
+8.6 fF to vss, 7.8 fF to the trim drive lines tb0 to tb6 and tt0 to tt6, 2.1 fF to the tail,
+1.9 fF between the two, 1.4 fF to the far input gate) scaled by a factor: 321.7 fJ at one half
+and 282.6 fJ at zero. Each fF of wiring on the two nodes costs about 1.7 fJ, more than C vdd^2
+(1.44 fJ) because part of it couples to nets that swing. With the rest of the core as it is,
+the row is met only if the wiring falls below about 7 fF a node, a third of what the array
+draws now. Most of it (the 8.6 fF to vss and the 7.8 fF to the drive lines, about 0.07 and
+0.06 fF for each of a node's 128 units) goes with the unit count and the unit's own gate
+contact and gate line, so the lever is the array's drawing (units that share gate poly and
+contacts, gate lines off Metal1), not the devices' sizes. Which layer carries it was not
+extracted separately. A rework of the trim array's layout; not done.
+
 **Where it stands.** The committed sizes (evaluation 19) give 347.8 fJ with the
 allowance. The drawn core puts 22.6 fF of wiring on each node (notes/layout-dip-wiring-load.md),
 so the extracted figure will be higher still. The room has to come from the fixed
