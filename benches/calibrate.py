@@ -13,7 +13,7 @@ sys.path.insert(0, HERE)
 import shutcal_meas as meas  # noqa: E402
 
 TPER, TCLK0 = 4e-9, 1e-9
-K_REL = 8                 # reset released in the low phase after edge 8
+K_REL = 3                 # reset released in the low phase after edge 3, supply up
 TREL = TCLK0 + K_REL * TPER + 0.6 * TPER
 VOTES, BITS = 5, 7
 K_W0 = K_REL + 1          # edge w of code 64: the first edge after release
@@ -86,7 +86,9 @@ def move_block(tag, temp, vdd):
          f"alter v_vdd pwl = [ 0 {vdd} 1 {vdd} ]", f"alter v_vddb pwl = [ 0 {vdd} 1 {vdd} ]",
          f"alter v_cmp pwl = [ 0 {vcm} 1 {vcm} ]", f"alter v_cmn pwl = [ 0 {vcm} 1 {vcm} ]",
          f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}"]
-    return "\n".join(c) + "\n" + bisect_block(tag, "v_inp", "v_inn", -0.008, 0.008, 9)
+    # within 2 mV of the trip before the move, at the step of a +-8 mV bracket
+    return "\n".join(c) + "\n" + bisect_block(tag, "v_inp", "v_inn", "tfin - 0.002",
+                                              "tfin + 0.002", 7)
 
 
 def read_code(var, vdd):
@@ -107,50 +109,63 @@ def readback_block(vdd):
 
 
 # Replay weights, one trim half at a time: the transfer is not additive across
-# the 63/64 carry (notes/model-replay.md)
+# the 63/64 carry (notes/model-replay.md). Steps of each bit's bisection.
 WEIGHT_STEPS = {0: 5, 1: 5, 2: 5, 3: 5, 4: 6, 5: 7}
+HALF_BAND = 50e-6         # both halves when the first bit's vote is this close
 
 
-def weight_codes():
-    """{name: code} of the trip points the replay needs beyond 64 and 65."""
-    codes = {f"up{k}": 64 | (1 << k) for k in WEIGHT_STEPS if k > 0}
-    codes["carry"] = 63
+def weight_codes(half):
+    """{name: code} of one half's trip points beyond 64 and 65."""
+    if half == "up":
+        return {f"up{k}": 64 | (1 << k) for k in WEIGHT_STEPS if k > 0}
+    codes = {"carry": 63}
     codes.update({f"down{k}": 63 ^ (1 << k) for k in WEIGHT_STEPS})
     return codes
 
 
-def weight_blocks(vdd):
-    """Control lines: the trip points of weight_codes().
+def weight_blocks(vdd, half):
+    """Control lines: the trip points of weight_codes(half).
 
     Each bracket is centred on twice the weight just measured below it (the
-    64/65 step for the first), +-6% and 0.25 mV: a centre from the 64/65 step
-    alone is off by 16 times that step's 0.05 mV resolution at bit 4.
+    64/65 step w01 for the first), +-6% and 0.25 mV: a centre from w01 alone
+    is off by 16 times that step's 0.05 mV resolution at bit 4.
     """
-    c = ["setplot const", "let wprev = t65 - t64"]
-    for name, code in weight_codes().items():
+    c = ["setplot const", "let w01 = t65 - t64", "let wprev = w01"]
+    for name, code in weight_codes(half).items():
         if name == "carry":
-            mid, half, steps = "t64 - abs(wprev0)", "(abs(wprev0) + 0.00025)", 6
+            mid, width, steps = "t64 - abs(w01)", "(abs(w01) + 0.00025)", 6
         else:
             k = int(name[-1])
-            base, sign = ("t64", "+") if name.startswith("up") else ("t63", "-")
+            base, sign = ("t64", "+") if half == "up" else ("t63", "-")
             scale = 1 if k == 0 else 2
             mid = f"{base} {sign} {scale} * wprev"
-            half, steps = f"({0.06 * scale:g} * abs(wprev) + 0.00025)", WEIGHT_STEPS[k]
-        if name == "up1":
-            c.append("let wprev0 = wprev")
-        if name == "down0":
-            c.append("let wprev = wprev0")
+            width, steps = f"({0.06 * scale:g} * abs(wprev) + 0.00025)", WEIGHT_STEPS[k]
         c.append(set_override(code, 0, vdd)
                  + bisect_block(f"trip_norm_{code}", "v_inp", "v_inn",
-                                f"{mid} - {half}", f"{mid} + {half}", steps))
+                                f"{mid} - {width}", f"{mid} + {width}", steps))
         c.append("setplot const")
         if name == "carry":
             c.append("let t63 = bis_trip")
-        elif name.startswith("up"):
+        elif half == "up":
             c.append("let wprev = bis_trip - t64")
         else:
             c.append("let wprev = t63 - bis_trip")
     return "\n".join(c) + "\n"
+
+
+def first_bit_median(noise):
+    """Median of the first bit's five vote noises (V): the model keeps bit 6
+    (and searches above 64) when the calibration-mode trip lies below it."""
+    return float(np.median(vote_noise(noise)[:VOTES]))
+
+
+def half_blocks(vdd, noise):
+    """Control lines: the weights of the half that the model's search takes,
+    both halves when its first bit is within HALF_BAND of a tie."""
+    m = first_bit_median(noise)
+    return (f"setplot const\nif tcal < {m + HALF_BAND:.6e}\n" + weight_blocks(vdd, "up") + "end\n"
+            + f"setplot const\nif tcal > {m - HALF_BAND:.6e}\n" + weight_blocks(vdd, "down")
+            + "end\n")
 
 
 def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
@@ -159,6 +174,8 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     c = [".control", "set wr_singlescale", "set wr_vecnames", "setplot const",
          f"let vsup = {vdd}",
          f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}",
+         # codes near 0 and 127 trip 0.15 mV off at reltol 1e-3 (notes/ci-time.md)
+         "option reltol=1e-4" if vref else "option reltol=1e-3",
          "let bis_tstep = 40e-12", f"let bis_tstop = {TCLK0 + TPER + 2.3e-9}",
          f'echo "vdd {vdd}" > plan.txt', f'echo "tper {TPER}" >> plan.txt',
          f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
@@ -171,7 +188,8 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
         c.append(set_override(65, 0, vdd) + bisect_block("trip_norm_65", "v_inp", "v_inn", "t64 - 0.003", "t64 + 0.003", 7))
         c.append("setplot const\nlet t65 = bis_trip\n")
         c.append(set_override(64, 1, vdd) + bisect_block("trip_cal_64", "v_cmp", "v_cmn", "t64 - 0.003", "t64 + 0.003", 7))
-        c.append(weight_blocks(vdd))
+        c.append("setplot const\nlet tcal = bis_trip\n")
+        c.append(half_blocks(vdd, noise))
     # b. power-up: supply ramp, reset released at TREL, noise on vcmp - vcmn
     c += ["setplot const", step_to("v_ovr", 0), step_to("v_calovr", 0)]
     c += [step_to(f"v_c{b}", 0) for b in range(7)]
@@ -200,6 +218,7 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
               f"alter v_c{b} pwl = [ 0 0 10e-12 $&lv 1 $&lv ]"]
     # c. residual at the pins, normal mode, and the code that the override applied
     c.append(bisect_block("trip_final", "v_inp", "v_inn", vref - 0.005, vref + 0.005, 8))
+    c.append("setplot const\nlet tfin = bis_trip\n")
     c.append(readback_block(vdd))
 
     # d. the frozen code after moves of temperature and supply
@@ -271,24 +290,52 @@ def trip_lines(plan):
             f"mode_term_mv = {mode_term*1e3:.4f}"]
 
 
-def sample_weights(plan):
-    """This sample's trip at 64, its 63/64 step, and its weights up and down (V)."""
-    need = {64: "trip_norm_64", 65: "trip_norm_65"}
-    need.update({code: f"trip_norm_{code}" for code in weight_codes().values()})
+def half_trips(plan, half):
+    """{code: trip} of one half, None when that half was not measured."""
+    keys = {code: f"trip_norm_{code}" for code in weight_codes(half).values()}
+    present = [k for k in keys.values() if k in plan]
+    if not present:
+        return None
     trip = {}
-    for code, k in need.items():
+    for code, k in keys.items():
         v = plan.get(k)
         if not v or len(v) != 2 or v[1] != 1:
             raise meas.MeasureError(f"{k}: no trip point inside its bisection bracket")
         trip[code] = v[0]
-    up = [trip[64 | (1 << k)] - trip[64] for k in range(6)]
-    down = [trip[63] - trip[63 ^ (1 << k)] for k in range(6)]
-    return trip[64], trip[64] - trip[63], up, down
+    return trip
+
+
+def sample_weights(plan):
+    """This sample's trip at 64, its 63/64 step, and its weights up and down (V);
+    the step and the weights of a half that was not measured are None."""
+    trip = {}
+    for code in (64, 65):
+        v = plan.get(f"trip_norm_{code}")
+        if not v or len(v) != 2 or v[1] != 1:
+            raise meas.MeasureError(f"trip_norm_{code}: no trip point inside its bisection bracket")
+        trip[code] = v[0]
+    upper, lower = half_trips(plan, "up"), half_trips(plan, "down")
+    if upper is None and lower is None:
+        raise meas.MeasureError("no half of the trim transfer was measured")
+    up = carry = down = None
+    if upper is not None:
+        trip.update(upper)
+        up = [trip[64 | (1 << k)] - trip[64] for k in range(6)]
+    if lower is not None:
+        trip.update(lower)
+        carry = trip[64] - trip[63]
+        down = [trip[63] - trip[63 ^ (1 << k)] for k in range(6)]
+    return trip[64], carry, up, down
 
 
 def shift(code, carry, up, down):
     """T(code) - T(64): weights summed up from 64, or down from 63."""
-    if code >= 64:
+    if code == 64:
+        return 0.0
+    weights = up if code > 64 else down
+    if weights is None:
+        raise meas.MeasureError(f"code {code} lies in the half that was not measured")
+    if code > 64:
         return sum(((code >> k) & 1) * w for k, w in enumerate(up))
     return -carry - sum((1 - ((code >> k) & 1)) * w for k, w in enumerate(down))
 
@@ -312,12 +359,18 @@ def replay_lines(plan, noise, code, residual):
         return [f"note: the replay has no trim transfer ({e})",
                 "model_diff_mv = 1000", "model_gap_mv = 1000"]
     cal64 = plan["trip_cal_64"][0]
-    code_m = model.sar(lambda c: (cal64 + shift(c, carry, up, down)) * 1e3,
-                       [x * 1e3 for x in vote_noise(noise)], votes=VOTES)
+    lines = []
+    if carry is not None:
+        lines.append(f"carry_63_64_mv = {carry * 1e3:.4f}")
+    for name, ws in (("up", up), ("down", down)):
+        lines += [f"weight_{name}{k}_mv = {w * 1e3:.4f}" for k, w in enumerate(ws or [])]
+    try:
+        code_m = model.sar(lambda c: (cal64 + shift(c, carry, up, down)) * 1e3,
+                           [x * 1e3 for x in vote_noise(noise)], votes=VOTES)
+    except meas.MeasureError as e:
+        return lines + [f"note: the model's search left the measured half ({e})",
+                        "model_diff_mv = 1000", "model_gap_mv = 1000"]
     res_m = trip64 + shift(code_m, carry, up, down)
-    lines = [f"carry_63_64_mv = {carry * 1e3:.4f}"]
-    lines += [f"weight_up{k}_mv = {w * 1e3:.4f}" for k, w in enumerate(up)]
-    lines += [f"weight_down{k}_mv = {w * 1e3:.4f}" for k, w in enumerate(down)]
     lines += [f"model_code = {code_m}", f"codes_differ = {int(code_m != code)}",
               f"model_residual_signed_mv = {res_m * 1e3:.4f}"]
     if residual is None:

@@ -22,7 +22,8 @@ v_ta6 ta6 0 pwl(0 0 1 0)
 v_cala cala 0 0
 
 * reltol 1e-3: the trips of 1e-4 to a bisection step (notes/ci-time.md)
-.option method=gear reltol=1e-3
+* noopiter: every transient's operating point needs gmin stepping; skip the direct try
+.option method=gear reltol=1e-3 noopiter
 .save v(q)
 .control
 setplot const

@@ -21,7 +21,8 @@ v_ta5 ta5 0 0
 v_ta6 ta6 0 {vdd}
 v_cala cala 0 0
 
-.option method=gear reltol=1e-4
+* noopiter: every transient's operating point needs gmin stepping; skip the direct try
+.option method=gear reltol=1e-4 noopiter
 .save v(clk) v(q)
 .control
 set wr_singlescale

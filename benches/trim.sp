@@ -21,7 +21,8 @@ v_ta5 ta5 0 pwl(0 0 1 0)
 v_ta6 ta6 0 pwl(0 0 1 0)
 v_cala cala 0 0
 
-.option method=gear reltol=1e-4
+* noopiter: every transient's operating point needs gmin stepping; skip the direct try
+.option method=gear reltol=1e-4 noopiter
 .save v(q) v(x_dut.xco.dip) v(x_dut.xco.din)
 .control
 set wr_singlescale
@@ -54,6 +55,8 @@ foreach code 0 64 127 63
   let trip_c$code = bis_trip
 end
 setplot const
+* the sweep at reltol 1e-3: steps within 0.04 mV of 1e-4 at a 10 ps cap (notes/ci-time.md)
+option reltol=1e-3
 * code sweep: code c is applied stp_lead before edge c+1 (edge 0 warms up at 0)
 let ncode = 128
 let stp_lead = 1.9e-9

@@ -80,7 +80,8 @@ committed cells at the row's corner, unless the line names another run.
      - medium
      - The model replays each sample's measured raw offset, weights, mode term and
        noise. The weights are measured one trim half at a time, because the transfer
-       is not additive across the 63/64 carry (notes/model-replay.md).
+       is not additive across the 63/64 carry, and only in the half that the model's
+       first bit chooses (notes/model-replay.md).
      - calibrate prints model_gap_mv, model_diff_mv and codes_differ at slow on each
        sample (rows model_agreement and model_agreement_each).
    * - R11

@@ -5,6 +5,7 @@ swapped edge or a swapped sign fails; picks of a worst are tried with unequal
 values in both orders; missing or garbled inputs must raise.
 """
 import os
+import sys
 
 import numpy as np
 import pytest
@@ -448,14 +449,71 @@ def test_sample_weights_outside_bracket_or_missing_fails():
         cal.sample_weights(plan)
 
 
+def test_sample_weights_one_half():
+    plan = transfer_plan(UP, DOWN, 0.5e-3)
+    upper = {k: v for k, v in plan.items() if int(k.split("_")[-1]) >= 64}
+    trip64, carry, up, down = cal.sample_weights(upper)
+    assert trip64 == pytest.approx(2e-3) and up == pytest.approx(UP)
+    assert carry is None and down is None
+    assert cal.shift(64, carry, up, down) == 0.0
+    assert cal.shift(96, carry, up, down) == pytest.approx(UP[5])
+    with pytest.raises(m.MeasureError):
+        cal.shift(63, carry, up, down)
+    lower = {k: v for k, v in plan.items() if int(k.split("_")[-1]) <= 65}
+    trip64, carry, up, down = cal.sample_weights(lower)
+    assert carry == pytest.approx(0.5e-3) and down == pytest.approx(DOWN) and up is None
+    assert cal.shift(31, carry, up, down) == pytest.approx(-0.5e-3 - DOWN[5])
+    with pytest.raises(m.MeasureError):
+        cal.shift(65, carry, up, down)
+
+
+def test_sample_weights_half_garbled_or_none_fails():
+    plan = transfer_plan(UP, DOWN, 0.5e-3)
+    del plan["trip_norm_72"]                       # one code of the upper half missing
+    with pytest.raises(m.MeasureError):
+        cal.sample_weights(plan)
+    only = {k: v for k, v in transfer_plan(UP, DOWN, 0.5e-3).items()
+            if k in ("trip_norm_64", "trip_norm_65")}
+    with pytest.raises(m.MeasureError):
+        cal.sample_weights(only)
+
+
+def test_first_bit_median_is_the_models_first_decision():
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                    "model"))
+    import shutcal_model as model
+    noise = np.zeros(cal.K_READY + 2)
+    votes_at = [cal.K_W0 + j for j in range(1, cal.VOTES + 1)]
+    noise[votes_at] = [0.3e-3, -0.2e-3, 0.1e-3, 0.5e-3, -0.4e-3]
+    med = cal.first_bit_median(noise)
+    assert med == pytest.approx(0.1e-3)
+    ideal_up = [0.5e-3 * (1 << k) for k in range(6)]
+    ideal_down = list(ideal_up)
+    vn = [x * 1e3 for x in cal.vote_noise(noise)]
+    for cal64, above in ((med - 20e-6, True), (med + 20e-6, False)):
+        code = model.sar(lambda c: (cal64 + cal.shift(c, 0.5e-3, ideal_up, ideal_down)) * 1e3,
+                         vn, votes=cal.VOTES)
+        assert (code >= 64) == above
+
+
+def test_half_blocks_measure_the_models_half():
+    noise = np.zeros(cal.K_READY + 2)
+    noise[[cal.K_W0 + j for j in range(1, cal.VOTES + 1)]] = [1e-3, 2e-3, 3e-3, 4e-3, 5e-3]
+    text = cal.half_blocks(1.2, noise)
+    first, second = text.split("if tcal > ")
+    assert "if tcal < 3.050000e-03" in first and second.startswith("2.950000e-03")
+    assert "trip_norm_96" in first and "trip_norm_63" not in first
+    assert "trip_norm_63" in second and "trip_norm_31" in second and "trip_norm_96" not in second
+
+
 def test_vote_noise_takes_the_votes_edges():
     noise = np.arange(cal.K_READY + 2, dtype=float)      # noise[k] = k: the edge
     votes = cal.vote_noise(noise)
     assert len(votes) == cal.BITS * cal.VOTES
-    # bit 6: code written at edge 9, decisions of edges 10 to 14; bit 0 ends at the ready edge - 2
-    assert votes[:5] == [10, 11, 12, 13, 14]
-    assert votes[5:10] == [17, 18, 19, 20, 21]
-    assert votes[-1] == cal.K_READY - 2
+    # bit 6: code written at edge 4, decisions of edges 5 to 9; bit 0 ends at the ready edge - 2
+    assert votes[:5] == [5, 6, 7, 8, 9]
+    assert votes[5:10] == [12, 13, 14, 15, 16]
+    assert votes[-1] == cal.K_READY - 2 == 51
 
 
 # ---- calibrate: moves of the recalibration rule ----

@@ -13,17 +13,20 @@ set. It exits non-zero when a simulation or a measurement fails.
       bit 0 alone) and V_trip(64) in calibration mode with the input on vcmp - vcmn.
       mode_term_mv = V_trip_cal(64) - (V_trip(64) - half step) is the part of the mode
       difference that is not the designed -1/2 step.
-   2. From a supply ramp (latches and logic as ngspice finds them) reset is released and
-      the logic calibrates with the transistors deciding, while a seeded PWL of sigma_n
-      drives vcmp - vcmn, one value a period, changing in the reset phase. The run stops
-      at the edge that raises ready.
+      Then the trip points of the half of the trim transfer that the model's replay needs
+      (notes/model-replay.md): above 64 when the calibration-mode trip lies below the
+      median of bit 6's vote noises, else 63 and below; both within 0.05 mV of it.
+   2. From a supply ramp (latches and logic as ngspice finds them) reset is released after
+      edge 3, 5.4 ns after the supply is up, and the logic calibrates with the transistors
+      deciding, while a seeded PWL of sigma_n drives vcmp - vcmn, one value a period,
+      changing in the reset phase. The run stops at the edge that raises ready.
    3. The code that the logic found is frozen by the override, and the residual is found
       at the pins in normal mode by bisection to 0.04 mV. One more run under the override
       reads the code back from the trim lines; a code other than the one found fails the
       sample.
    4. At slow_cold only (the corner of the recalibration_drift row), the trip point again
       after each move of temperature and supply that the recalibration rule allows
-      (notes/recalibration-drift.md).
+      (notes/recalibration-drift.md), bisected within 2 mV of the trip before the move.
 
 It prints residual_mv (magnitude), residual_signed_mv, ready_cycles, code,
 votes_disagreed and sigma_n_mv; raw_offset_mv, half_step_mv and mode_term_mv at slow;

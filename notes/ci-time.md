@@ -131,3 +131,47 @@ With these differences within the bisections' own step, calibrate_session.sp, ca
 offset.sp now run at reltol 1e-3, and the trim sweep at a 40 ps cap. The decks that read a
 waveform's value or timing keep reltol 1e-4 and 10 ps: delay, energy, noise, history, the model
 bench and the trim's bisections.
+
+**Whole run after that change (2026-12-26).** `.ci/run` on a clean clone of commit 8ff71ad with an
+empty HOME, from 10:19:20 to 11:10:17 UTC (3057 s, 51 min), alone on the 8 cores but for one
+helper's Magic runs: core.toml PASS, spec rows of signoff/shutcal.toml 2735 s, SIGNOFF OPEN
+(energy, on signoff/pending). Exit 0. The runs' own wall times added to 21435 s (calibrate
+11921, trim 3175, carry 1411, function 1391, delay 1036, offset 949, model 583, the rest under
+300 each). The gains were smaller than the one-core comparisons above promised: this machine
+runs each deck slower than the one of the 498250b run (a slow calibrate sample at reltol 1e-4
+took about 860 s here, with 5 to 8 runs on the cores, against 590 s there), so the run was still over 45 minutes.
+
+**Second round of cuts (2026-12-26).** Each on the same netlists, compared with the runs above
+(`signoff sim ... --out build/lead/...`):
+- `noopiter` on every deck that runs many transients (calibrate session, carry, offset, trim,
+  history, history2, delay_curve): every transient's operating point failed the direct Newton
+  try and needed gmin stepping; skipping the try took 10 operating points from 10.0 s to 5.4 s.
+  The same 26 trip points of a slow session (73.0 s against 79.7 s CPU), the same history at
+  slow_cold (-0.0220 and -0.0415 mV) and the same carry trips at fast_hot.
+- calibrate's replay at slow measures one half of the trim transfer, the one that the model's
+  search takes: the model keeps bit 6 when the calibration-mode trip at 64 lies below the median
+  of bit 6's five vote noises, and the session measures the weights above 64 or the step at
+  63/64 and the weights below it accordingly, both when the trip lies within 0.05 mV of that
+  median. 28 or 39 bisection steps instead of 67.
+- reset released after edge 3 instead of edge 8 (the supply is up at 10 ns): 20 ns less of each
+  245 ns power-up transient.
+- the moves of the recalibration rule bisected within 2 mV of the trip before the move with 7
+  steps, instead of +-8 mV with 9 (the same 0.031 mV step).
+- the function and low-supply decks (decide_body.inc) at reltol 1e-3: function at typ gave code
+  77, 50 cycles and 0 wrong decisions in 137 s CPU, against 278 s in the CI run.
+- the trim sweep at reltol 1e-3 (its bisections stay at 1e-4). At typ the steps came within 0.01
+  mV of 1e-4 with the same cap, the largest 0.6797 against 0.6810 mV; at fast_hot the largest
+  0.9014 against 0.9056 mV (0.9050 at a 10 ps cap) and the end step at code 0 0.8596 against
+  0.8734 (0.8935 at 10 ps). 453 and 441 s CPU against 717 and 613.
+
+Tried and not taken: the trim bisections at reltol 1e-3 moved the trip points at codes 0 and
+127 inwards by 0.146 mV (four bisection steps) at typ; at reltol 1e-5 they lay 0.037 mV inside
+those of 1e-4 and 0.11 mV outside those of 1e-3. The range rows are read at those codes, so the
+trim bisections stay at 1e-4, and so do calibrate's end_pos and end_neg sessions, which settle
+near codes 0 and 127 (end_pos at slow_cold: code 121, 0.2539 mV, as in the 498250b run at
+1e-4; the 8ff71ad run at 1e-3 had printed 0.293 mV).
+
+With these, two slow samples (seeds 1 and 2) gave the codes, residuals and model replay of the
+reltol 1e-3 runs above (codes 71 and 64, residuals 0.1758 and 0.0586 mV, model_diff 0.0322 and
+0.0146 mV) in 567 s CPU against 1022 s; two slow_cold samples the same codes and residuals and
+drift moves within one step (0.5273 against 0.5469 mV) in 364 s against 411 s.

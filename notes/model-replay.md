@@ -33,3 +33,10 @@ The sample printed model_gap_mv = 1000, which fails the agreement rows. Each bra
 centred on twice the weight measured just below it. The other nine samples gave model codes
 equal to the transistors' and |residual| differences of 0.0004 to 0.030 mV, with a mean gap of
 +0.010 mV.
+
+**One half (2026-12-26).** The model's search stays in the half that its first bit chooses, and
+that bit is kept when the calibration-mode trip at 64 lies below the median of bit 6's five
+vote noises. The session now measures only that half's trip points (both when the trip lies
+within 0.05 mV of the median), which saves 28 to 39 of 67 bisection steps a slow sample
+(notes/ci-time.md). A model search that leaves the measured half prints model_gap_mv = 1000.
+Two slow samples gave the same weights, model codes and model_diff as with both halves.
