@@ -21,10 +21,12 @@ set drive_l         0.13
 # ---- Floorplan (um) --------------------------------------------------------
 set half       4.9                          ;# core spans -half .. +half
 set strap      4.65                         ;# M5 supply straps: vss at -strap, vdd at +strap
-set unit_reach 0.47                         ;# trim unit: gate contact to channel edge
+set column_x   0.5                          ;# trim array: innermost column from the axis
+set column_dx  0.51                         ;# trim array: column pitch
+set gate_x     4.72                         ;# trim array: gate line from the axis
 set inv_x      3.7                          ;# driver inverters at -inv_x (t to tb) and +inv_x (tb to tt)
 # M3 lines from the drivers to the trim array, distance from the axis, by bit; then cal
-set trunk_x    {2.03 1.61 0.77 0.35 3.29 2.45 1.19 2.87}
+set trunk_x    {2.03 1.61 0.77 0.35 3.49 3.05 1.19 2.45}
 set track      0.42                         ;# M2/M3 track pitch
 set x_dip     -0.6                         ;# dip and din lines below the trim array
 set x_din      0.6
@@ -143,49 +145,40 @@ load shutcal_core
 tech unlock *
 
 # ============================================================================
-# Trim array: two column pairs a side, dip on the left, din on the right
+# Trim array: eight columns a side, dip on the left, din on the right
 # ============================================================================
 # Each unit is its own device, turned so its diffusion runs down a column;
-# units of one bit share diffusion and contacts. The two columns of a pair
-# face each other and share one gate line. Segments of a column, top down,
-# as {drive line, units}; bit 6 fills the inner pair, bit 5 the next column,
-# the rest share the outer one (7 is the cal unit, or the dummy on dip).
+# units of one bit share diffusion and contacts. The columns stand at the
+# minimum space of the contact diffusions, where the end caps of neighbouring
+# gates meet, so each row of units is one poly line with one gate contact at
+# its outer end. Columns from the axis: first row, then segments top down as
+# {drive line, units} (7 is the cal unit, or the dummy on dip). Bit 4 starts
+# a row down and the small bits two, so that each jog has a contact row of
+# its own.
 set segments {
-    {{6 32}} {{6 32}} {{5 32}} {{4 16} {3 8} {2 4} {1 2} {0 1} {7 1}}
+    {0 {6 16}} {0 {6 16}} {0 {6 16}} {0 {6 16}} {0 {5 16}} {0 {5 16}}
+    {1 {4 16}} {2 {3 8} {2 4} {1 2} {0 1} {7 1}}
 }
-# gate contact drawn further out than the generator's minimum: the gate line
-# then lies 0.46 um from the drive line, which lowers dip's wiring load
-set unit [device {*}[lrange $size(unit) 0 2] 1 botc 0 gate_to_polycont $unit_reach]
-lassign [term $unit S] contact_x contact_y
+set unit [device {*}[lrange $size(unit) 0 2] 1 topc 0 botc 0]
+lassign [term $unit S] contact_x
 set slot [expr {2 * $contact_x}]
-set gate_reach [expr {[lindex [term $unit G] 1] - $contact_y}]
-set poly_out [expr {$contact_y - [lindex [bbox $unit] 1]}]
-set pair1 [expr {0.15 + $poly_out + $gate_reach}]
-set pair2 [expr {$pair1 + 2 * ($gate_reach + $poly_out) + 0.18}]
-# columns: distance of the drive line from the axis, gate side (+1 outward)
-set columns [list [list [expr {$pair1 - $gate_reach}]  1] [list [expr {$pair1 + $gate_reach}] -1] \
-                  [list [expr {$pair2 - $gate_reach}]  1] [list [expr {$pair2 + $gate_reach}] -1]]
+set cap_reach [lindex [bbox $unit] 3]
+set gate_l [lindex $size(unit) 2]
 set trim_top 0.0
-set trim_slots 37
+set trim_slots 22
 set bar_y [expr {$trim_top - $trim_slots * $slot - 0.2}]
 
 foreach side {-1 1} {
-    foreach column $columns column_segments $segments {
-        lassign $column distance dir
-        set x [expr {$side * $distance}]
-        if {$side * $dir > 0} {
-            set orient 90
-            set x0 [expr {$x - $contact_y}]
-        } else {
-            set orient 270
-            set x0 [expr {$x + $contact_y}]
-        }
-        set s 0
-        foreach seg $column_segments {
+    set column 0
+    foreach column_segments $segments {
+        set x [expr {$side * ($column_x + $column * $column_dx)}]
+        set s [lindex $column_segments 0]
+        foreach seg [lrange $column_segments 1 end] {
             lassign $seg bit count
             set top [expr {$trim_top - $s * $slot}]
             for {set k 0} {$k < $count} {incr k} {
-                place $unit $x0 [expr {$top - $k * $slot}] $orient
+                place $unit $x [expr {$top - $k * $slot}] 90
+                lappend row_units($side,[expr {$s + $k}]) $x
             }
             set y1 [expr {$top + $contact_x}]
             set y2 [expr {$top - ($count - 1) * $slot - $contact_x}]
@@ -203,12 +196,30 @@ foreach side {-1 1} {
             }
             incr s [expr {$count + 1}]
         }
+        incr column
     }
-    foreach g [list $pair1 $pair2] {
-        vwire m1 [expr {$side * $g}] [expr {$trim_top + 0.13}] $bar_y 0.16
-        via 1 [expr {$side * $g}] $bar_y v h
+
+    # rows: poly across empty slots and out to the gate contact
+    set gx [expr {$side * $gate_x}]
+    for {set row 0} {$row < $trim_slots} {incr row} {
+        if {![info exists row_units($side,$row)]} { continue }
+        set y [expr {$trim_top - $row * $slot}]
+        set xs [lsort -real [lmap u $row_units($side,$row) { expr {abs($u)} }]]
+        set from [expr {[lindex $xs 0] + $cap_reach}]
+        foreach u [concat [lrange $xs 1 end] [expr {$gate_x + $cap_reach}]] {
+            set to [expr {$u - $cap_reach}]
+            if {$to > $from} {
+                rect poly [expr {$side * $from}] [expr {$y - $gate_l / 2}] [expr {$side * $to}] [expr {$y + $gate_l / 2}]
+            }
+            set from [expr {$u + $cap_reach}]
+        }
+        rect poly [expr {$gx - 0.15}] [expr {$y - 0.15}] [expr {$gx + 0.15}] [expr {$y + 0.15}]
+        rect pc [expr {$gx - 0.08}] [expr {$y - 0.08}] [expr {$gx + 0.08}] [expr {$y + 0.08}]
+        if {![info exists gate_top($side)]} { set gate_top($side) $y }
     }
-    hwire m2 $bar_y [expr {$side * $pair2}] [expr {$side * abs($x_dip)}]
+    vwire m1 $gx [expr {$gate_top($side) + 0.13}] $bar_y 0.16
+    via 1 $gx $bar_y v h
+    hwire m2 $bar_y $gx [expr {$side * abs($x_dip)}]
 }
 
 # ============================================================================

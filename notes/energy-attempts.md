@@ -60,6 +60,15 @@ contact and gate line, so the lever is the array's drawing (units that share gat
 contacts, gate lines off Metal1), not the devices' sizes. Which layer carries it was not
 extracted separately. A rework of the trim array's layout; not done.
 
+**Attempt 5: the trim array redrawn for less wiring (2026-12-26).** Following the analysis
+above: rows of units sharing one poly line and one gate contact, no Metal1 gate line inside
+the array (notes/layout-dip-wiring-load.md). Wiring on each node 23.3 to 14.95 fF; energy at
+typ 331.0 fJ against 361.2 fJ on a copy of the tree at 8ff71ad (the CI run that the datasheet
+names gives the figure of the committed core). The rest of each node's wiring, 7.1 fF, lies below
+the array (the Metal3 line to the pair, the pair's drain tracks, the latch input) and was not
+redrawn; the row needs about 9 fF a node less again, or the range that the redraw freed
+(+29.3 mV at slow_cold against 25.9) spent on a smaller precharge or trim unit.
+
 **Where it stands.** The committed sizes (evaluation 19) give 347.8 fJ with the
 allowance. The drawn core puts 22.6 fF of wiring on each node (notes/layout-dip-wiring-load.md),
 so the extracted figure will be higher still. The room has to come from the fixed
