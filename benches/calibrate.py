@@ -174,8 +174,9 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     c = [".control", "set wr_singlescale", "set wr_vecnames", "setplot const",
          f"let vsup = {vdd}",
          f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}",
-         # codes near 0 and 127 trip 0.15 mV off at reltol 1e-3 (notes/ci-time.md)
-         "option reltol=1e-4" if vref else "option reltol=1e-3",
+         # 1e-4 where a trip must hold to 0.01 mV: the replay's votes, and codes
+         # near 0 and 127, which trip 0.15 mV off at 1e-3 (notes/ci-time.md)
+         "option reltol=1e-4" if (vref or trips) else "option reltol=1e-3",
          "let bis_tstep = 40e-12", f"let bis_tstop = {TCLK0 + TPER + 2.3e-9}",
          f'echo "vdd {vdd}" > plan.txt', f'echo "tper {TPER}" >> plan.txt',
          f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',

@@ -175,3 +175,16 @@ With these, two slow samples (seeds 1 and 2) gave the codes, residuals and model
 reltol 1e-3 runs above (codes 71 and 64, residuals 0.1758 and 0.0586 mV, model_diff 0.0322 and
 0.0146 mV) in 567 s CPU against 1022 s; two slow_cold samples the same codes and residuals and
 drift moves within one step (0.5273 against 0.5469 mV) in 364 s against 411 s.
+
+**The replay needs reltol 1e-4 (2026-12-26).** The CI run of commit 0a54433 (the redrawn
+array, everything above), from 11:54:41 to 12:32:17 UTC (2256 s, 38 min), alone on the 8 cores,
+exit 2: SIGNOFF FAIL on model_agreement_each, 0.65 and 0.62 mV at slow samples 4 and 10, where
+the model's code was one below the transistors' (80 against 81, 74 against 75). In both, a vote
+of bit 0 lay within 0.023 and 0.013 mV of the model's trip estimate, and at reltol 1e-3 the
+bisected trips and the power-up's decisions differ by about that much. The same two session
+decks run again by hand (build copies of the CI run's sample folders, /work/exp/hand): with two
+more bisection steps everywhere at 1e-3, sample 10 agreed and sample 4 still did not (its vote
+0.014 mV off); at reltol 1e-4 with the committed steps both agreed, codes 81 and 75, model_diff
+0.0010 and 0.0019 mV. The slow samples, which carry the replay, now run at reltol 1e-4, as do the
+end sessions; the other corners stay at 1e-3. A run stopped: the CI run of commit 6fc3ad6 was
+stopped after 16 minutes to free the cores for the redrawn core's run.

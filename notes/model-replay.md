@@ -40,3 +40,8 @@ vote noises. The session now measures only that half's trip points (both when th
 within 0.05 mV of the median), which saves 28 to 39 of 67 bisection steps a slow sample
 (notes/ci-time.md). A model search that leaves the measured half prints model_gap_mv = 1000.
 Two slow samples gave the same weights, model codes and model_diff as with both halves.
+
+**Tolerance (2026-12-26).** At reltol 1e-3 the bisected trips and the power-up's decisions
+differ by about 0.02 to 0.03 mV, and a vote that close to the model's trip estimate can flip
+the last bit: two of ten slow samples differed by one code in a CI run (notes/ci-time.md). At
+1e-4 the same two decks agreed to 0.002 mV, so the slow corner's sessions run at 1e-4.
