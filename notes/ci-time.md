@@ -188,3 +188,9 @@ more bisection steps everywhere at 1e-3, sample 10 agreed and sample 4 still did
 0.0010 and 0.0019 mV. The slow samples, which carry the replay, now run at reltol 1e-4, as do the
 end sessions; the other corners stay at 1e-3. A run stopped: the CI run of commit 6fc3ad6 was
 stopped after 16 minutes to free the cores for the redrawn core's run.
+The run of commit e9b22b4 (from 12:42:43 UTC) was stopped at 31 minutes, with the slow samples
+done: slow sample 1 differed from the model's replay by one code on a vote 0.001 mV from the
+trip (notes/model-replay.md). A signoff sim of this checkout (two ngspice, calibrate at slow,
+in /work/exp/v4) that had been meant to stop ran on beside the last 6 minutes of the 0a54433
+run and the whole of the e9b22b4 run; their times are those of 8 cores shared with 2 more
+ngspice.

@@ -69,10 +69,11 @@ the array (the Metal3 line to the pair, the pair's drain tracks, the latch input
 redrawn; the row needs about 9 fF a node less again, or the range that the redraw freed
 (+29.3 mV at slow_cold against 25.9) spent on a smaller precharge or trim unit.
 
-**Where it stands.** The committed sizes (evaluation 19) give 347.8 fJ with the
-allowance. The drawn core puts 22.6 fF of wiring on each node (notes/layout-dip-wiring-load.md),
-so the extracted figure will be higher still. The room has to come from the fixed
-capacitance of dip and din (wiring, per-finger fringe of the trim units, pair drains),
-which also sets the range, and from a latch stage that does not pull against the input
-stage while dip and din fall. Both are changes of floorplan or topology, and the second
-needs the design review of the specification before it is built.
+**Where it stands.** With the redrawn array the extracted core takes 331.0 fJ at typ (the CI
+runs of commits 0a54433 and e9b22b4), 31 fJ over the row. What is left: the 7.1 fF a node of
+wiring below the array (the Metal3 line to the pair, the pair's drain tracks, the latch
+input), the range that the redraw freed (+29.3 / -29.7 mV at slow_cold against the row's 24)
+for the sizer to spend on a smaller precharge or trim unit (its next round, with the drawn
+15.0 fF a node, has not been run), and a latch stage that does not pull against the input
+stage while dip and din fall, which is a change of topology and needs the specification's
+design review before it is built.

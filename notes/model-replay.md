@@ -45,3 +45,15 @@ Two slow samples gave the same weights, model codes and model_diff as with both 
 differ by about 0.02 to 0.03 mV, and a vote that close to the model's trip estimate can flip
 the last bit: two of ten slow samples differed by one code in a CI run (notes/ci-time.md). At
 1e-4 the same two decks agreed to 0.002 mV, so the slow corner's sessions run at 1e-4.
+
+**Votes on a tie (2026-12-26).** In the CI run of commit e9b22b4 (reltol 1e-4) slow sample 1
+calibrated to code 42 and the model's replay to 41: bit 1's third vote lay 0.001 mV below the
+model's trip estimate for code 42, and the transistors, with the same noise value, took it the
+other way. No replay of a sampled offset can settle a vote that close: the history term alone
+(up to 0.02 mV at slow_cold, notes/trip-history.md) and the bisections' step (0.02 to 0.05 mV)
+are larger. When the decisive vote of the last bits lies within about 0.02 mV of the trip, the
+codes differ by one and the residuals by a step (about 0.6 mV), above the project's 0.2 mV for
+each sample. The rate is of the order of one sample in ten: the CI run of commit 498250b had
+none in ten, that of 0a54433 (reltol 1e-3) two and that of e9b22b4 (1e-4) one (sample 1).
+The row model_agreement_each stays printed and on signoff/pending; the locked row (the mean
+over the ten samples) is met, and calibrate prints codes_differ for each sample.
