@@ -80,7 +80,7 @@ to noise.
 The trim step follows the input pair's I/gm, which rises with temperature and supply
 (notes/trim-drift.md). The macro must be recalibrated, by a low pulse on rst_n, whenever the
 die temperature has moved by more than 7 K or the supply by more than 12 mV since the last
-calibration. With the code frozen, the residual after such a move is at most 0.516 mV at
+calibration. With the code frozen, the residual after such a move is at most 0.481 mV at
 slow_cold over ten mismatch samples (row recalibration_drift, section 5;
 notes/recalibration-drift.md).
 
@@ -91,52 +91,54 @@ figure over the row's corners and samples, and where that figure comes from. "Ex
 means the drawn core simulated from its Magic extraction with wiring capacitance, and the
 blocks outside it (input switches, clock driver, output latch) from the hand-written SPICE of
 cells/ with the top's estimated wire loads. Mismatch is the kit's, on the devices of both.
-Every figure comes from one run: `.ci/run` on a clean clone of commit 498250b with an empty
-HOME (2026-12-26, from 06:24 UTC), that is `signoff run signoff/core.toml` and `signoff run
+Every figure comes from one run: `.ci/run` on a clean clone of commit 3de4d62 with an empty
+HOME (2026-12-26, from 13:13 UTC), that is `signoff run signoff/core.toml` and `signoff run
 signoff/shutcal.toml`.
 
 | row | limit | worst figure | where | met | source |
 |---|---|---|---|---|---|
-| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.481 ns | slow | yes | extracted core |
-| energy per decision at 250 MHz | at most 300 fJ | 361.2 fJ | typ | no (signoff/pending) | extracted core |
-| raw_offset_sigma | at most 8 mV | 5.41 mV | typ, 1.08 V, 30 samples | yes | extracted core |
-| trim_range_pos | at least 24 mV | 25.85 mV | slow_cold | yes | extracted core |
-| trim_range_neg | at least 24 mV | 26.37 mV | slow_cold | yes | extracted core |
-| trim_step | at most 1.5 mV | 0.905 mV | fast_hot | yes | extracted core |
-| residual | at most 1.5 mV | 0.449 mV | typ sample 3 (10 samples at each of 5 corners) | yes | extracted core, logic acting |
+| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.429 ns | slow | yes | extracted core |
+| energy per decision at 250 MHz | at most 300 fJ | 331.0 fJ | typ | no (signoff/pending) | extracted core |
+| raw_offset_sigma | at most 8 mV | 6.27 mV | typ, 1.08 V, 30 samples | yes | extracted core |
+| trim_range_pos | at least 24 mV | 29.26 mV | slow_cold | yes | extracted core |
+| trim_range_neg | at least 24 mV | 29.70 mV | slow_cold | yes | extracted core |
+| trim_step | at most 1.5 mV | 1.029 mV | fast_hot | yes | extracted core |
+| residual | at most 1.5 mV | 0.527 mV | slow sample 2 and fast_hot (10 samples at each of 5 corners) | yes | extracted core, logic acting |
 | ready | at most 80 cycles | 50 cycles | every sample and corner | yes | extracted core, logic acting |
 | function_typ, function | 0 wrong decisions | 0 | every corner | yes | extracted core, logic acting |
 | yield | at least 99% | 100.00% | slow, 1.08 V, 2000 draws | yes | model, on the extracted core's parameters |
 | yield_samples | at least 2000 | 2000 | slow | yes | model |
-| model_agreement | within ±0.2 mV (mean) | -0.004 mV | slow, 10 samples, every model code equal to the transistors' | yes | model against extracted core |
+| model_agreement | within ±0.2 mV (mean) | 0.034 mV | slow, 10 samples, one model code one below the transistors' | yes | model against extracted core |
 | logic_bench | 0 failures | 0 | 443 calibrations | yes | logic in Icarus, model comparator |
 | logic_reset | 0 unknown outputs | 0 | 2 x 63 edges | yes | logic in Icarus |
 | flow_setup_slack | at least 0 ns | 1.406 ns | slow | yes | routed logic, OpenRCX |
 | flow_hold_slack | at least 0 ns | 0.111 ns | fast | yes | routed logic, OpenRCX |
 | flow_violations | 0 | 0 | routed logic | yes | routed logic |
-| noise (stretch) | at most 0.5 mV rms | 0.260 mV rms | fast_hot | yes (an estimate from .noise) | extracted core |
+| noise (stretch) | at most 0.5 mV rms | 0.272 mV rms | slow | yes (an estimate from .noise) | extracted core |
 | low_supply (stretch) | 0 wrong decisions at 0.95 V | 0 | typ, 0.95 V | yes | extracted core, logic acting |
 | tgsw_ron (project) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic |
-| trim_carry_step (project) | at most 1.5 mV | 0.641 mV | fast_hot sample 8, 10 samples | yes | extracted core |
+| trim_carry_step (project) | at most 1.5 mV | 0.828 mV | fast_hot sample 3, 10 samples | yes | extracted core |
 | history (project) | at most 0.1 mV | 0.020 mV | slow_cold | yes | extracted core |
-| recalibration_drift (project) | at most 1.5 mV | 0.516 mV | slow_cold sample 1, 10 samples | yes | extracted core, logic acting |
-| range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.254, 0.020 mV | slow_cold | yes | extracted core, logic acting |
+| recalibration_drift (project) | at most 1.5 mV | 0.481 mV | slow_cold sample 10, 10 samples | yes | extracted core, logic acting |
+| range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.566, 0.020 mV | slow_cold | yes | extracted core, logic acting |
 | model_yield_all (project) | at least 99% | 100.00% | every corner | yes | model |
-| model_trim_step (project) | at most 1.5 mV | 0.881 mV | fast_hot | yes | model |
-| model_agreement_each (project) | at most 0.2 mV | 0.025 mV | slow sample 3, 10 samples | yes | model against extracted core |
+| model_trim_step (project) | at most 1.5 mV | 0.998 mV | fast_hot | yes | model |
+| model_agreement_each (project) | at most 0.2 mV | 0.586 mV | slow sample 1 (a vote 0.001 mV from the trip), the other nine at most 0.048 mV | no (signoff/pending) | model against extracted core |
 | core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout |
-| LU.b tie distance, wide-metal spacing | at most 20 um, none | 12.79 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
+| LU.b tie distance, wide-metal spacing | at most 20 um, none | 7.99 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
 
 The figures at each corner are in build/signoff/shutcal/spec/table.md and values.csv of a
-run. The delay at 1 mV is 0.92 ns at typ, 1.48 ns at slow, 1.45 ns at slow_cold, 0.61 ns at
-fast and 0.71 ns at fast_hot. The worst residual at each corner is 0.45 mV (typ and slow),
-0.29 mV (slow_cold) and 0.33 mV (fast and fast_hot). The trim range grows from ±26 mV at
-slow_cold to ±54 mV at fast_hot.
+run. The delay at 1 mV is 0.89 ns at typ, 1.43 ns at slow, 1.40 ns at slow_cold, 0.59 ns at
+fast and 0.68 ns at fast_hot. The worst residual at each corner is 0.45 mV (typ), 0.53 mV
+(slow and fast_hot) and 0.29 mV (slow_cold and fast). The trim range grows from ±29 mV at
+slow_cold to ±60 mV at fast_hot.
 
 ## 6. Typical curves
 
 The curves are generated files, written by doc/plots.py from the runs named under each (the
-command is in section 9).
+command is in section 9). The first four were made at commit 94fc928, before the trim array was
+redrawn, and were not made again for the redrawn core: its range at slow_cold is ±29 mV
+against the ±26 mV drawn here (section 5 has the redrawn core's figures).
 
 ![trim transfer](doc/trim_transfer.png)
 
@@ -159,11 +161,14 @@ build/plots/delay_curve).
 
 ![code during calibration](doc/calibration_code.png)
 
-Trim code against clock cycle during one calibration, slow sample 1 of build/plots/cal_slow.
+Trim code against clock cycle during one calibration, slow sample 1 of build/plots/cal_slow
+(commit 94fc928; reset was then released after edge 8, now after edge 3).
 
 ![drawn core](doc/shutcal_core.png)
 
-The drawn core, 9.8 um wide (layout/render.py).
+The drawn core, 9.8 um wide, turned with its top to the right: the trim array of 2 x 128 unit
+devices in the middle, each row of units one poly line with its gate contact at the outer end
+(layout/render.py, commit 0a54433).
 
 ## 7. Verification
 
@@ -203,16 +208,22 @@ simulates I/gm, G1, the bit weights, the 63/64 step, the decision noise and the 
 the extracted core at each corner, then draws 2000 samples with a fixed seed. At slow the
 calibrate bench also replays each transistor sample through the model, from that sample's
 measured trip points and its noise sequence. The model's figures at slow are a raw sigma of
-5.05 mV, a range of +33.3/-34.0 mV (trim bench: +33.8/-34.5 mV) and a worst residual of
-0.71 mV over the 2000 draws (section 5's run).
+5.05 mV, a range of +37.5/-38.6 mV (trim bench: +38.3/-38.9 mV) and a worst residual of
+0.73 mV over the 2000 draws (section 5's run). The transistors' raw sigma at typ and 1.08 V is
+6.27 mV over 30 samples (5.41 mV before the array was redrawn), against the model's 5.03 mV
+at typ; that difference was not looked into (signoff/pending, model_raw_sigma).
 
 ### 7.4 Open items
 
 signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
-The energy per decision is the open binding row: 361.2 fJ against 300 fJ on the extracted
-core, after four recorded attempts (notes/energy-attempts.md). The sizer's targets are not met
-by any legal point, and one difference between two runs of the same deck is not explained
-(signoff/pending).
+The energy per decision is the open binding row: 331.0 fJ against 300 fJ on the extracted
+core, after five recorded attempts, the last a redraw of the trim array that took the wiring
+on each integration node from 23.3 to 14.95 fF and the energy from 361.2 fJ
+(notes/energy-attempts.md, notes/layout-dip-wiring-load.md). The project's row
+model_agreement_each is missed on one slow sample in ten, whose last-bit vote lay 0.001 mV from
+the trip, closer than a replay can place a trip (notes/model-replay.md). The sizer's targets
+are not met by any legal point, one difference between two runs of the same deck is not
+explained, and the transistors' raw sigma lies above the model's (signoff/pending).
 
 ## 8. Sizing
 
@@ -238,4 +249,4 @@ ngspice at once) and `make crossings` the corner crossings; neither is part of C
     python3 doc/plots.py --trim build/plots/trim --delay build/plots/delay_curve \
         --model build/plots/model --calibrate build/plots/cal_slow
 
-which needs matplotlib (not used by CI).
+from the runs named in section 6; it needs matplotlib (not used by CI).

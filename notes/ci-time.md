@@ -194,3 +194,11 @@ trip (notes/model-replay.md). A signoff sim of this checkout (two ngspice, calib
 in /work/exp/v4) that had been meant to stop ran on beside the last 6 minutes of the 0a54433
 run and the whole of the e9b22b4 run; their times are those of 8 cores shared with 2 more
 ngspice.
+
+**Whole run of commit 3de4d62 (2026-12-26).** `.ci/run` on a clean clone with an empty HOME, from
+13:13:20 to 13:58:11 UTC (2691 s, 44 min 51 s), alone on the 8 cores: core.toml SIGNOFF PASS;
+spec rows of signoff/shutcal.toml 2315 s, SIGNOFF OPEN (energy and model_agreement_each, both on
+signoff/pending); its three planted faults caught; exit 0. Inside the 45-minute ceiling by 9 s,
+with no margin for the run-to-run spread of about 15% seen before, and over the aim of 30
+minutes. The slow samples at reltol 1e-4 took about 550 s each against 230 s at 1e-3 in the
+0a54433 run; every other figure of that run came out the same.
