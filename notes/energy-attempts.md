@@ -70,7 +70,7 @@ redrawn; the row needs about 9 fF a node less again, or the range that the redra
 (+29.3 mV at slow_cold against 25.9) spent on a smaller precharge or trim unit.
 
 **Where it stands.** With the redrawn array the extracted core takes 331.0 fJ at typ (the CI
-runs of commits 0a54433 and e9b22b4), 31 fJ over the row. What is left: the 7.1 fF a node of
+runs of commits 0a54433 and 3de4d62), 31 fJ over the row. What is left: the 7.1 fF a node of
 wiring below the array (the Metal3 line to the pair, the pair's drain tracks, the latch
 input), the range that the redraw freed (+29.3 / -29.7 mV at slow_cold against the row's 24)
 for the sizer to spend on a smaller precharge or trim unit (its next round, with the drawn
