@@ -24,7 +24,7 @@ v_c3 c3_a 0 pwl(0 0 1 0)
 v_c4 c4_a 0 pwl(0 0 1 0)
 v_c5 c5_a 0 pwl(0 0 1 0)
 v_c6 c6_a 0 pwl(0 0 1 0)
-* reltol 1e-3: the codes and trips of 1e-4 to a bisection step (notes/ci-time.md)
+* reltol: set by calibrate.py's control block, per corner and mode (notes/ci-time.md)
 * noopiter: every transient's operating point needs gmin stepping; skip the direct try
-.option method=gear reltol=1e-3 noopiter
+.option method=gear noopiter
 .save v(clk) v(q) v(ready) v(cala) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)

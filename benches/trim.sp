@@ -107,7 +107,7 @@ foreach lvl -3e-3 3e-3
     let c = c + 1
   end
   source $ROOT/benches/step_input.ctl
-* 40 ps cap: the steps within 0.01 mV of a 10 ps cap (notes/ci-time.md)
+* 40 ps cap: the steps within 0.02 mV of a 10 ps cap (notes/ci-time.md)
   tran 40p $&tstop
   wrdata sweep_$lvl v(x_dut.xco.dip) v(x_dut.xco.din)
   setplot const
