@@ -62,7 +62,7 @@ let bis_steps = {steps}
 set bis_p = {p}
 set bis_n = {n}
 set bis_out = q
-source {ROOT}/benches/trip_bisect.ctl
+source {ROOT}/benches/trip_run.ctl
 echo "{tag} $&bis_trip $&bis_ok" >> plan.txt
 """
 
@@ -168,6 +168,9 @@ def half_blocks(vdd, noise):
             + "end\n")
 
 
+SAVED = "v(clk) v(q) v(ready) v(cala) " + " ".join(f"v(ta{b})" for b in range(7))
+
+
 def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     """The control block: trip points, power-up calibration, residual, moves."""
     vcm = vdd / 2
@@ -178,6 +181,7 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
          # near 0 and 127, which trip 0.15 mV off at 1e-3 (notes/ci-time.md)
          "option reltol=1e-4" if (vref or trips) else "option reltol=1e-3",
          "let bis_tstep = 40e-12", f"let bis_tstop = {TCLK0 + TPER + 2.3e-9}",
+         f"let bis_tclk0 = {TCLK0}", f"let bis_tper = {TPER}", f"set bis_keep = ( {SAVED} )",
          f'echo "vdd {vdd}" > plan.txt', f'echo "tper {TPER}" >> plan.txt',
          f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
          f'echo "kw0 {K_W0}" >> plan.txt', f'echo "votes {VOTES}" >> plan.txt']

@@ -31,7 +31,9 @@ echo "vdd $&vsup" > plan.txt
 let bis_vcm = vsup / 2
 let bis_vsup = vsup
 let bis_tstep = 40e-12
-let bis_tstop = tclk0 + tper + 2.3e-9
+let bis_tclk0 = tclk0
+let bis_tper = tper
+set bis_keep = ( v(q) )
 set bis_p = v_inp
 set bis_n = v_inn
 set bis_out = q
@@ -58,7 +60,7 @@ foreach code 31 32 63 64 95 96
     let bis_hi = 0.15
     let bis_steps = 13
   end
-  source $ROOT/benches/trip_bisect.ctl
+  source $ROOT/benches/trip_run.ctl
   echo "trip_c$code $&bis_trip $&bis_ok" >> plan.txt
   let lower_trip = bis_trip
 end

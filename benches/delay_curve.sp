@@ -38,11 +38,13 @@ let bis_steps = 13
 let bis_vcm = vsup / 2
 let bis_vsup = vsup
 let bis_tstep = 40e-12
-let bis_tstop = tclk0 + tper + 2.3e-9
+let bis_tclk0 = tclk0
+let bis_tper = tper
+set bis_keep = ( v(clk) v(q) )
 set bis_p = v_inp
 set bis_n = v_inn
 set bis_out = q
-source $ROOT/benches/trip_bisect.ctl
+source $ROOT/benches/trip_run.ctl
 echo "trip $&bis_trip $&bis_ok" >> plan.txt
 let trip = bis_trip
 let n = 0

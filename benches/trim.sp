@@ -37,7 +37,9 @@ let bis_steps = 13
 let bis_vcm = vsup / 2
 let bis_vsup = vsup
 let bis_tstep = 40e-12
-let bis_tstop = tclk0 + tper + 2.3e-9
+let bis_tclk0 = tclk0
+let bis_tper = tper
+set bis_keep = ( v(q) v(x_dut.xco.dip) v(x_dut.xco.din) )
 set bis_p = v_inp
 set bis_n = v_inn
 set bis_out = q
@@ -50,7 +52,7 @@ foreach code 0 64 127 63
     let lv = bit * vsup
     alter $src pwl = [ 0 $&lv 1 $&lv ]
   end
-  source $ROOT/benches/trip_bisect.ctl
+  source $ROOT/benches/trip_run.ctl
   echo "trip_c$code $&bis_trip $&bis_ok" >> plan.txt
   let trip_c$code = bis_trip
 end

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# test_trip_run.py: known answers of benches/trip_run.ctl
+# ----------------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+# an ideal comparator with a set trip point stands in for the IP
+def run_case(tmp_path, vos, lo=-0.15, hi=0.15):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    src = open(os.path.join(ROOT, "tests", "cases", "trip_run_known.sp")).read()
+    deck = (src.replace("VOS", repr(vos)).replace("BLO", repr(lo)).replace("BHI", repr(hi))
+            .replace("SCRIPT", os.path.join(ROOT, "benches", "trip_run.ctl")))
+    p = tmp_path / "case.sp"
+    p.write_text(deck)
+    r = subprocess.run(["ngspice", "-b", str(p)], cwd=tmp_path, capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out
+    values = {}
+    for key in ("trip_v", "ok", "next_end"):
+        m = re.search(rf"{key} = (\S+)", out)
+        assert m, out
+        values[key] = float(m.group(1))
+    return values, out
+
+
+@pytest.mark.parametrize("vos", [3.21e-3, -17.3e-3])
+def test_bisection_finds_known_trip(tmp_path, vos):
+    v, _ = run_case(tmp_path, vos)
+    assert v["ok"] == 1
+    assert v["trip_v"] == pytest.approx(vos, abs=0.05e-3)
+
+
+def test_bisection_outside_bracket_is_flagged(tmp_path):
+    v, _ = run_case(tmp_path, 0.3)
+    assert v["ok"] == 0
+
+
+def test_next_transient_runs_whole_and_keeps_saves(tmp_path):
+    v, out = run_case(tmp_path, 1e-3)
+    assert v["next_end"] == pytest.approx(20e-9, rel=1e-6)
+    listing = out[out.rindex("Here are the vectors"):]
+    assert re.search(r"^\s*q\s*:", listing, re.M), listing
+    assert not re.search(r"^\s*inp\s*:", listing, re.M), listing

@@ -26,6 +26,24 @@ breaks d_cosim's outputs in later transients of the session
 - Out: the vector bis_trip (V, the middle of the last bracket) and bis_ok, which is 1 only if
   both decisions were seen, so that the trip point lies inside the bracket.
 
+**benches/trip_run.ctl** finds the same trip point in one transient, one clock edge a
+bisection step, and is what the benches in CI use. Its first edge is a warm-up at the first
+midpoint and is not read. After the decision of each later edge the transient pauses 2.3 ns
+after that edge (a `stop when time` breakpoint, in the reset phase, with q held by the SR
+latch), reads bis_out, moves the input to the next midpoint with a 50 ps ramp and resumes.
+The transient ends at the last read. Each decision therefore follows the previous step's
+decision at a nearby input, as a vote of the calibration follows the vote before it; the
+history term that this brings is at most 0.02 mV at slow_cold (notes/trip-history.md). The
+script clears every breakpoint before and after its run, because a stop left in place pauses
+the next transient, and `delete all` also drops the .save list, which the caller restates
+in bis_keep. ngspice warns that the first stop lies "in the past" (the time of the previous
+transient); the stop still pauses the new transient at its first time point past 2.3 ns, which
+is all that the read needs.
+
+- In: as trip_bisect.ctl, with bis_tclk0 (first edge) and bis_tper in place of bis_tstop, and
+  the variable bis_keep, the deck's saved vectors as a list, ( v(q) ... ).
+- Out: bis_trip and bis_ok, as trip_bisect.ctl.
+
 **benches/history_bisect.ctl** finds the trip point after a decision of a given sign, by
 bisection. It is sourced from a bench's .control block in the const plot. Each step runs
 "tran hist_tstep hist_tstop" with the differential input at hist_first's sign times hist_vpre
