@@ -203,9 +203,10 @@ def calibrate(sample, p, rng):
 # ----------------------------------------------------------------------------
 # yield
 # ----------------------------------------------------------------------------
-def calibrate_all(samples, p, seed=SEED):
-    """Codes and residuals of every sample, with seeded vote noise."""
-    rng = np.random.default_rng(seed + 1)
+def calibrate_all(samples, p, seed=SEED, run=1):
+    """Codes and residuals of every sample, with seeded vote noise; run 2 is a
+    recalibration of the same samples with vote noise of its own."""
+    rng = np.random.default_rng(seed + run)
     codes = np.empty(len(samples), int)
     residuals = np.empty(len(samples))
     for i in range(len(samples)):
@@ -225,3 +226,55 @@ def run(p, n=DRAWS, seed=SEED):
     samples = draw(p, n, seed)
     codes, residuals = calibrate_all(samples, p, seed)
     return samples, codes, residuals, yield_pct(residuals)
+
+
+# ----------------------------------------------------------------------------
+# recalibration: the same draws calibrated twice
+# ----------------------------------------------------------------------------
+@dataclasses.dataclass
+class Recalibration:
+    draws:                int
+    differ:               int       # draws whose two codes differ
+    differ_pct:           float
+    change_rms_mv:        float     # r2 - r1, over every draw
+    change_rms_differ_mv: float     # over the draws that differ; NaN when none
+    change_max_mv:        float     # largest |r2 - r1|
+    code_change_max:      int
+    column_noise_mv:      float     # rms over the draws of the offset sigma, a calibration every frame
+
+
+def recalibration(codes, residuals, codes_again, residuals_again):
+    """Two calibrations of the same draws compared.
+
+    A draw's residual follows from its code alone, so the residuals must agree
+    wherever the codes do; otherwise the two runs are not of the same draws.
+    Calibrated afresh every frame, a column's offset has the variance
+    E[(r2 - r1)^2] / 2.
+    """
+    codes, codes_again = np.asarray(codes), np.asarray(codes_again)
+    first, second = np.asarray(residuals, float), np.asarray(residuals_again, float)
+    n = len(codes)
+    if n == 0 or not len(codes_again) == len(first) == len(second) == n:
+        raise ValueError(f"{n}, {len(codes_again)} codes and {len(first)}, {len(second)} residuals")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError("a residual is not a number")
+    for c in (codes, codes_again):
+        if not np.issubdtype(c.dtype, np.integer) or c.min() < 0 or c.max() >= 2 ** BITS:
+            raise ValueError(f"codes outside 0 .. {2 ** BITS - 1}: {c.min()} .. {c.max()}")
+
+    change = second - first
+    differ = codes != codes_again
+    if np.any(np.abs(change[~differ]) > 1e-9):
+        raise ValueError("residuals differ at the same code: not the same draws")
+
+    rms = float(np.sqrt(np.mean(change ** 2)))
+    return Recalibration(
+        draws                = n,
+        differ               = int(differ.sum()),
+        differ_pct           = 100.0 * float(differ.mean()),
+        change_rms_mv        = rms,
+        change_rms_differ_mv = float(np.sqrt(np.mean(change[differ] ** 2))) if differ.any() else float("nan"),
+        change_max_mv        = float(np.max(np.abs(change))),
+        code_change_max      = int(np.max(np.abs(codes_again - codes))),
+        column_noise_mv      = rms / np.sqrt(2),
+    )
