@@ -4,6 +4,7 @@
 import dataclasses
 import os
 import sys
+from math import comb, erf
 
 import numpy as np
 import pytest
@@ -108,6 +109,112 @@ def test_votes_from_edges_latency():
     assert len(v) == 35
     with pytest.raises(ValueError):
         sm.votes_from_edges(np.arange(40.0), 9)
+
+
+# ---- recalibration ----
+
+def copies(raw, p, n):
+    w = np.asarray(p.weights_mv, float)
+    return sm.Samples(np.full(n, raw), np.tile(w, (n, 1)), np.full(n, p.shift_mv), np.full(n, p.mode_mv))
+
+
+def twice(samples, p):
+    codes, res = sm.calibrate_all(samples, p)
+    again, res_again = sm.calibrate_all(samples, p, run=2)
+    return codes, again, sm.recalibration(codes, res, again, res_again)
+
+
+def majority(p_one, votes=5):
+    return sum(comb(votes, k) * p_one ** k * (1 - p_one) ** (votes - k) for k in range(3, votes + 1))
+
+
+def test_recalibration_last_trip_at_zero():
+    # raw = -10.5 steps: every trip of the search lies a step or more from zero
+    # but code 75's, which lies on it; bit 0 is kept with probability 1/2
+    p = ideal(sigma_n_mv=0.1 * ideal().weights_mv[0])
+    step = p.weights_mv[0]
+    samples = copies(-10.5 * step, p, 4000)
+    assert sm.trip_cal(samples[0], 75) == pytest.approx(0.0, abs=1e-12)
+    codes, again, r = twice(samples, p)
+    assert set(codes) | set(again) == {74, 75}
+    assert r.differ_pct == pytest.approx(50.0, abs=3.0)
+    assert r.change_rms_differ_mv == pytest.approx(step)
+    assert r.change_max_mv == pytest.approx(step)
+    assert r.change_rms_mv == pytest.approx(step * np.sqrt(r.differ / r.draws))
+    assert r.change_rms_mv == pytest.approx(step / np.sqrt(2), rel=0.04)
+    assert r.column_noise_mv == pytest.approx(step / 2, rel=0.04)
+    assert r.code_change_max == 1
+
+
+def test_recalibration_last_trip_one_sigma_above():
+    # a vote of 1 needs noise above sigma_n: p = 1 - Phi(1), kept by a majority
+    # of five with probability q, codes differ with 2 q (1 - q)
+    p = ideal(sigma_n_mv=0.1 * ideal().weights_mv[0])
+    step = p.weights_mv[0]
+    samples = copies(-10.5 * step + p.sigma_n_mv, p, 4000)
+    q = majority(0.5 * (1 - erf(1 / np.sqrt(2))))
+    assert q == pytest.approx(0.0311, abs=1e-4)
+    codes, again, r = twice(samples, p)
+    assert np.mean(codes == 75) == pytest.approx(q, abs=0.012)
+    assert np.mean(again == 75) == pytest.approx(q, abs=0.012)
+    assert r.differ_pct == pytest.approx(100 * 2 * q * (1 - q), abs=1.5)
+    assert r.column_noise_mv == pytest.approx(step * np.sqrt(q * (1 - q)), rel=0.15)
+
+
+def test_recalibration_zero_noise_never_differs():
+    p = ideal()
+    step = p.weights_mv[0]
+    _, _, r = twice(copies(-10.5 * step, p, 50), p)
+    assert (r.differ, r.change_rms_mv, r.change_max_mv, r.code_change_max) == (0, 0.0, 0.0, 0)
+    assert np.isnan(r.change_rms_differ_mv)
+    p = dataclasses.replace(sm.design_params(), sigma_n_mv=0.0)
+    _, _, r = twice(sm.draw(p, 300, seed=4), p)
+    assert r.differ == 0
+
+
+def test_recalibration_known_changes_both_orders():
+    codes, again = [70, 71, 40, 90], [71, 71, 41, 89]
+    first, second = [0.2, -0.1, 0.3, 0.0], [-0.4, -0.1, 0.6, 0.5]
+    for a, b, ra, rb in ((codes, again, first, second), (again, codes, second, first)):
+        r = sm.recalibration(a, ra, b, rb)
+        assert (r.draws, r.differ, r.differ_pct) == (4, 3, 75.0)
+        assert r.change_rms_mv == pytest.approx(np.sqrt((0.36 + 0.09 + 0.25) / 4))
+        assert r.change_rms_differ_mv == pytest.approx(np.sqrt((0.36 + 0.09 + 0.25) / 3))
+        assert r.change_max_mv == pytest.approx(0.6)
+        assert r.code_change_max == 1
+        assert r.column_noise_mv == pytest.approx(np.sqrt(0.7 / 8))
+
+
+def test_recalibration_missing_or_garbled_fails():
+    codes, res = [70, 71, 40], [0.2, -0.1, 0.3]
+    bad = [
+        ([], [], [], []),
+        (codes, res, codes[:2], res[:2]),
+        (codes, res, codes, [0.2, float("nan"), 0.3]),
+        (codes, res, [70.0, 71.0, 40.0], res),
+        (codes, res, [70, 128, 40], res),
+        (codes, res, [70, -1, 40], res),
+        (codes, res, codes, [0.2, -0.1, 0.4]),
+    ]
+    for case in bad:
+        with pytest.raises(ValueError):
+            sm.recalibration(*case)
+
+
+def test_recalibration_lines_of_the_bench(tmp_path):
+    p = ideal(sigma_n_mv=0.3)
+    lines = bench.yield_lines(p, str(tmp_path))
+    figures = {name: bench.figure(lines, name) for name in
+               ("recal_codes_differ", "recal_differ_pct", "recal_change_rms_mv",
+                "recal_change_rms_differ_mv", "recal_column_noise_mv", "residual_rms_mv")}
+    assert figures["recal_differ_pct"] == pytest.approx(figures["recal_codes_differ"] / 20)
+    assert figures["recal_column_noise_mv"] == pytest.approx(figures["recal_change_rms_mv"] / np.sqrt(2), abs=1e-4)
+    saved = np.loadtxt(tmp_path / "recalibration.txt")
+    assert saved.shape == (sm.DRAWS, 4)
+    assert np.sum(saved[:, 0] != saved[:, 2]) == figures["recal_codes_differ"]
+    lines = bench.yield_lines(ideal(), str(tmp_path))
+    assert bench.figure(lines, "recal_codes_differ") == 0
+    assert not any(l.startswith("recal_change_rms_differ_mv") for l in lines)
 
 
 # ---- draws ----
