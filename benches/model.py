@@ -390,6 +390,16 @@ def recalibration_lines(samples, codes, residuals, p, d):
              f"recal_column_noise_mv = {r.column_noise_mv:.4f}"]
     if r.differ:
         lines.append(f"recal_change_rms_differ_mv = {r.change_rms_differ_mv:.4f}")
+
+    # expected over the vote noise, same draws
+    try:
+        differ, mean, var = model.expected_recalibration(samples, p)
+    except ValueError as e:
+        raise meas.MeasureError(f"recalibration: {e}")
+    lines += [f"recal_expected_differ_pct = {100 * np.mean(differ):.2f}",
+              f"recal_expected_column_noise_mv = {np.sqrt(np.mean(var)):.4f}",
+              f"recal_column_noise_max_mv = {np.sqrt(np.max(var)):.4f}",
+              f"recal_mean_offset_rms_mv = {np.sqrt(np.mean(mean ** 2)):.4f}"]
     return lines
 
 

@@ -2,6 +2,7 @@
 # shutcal_model.py: offset, trim, calibration and yield model
 # ----------------------------------------------------------------------------
 import dataclasses
+import math
 
 import numpy as np
 
@@ -11,6 +12,7 @@ START     = 64
 LIMIT_MV  = 1.5
 DRAWS     = 2000
 SEED      = 20261226
+PRUNE     = 1e-12       # search paths less likely than this are dropped
 
 # ----------------------------------------------------------------------------
 # kit mismatch, per device: sigma = A / sqrt(W L), W and L in um
@@ -278,3 +280,49 @@ def recalibration(codes, residuals, codes_again, residuals_again):
         code_change_max      = int(np.max(np.abs(codes_again - codes))),
         column_noise_mv      = rms / np.sqrt(2),
     )
+
+
+# ----------------------------------------------------------------------------
+# recalibration: expected over the vote noise
+# ----------------------------------------------------------------------------
+def keep_probability(trip_mv, sigma_mv, votes=VOTES):
+    """P(a bit is kept): a vote is 1 with P(noise > trip), and a majority keeps it."""
+    if not (sigma_mv >= 0 and math.isfinite(sigma_mv) and math.isfinite(trip_mv)):
+        raise ValueError(f"trip {trip_mv} mV, noise {sigma_mv} mV")
+    if sigma_mv == 0:
+        return float(vote(0.0, trip_mv))
+    one = 0.5 * math.erfc(trip_mv / (math.sqrt(2) * sigma_mv))
+    return sum(math.comb(votes, k) * one ** k * (1 - one) ** (votes - k)
+               for k in range((votes + 1) // 2, votes + 1))
+
+
+def code_probabilities(sample, p):
+    """{code: probability} of the search's final code, over the vote noise."""
+    paths = {START: 1.0}
+    for b in reversed(range(BITS)):
+        branches = {}
+        for code, prob in paths.items():
+            trial = code | 1 << b
+            keep = keep_probability(trip_cal(sample, trial), p.sigma_n_mv)
+            for c, q in ((trial, keep), (trial & ~(1 << b), 1 - keep)):
+                if prob * q > PRUNE:
+                    branches[c] = branches.get(c, 0.0) + prob * q
+        paths = branches
+    return paths
+
+
+def expected_recalibration(samples, p):
+    """For each draw: P(two calibrations differ), mean and variance of its residual.
+
+    P(differ) = 1 - sum P(c)^2; the mean is the column's offset averaged over many
+    calibrations, the variance its frame-to-frame part.
+    """
+    differ, mean, var = (np.empty(len(samples)) for _ in range(3))
+    for i in range(len(samples)):
+        probs = code_probabilities(samples[i], p)
+        prob = np.array(list(probs.values()))
+        res = np.array([trip(samples[i], c) for c in probs])
+        differ[i] = 1 - np.sum(prob ** 2)
+        mean[i] = np.dot(prob, res) / prob.sum()
+        var[i] = np.dot(prob, (res - mean[i]) ** 2) / prob.sum()
+    return differ, mean, var

@@ -201,14 +201,59 @@ def test_recalibration_missing_or_garbled_fails():
             sm.recalibration(*case)
 
 
+def test_keep_probability_known():
+    sigma = 0.2
+    q = majority(0.5 * (1 - erf(1 / np.sqrt(2))))
+    assert sm.keep_probability(0.0, sigma) == pytest.approx(0.5)
+    assert sm.keep_probability(sigma, sigma) == pytest.approx(q)
+    assert sm.keep_probability(-sigma, sigma) == pytest.approx(1 - q)
+    assert sm.keep_probability(sigma, 2 * sigma) == pytest.approx(majority(0.5 * (1 - erf(0.5 / np.sqrt(2)))))
+    assert (sm.keep_probability(-0.1, 0.0), sm.keep_probability(0.0, 0.0), sm.keep_probability(0.1, 0.0)) == (1, 0, 0)
+
+
+def test_keep_probability_garbled_fails():
+    for trip, sigma in ((0.0, -0.1), (0.0, float("nan")), (float("nan"), 0.2), (0.0, float("inf"))):
+        with pytest.raises(ValueError):
+            sm.keep_probability(trip, sigma)
+
+
+def test_expected_recalibration_known():
+    p = ideal(sigma_n_mv=0.1 * ideal().weights_mv[0])
+    step = p.weights_mv[0]
+    probs = sm.code_probabilities(copies(-10.5 * step, p, 1)[0], p)
+    assert probs == {74: pytest.approx(0.5), 75: pytest.approx(0.5)}
+    q = majority(0.5 * (1 - erf(1 / np.sqrt(2))))
+    differ, mean, var = sm.expected_recalibration(copies(-10.5 * step + p.sigma_n_mv, p, 1), p)
+    assert differ[0] == pytest.approx(2 * q * (1 - q))
+    assert mean[0] == pytest.approx(p.sigma_n_mv + (q - 0.5) * step)
+    assert var[0] == pytest.approx(q * (1 - q) * step ** 2)
+    differ, mean, var = sm.expected_recalibration(copies(-10.5 * step, p, 1), ideal())
+    assert (differ[0], var[0]) == (0.0, 0.0)
+    assert mean[0] == pytest.approx(-0.5 * step)
+
+
+def test_expected_recalibration_matches_the_second_calibration():
+    p = dataclasses.replace(sm.design_params(), sigma_n_mv=0.25)
+    samples = sm.draw(p, 2000, seed=9)
+    _, _, r = twice(samples, p)
+    differ, mean, var = sm.expected_recalibration(samples, p)
+    assert 0.999 < min(sum(sm.code_probabilities(samples[i], p).values()) for i in range(20))
+    assert r.differ == pytest.approx(differ.sum(), abs=4 * np.sqrt(np.sum(differ * (1 - differ))))
+    assert r.column_noise_mv == pytest.approx(np.sqrt(np.mean(var)), rel=0.1)
+
+
 def test_recalibration_lines_of_the_bench(tmp_path):
     p = ideal(sigma_n_mv=0.3)
     lines = bench.yield_lines(p, str(tmp_path))
     figures = {name: bench.figure(lines, name) for name in
                ("recal_codes_differ", "recal_differ_pct", "recal_change_rms_mv",
-                "recal_change_rms_differ_mv", "recal_column_noise_mv", "residual_rms_mv")}
+                "recal_change_rms_differ_mv", "recal_column_noise_mv", "residual_rms_mv",
+                "recal_expected_differ_pct", "recal_expected_column_noise_mv", "recal_mean_offset_rms_mv")}
     assert figures["recal_differ_pct"] == pytest.approx(figures["recal_codes_differ"] / 20)
     assert figures["recal_column_noise_mv"] == pytest.approx(figures["recal_change_rms_mv"] / np.sqrt(2), abs=1e-4)
+    assert figures["recal_expected_differ_pct"] == pytest.approx(figures["recal_differ_pct"], abs=5)
+    assert np.hypot(figures["recal_expected_column_noise_mv"], figures["recal_mean_offset_rms_mv"]) == \
+        pytest.approx(figures["residual_rms_mv"], rel=0.1)
     saved = np.loadtxt(tmp_path / "recalibration.txt")
     assert saved.shape == (sm.DRAWS, 4)
     assert np.sum(saved[:, 0] != saved[:, 2]) == figures["recal_codes_differ"]
