@@ -377,19 +377,19 @@ def recalibration_lines(samples, codes, residuals, p, d):
                np.column_stack([codes, residuals, codes_again, residuals_again]),
                fmt=["%d", "%.5f", "%d", "%.5f"], header="code residual_mv code_again residual_again_mv")
     try:
-        r = model.recalibration(codes, residuals, codes_again, residuals_again)
+        recal = model.recalibration(codes, residuals, codes_again, residuals_again)
     except ValueError as e:
         raise meas.MeasureError(f"recalibration: {e}")
     lines = [f"residual_rms_mv = {np.sqrt(np.mean(residuals ** 2)):.4f}",
              f"recal_draws_failed = {int(np.sum(~(np.abs(residuals_again) <= model.LIMIT_MV)))}",
-             f"recal_codes_differ = {r.differ}",
-             f"recal_differ_pct = {r.differ_pct:.2f}",
-             f"recal_change_rms_mv = {r.change_rms_mv:.4f}",
-             f"recal_change_max_mv = {r.change_max_mv:.4f}",
-             f"recal_code_change_max = {r.code_change_max}",
-             f"recal_column_noise_mv = {r.column_noise_mv:.4f}"]
-    if r.differ:
-        lines.append(f"recal_change_rms_differ_mv = {r.change_rms_differ_mv:.4f}")
+             f"recal_codes_differ = {recal.differ}",
+             f"recal_differ_pct = {recal.differ_pct:.2f}",
+             f"recal_change_rms_mv = {recal.change_rms_mv:.4f}",
+             f"recal_change_max_mv = {recal.change_max_mv:.4f}",
+             f"recal_code_change_max = {recal.code_change_max}",
+             f"recal_column_noise_mv = {recal.column_noise_mv:.4f}"]
+    if recal.differ:
+        lines.append(f"recal_change_rms_differ_mv = {recal.change_rms_differ_mv:.4f}")
 
     # expected over the vote noise, same draws
     try:

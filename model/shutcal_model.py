@@ -314,15 +314,15 @@ def code_probabilities(sample, p):
 def expected_recalibration(samples, p):
     """For each draw: P(two calibrations differ), mean and variance of its residual.
 
-    P(differ) = 1 - sum P(c)^2; the mean is the column's offset averaged over many
+    P(differ) = 1 - sum P(c)^2. The mean is the column's offset averaged over many
     calibrations, the variance its frame-to-frame part.
     """
     differ, mean, var = (np.empty(len(samples)) for _ in range(3))
     for i in range(len(samples)):
         probs = code_probabilities(samples[i], p)
         prob = np.array(list(probs.values()))
-        res = np.array([trip(samples[i], c) for c in probs])
+        residual = np.array([trip(samples[i], c) for c in probs])
         differ[i] = 1 - np.sum(prob ** 2)
-        mean[i] = np.dot(prob, res) / prob.sum()
-        var[i] = np.dot(prob, (res - mean[i]) ** 2) / prob.sum()
+        mean[i] = np.dot(prob, residual) / prob.sum()
+        var[i] = np.dot(prob, (residual - mean[i]) ** 2) / prob.sum()
     return differ, mean, var
