@@ -262,6 +262,12 @@ def test_recalibration_lines_of_the_bench(tmp_path):
     assert not any(l.startswith("recal_change_rms_differ_mv") for l in lines)
 
 
+def test_recalibration_lines_garbled_noise_fails(tmp_path):
+    for sigma in (float("nan"), -0.2):
+        with pytest.raises((meas.MeasureError, ValueError)):
+            bench.yield_lines(ideal(sigma_n_mv=sigma), str(tmp_path))
+
+
 # ---- draws ----
 
 def test_trim_weight_sigma_per_finger():
