@@ -76,7 +76,7 @@ and an average of many frames keeps only the mean offset of 0.04 to 0.15 mV rms.
 Recalibrating only when the rule of README section 4.3 requires it (a move of 7 K or 12 mV)
 adds no temporal noise between recalibrations. The column pattern then drifts slowly, to a
 residual of at most 0.481 mV at slow_cold (row recalibration_drift, extracted core, logic
-acting). At each recalibration 15 to 29% of the columns change their code, by 0.45 to 0.95
+acting, CI run of commit 3de4d62 in README section 5). At each recalibration 15 to 29% of the columns change their code, by 0.45 to 0.95
 mV rms, which is a one-time change of the column pattern (about 150 to 290 of a thousand
 columns).
 
@@ -88,7 +88,8 @@ and supply are not monitored.
 ## 4. Recommended use
 
 The macro should be recalibrated at power-up and whenever the rule of README section 4.3
-requires it, in a frame's blanking so that no row is converted with two codes. Where the
+requires it. The calibration is placed in a frame's blanking, because the comparator does
+not convert while cal is 1 and every row of a frame should be converted with one code. Where the
 readout subtracts a column-offset table, the table must be measured again after each
 recalibration. A recalibration in every frame is recommended only where frames are averaged
 or where the readout measures the column offsets in every frame after the recalibration.
