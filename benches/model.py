@@ -367,7 +367,40 @@ def yield_lines(p, d):
             f"residual_worst_mv = {residuals[worst]:.4f}",
             f"draws_failed = {int(np.sum(~(np.abs(residuals) <= model.LIMIT_MV)))}",
             f"samples = {len(residuals)}",
-            f"yield_pct = {y:.2f}"]
+            f"yield_pct = {y:.2f}"] + recalibration_lines(samples, codes, residuals, p, d)
+
+
+def recalibration_lines(samples, codes, residuals, p, d):
+    """The same draws calibrated again with vote noise of their own."""
+    codes_again, residuals_again = model.calibrate_all(samples, p, run=2)
+    np.savetxt(os.path.join(d, "recalibration.txt"),
+               np.column_stack([codes, residuals, codes_again, residuals_again]),
+               fmt=["%d", "%.5f", "%d", "%.5f"], header="code residual_mv code_again residual_again_mv")
+    try:
+        recal = model.recalibration(codes, residuals, codes_again, residuals_again)
+    except ValueError as e:
+        raise meas.MeasureError(f"recalibration: {e}")
+    lines = [f"residual_rms_mv = {np.sqrt(np.mean(residuals ** 2)):.4f}",
+             f"recal_draws_failed = {int(np.sum(~(np.abs(residuals_again) <= model.LIMIT_MV)))}",
+             f"recal_codes_differ = {recal.differ}",
+             f"recal_differ_pct = {recal.differ_pct:.2f}",
+             f"recal_change_rms_mv = {recal.change_rms_mv:.4f}",
+             f"recal_change_max_mv = {recal.change_max_mv:.4f}",
+             f"recal_code_change_max = {recal.code_change_max}",
+             f"recal_column_noise_mv = {recal.column_noise_mv:.4f}"]
+    if recal.differ:
+        lines.append(f"recal_change_rms_differ_mv = {recal.change_rms_differ_mv:.4f}")
+
+    # expected over the vote noise, same draws
+    try:
+        differ, mean, var = model.expected_recalibration(samples, p)
+    except ValueError as e:
+        raise meas.MeasureError(f"recalibration: {e}")
+    lines += [f"recal_expected_differ_pct = {100 * np.mean(differ):.2f}",
+              f"recal_expected_column_noise_mv = {np.sqrt(np.mean(var)):.4f}",
+              f"recal_column_noise_max_mv = {np.sqrt(np.max(var)):.4f}",
+              f"recal_mean_offset_rms_mv = {np.sqrt(np.mean(mean ** 2)):.4f}"]
+    return lines
 
 
 def main():
