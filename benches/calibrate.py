@@ -18,7 +18,7 @@ TREL = TCLK0 + K_REL * TPER + 0.6 * TPER
 VOTES, BITS = 5, 7
 K_W0 = K_REL + 1          # edge w of code 64: the first edge after release
 K_READY = K_W0 + BITS * (VOTES + 2)
-K_STOP = K_READY + 3
+K_STOP = K_READY + 1
 
 # recalibration rule of the datasheet, and the operating range
 RECAL_K, RECAL_V = 7.0, 0.012
@@ -100,8 +100,8 @@ def read_code(var, vdd):
 
 
 def readback_block(vdd):
-    """One more run under the override: the code on the trim lines at its end."""
-    c = ["setplot const", "let code_applied = -1", "tran $&bis_tstep $&bis_tstop"]
+    """The code on the trim lines at the end of the last bisection, under the override."""
+    c = ["setplot const", "let code_applied = -1", "setplot $bis_plot"]
     c += read_code("rb", vdd)
     c += ["let const.code_applied = rb", "setplot const",
           'echo "code_applied $&code_applied" >> plan.txt']
@@ -180,7 +180,7 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
          # 1e-4 where a trip must hold to 0.01 mV: the replay's votes, and codes
          # near 0 and 127, which trip 0.15 mV off at 1e-3 (notes/ci-time.md)
          "option reltol=1e-4" if (vref or trips) else "option reltol=1e-3",
-         "let bis_tstep = 40e-12", f"let bis_tstop = {TCLK0 + TPER + 2.3e-9}",
+         "let bis_tstep = 40e-12",
          f"let bis_tclk0 = {TCLK0}", f"let bis_tper = {TPER}", f"set bis_keep = ( {SAVED} )",
          f'echo "vdd {vdd}" > plan.txt', f'echo "tper {TPER}" >> plan.txt',
          f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
@@ -390,8 +390,9 @@ def figures(d, trips=True, moves=(), noise=None):
     lines = trip_lines(plan) if trips else []
     cycles = meas.ready_cycles(wave, plan)
     if cycles is None:
-        lines.append("note: ready never rose; the residual is not measured")
-        lines.append(f"ready_cycles = {K_STOP - K_REL + 1}")
+        lines.append(f"note: ready did not rise within {K_STOP - K_REL} cycles of the release; "
+                     "the residual is not measured")
+        lines.append("ready_cycles = 1000")
         lines.append("residual_mv = 1000")
         if moves:
             lines.append("residual_drift_mv = 1000")

@@ -24,6 +24,8 @@ JUMP         = 10e-3        # an input step above this gets a settling decision
 LEVEL        = 0.6          # dip - din read where their mean falls to 0.6 vdd
 UNIT_RAMP    = (0.2e-9, 1.2e-9)
 UNIT_DVT     = 0.01         # gate shift standing for a threshold shift of the unit finger
+STEP_CAP     = 40e-12       # weights within 0.03 mV of a 10 ps cap (notes/ci-time.md)
+RELTOL       = 1e-3         # weights within 0.3% of 1e-4, the same yield (notes/ci-time.md)
 
 # codes read: 64, 63 (the carry of bit 6), then 64 with one bit turned over
 CODES = [64, 63] + [64 ^ (1 << b) for b in range(model.BITS)]
@@ -209,10 +211,10 @@ def params_deck(header, netlist, vdd, decisions, unit=None):
         lines.append(text)
         save += [f"i(v_ug_{k})" for k in tags]
     tstop = TCLK0 + len(decisions) * TPER
-    lines += [".option method=gear reltol=1e-4",
+    lines += [f".option method=gear reltol={RELTOL:g}",
               ".save " + " ".join(save),
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 10p {tstop:.6e}",
+              f"tran {STEP_CAP:g} {tstop:.6e}",
               "wrdata wave " + " ".join(save),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

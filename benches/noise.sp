@@ -59,7 +59,9 @@ echo "tper $&tper" >> plan.txt
 echo "tclk0 $&tclk0" >> plan.txt
 echo "fstop $&fstop" >> plan.txt
 let tstop = tclk0 + tper
-tran 5p $&tstop
+* 40 ps cap: noise_mv of a 5 ps cap to 0.0001 mV and the window to 1.1 ps
+* (notes/ci-time.md)
+tran 40p $&tstop
 wrdata integ v(x_dut.ck) v(x_dut.xco.dip) v(x_dut.xco.din)
 
 save all

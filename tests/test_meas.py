@@ -682,3 +682,20 @@ def test_run_ngspice_returns_the_log(tmp_path):
     text = m.run_ngspice(good, str(tmp_path), "good", "probe")
     assert "i(v1) = -1.00000e-03" in text
     assert os.path.exists(tmp_path / "good.sp")
+
+
+# ---- calibrate: ready never rose ----
+
+def test_ready_never_rose_fails_ready_and_residual(tmp_path):
+    t = np.arange(0, TCLK0 + cal.K_STOP * TPER, 0.1e-9)
+    cols = {"time": t, "v(clk)": np.zeros_like(t), "v(q)": np.zeros_like(t),
+            "v(ready)": np.zeros_like(t)}
+    cols.update({f"v(ta{b})": np.zeros_like(t) for b in range(7)})
+    with open(tmp_path / "powerup", "w") as f:
+        f.write(" ".join(cols) + "\n")
+        for row in zip(*cols.values()):
+            f.write(" ".join(f"{x:.6e}" for x in row) + "\n")
+    (tmp_path / "plan.txt").write_text(f"vdd {VDD}\ntper {TPER}\ntclk0 {TCLK0}\ntrel {cal.TREL}\n")
+    lines = cal.figures(str(tmp_path), trips=False)
+    assert figure(lines, "ready_cycles") > 80
+    assert figure(lines, "residual_mv") > 1.5
