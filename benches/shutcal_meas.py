@@ -154,7 +154,8 @@ def judge_decisions(wave, plan):
     """Judge each test decision: the level of decision j is levels[j mod len].
 
     Decision j is made at edge k0 + j. q must lie within 10% of the right rail
-    just before the next edge, and the flip-flop's Q just after it.
+    just before the next edge, and the flip-flop's Q half a cycle after that
+    edge captured it (its clock-to-Q reaches 0.5 ns at 0.95 V).
     Returns a list of dicts with level, expected, q, qff and ok.
     """
     vdd = plan_value(plan, "vdd")
@@ -171,7 +172,7 @@ def judge_decisions(wave, plan):
         expected = 1 if level > 0 else 0
         te = tclk0 + (k0 + j) * tper
         q = value_at(wave, "v(q)", te + tper - 0.1e-9)
-        qff = value_at(wave, "v(qff)", te + tper + 0.5e-9)
+        qff = value_at(wave, "v(qff)", te + 1.5 * tper)
 
         def right(v):
             return v > 0.9 * vdd if expected else v < 0.1 * vdd

@@ -83,7 +83,8 @@ def test_crossings_direction_and_time():
 
 # ---- function bench ----
 
-def function_case(tmp_path, levels, q_of_level, ready_edge=58, ndec=16):
+def function_case(tmp_path, levels, q_of_level, ready_edge=58, ndec=16, ff_delay=0.2e-9,
+                  ff_of_q=lambda v: v):
     t = np.arange(0, TCLK0 + (62 + ndec + 2) * TPER, 10e-12)
     clk = square(t, TCLK0, TPER)
     ready = np.where(t > TCLK0 + ready_edge * TPER + 5e-12, VDD, 0.0)
@@ -95,8 +96,8 @@ def function_case(tmp_path, levels, q_of_level, ready_edge=58, ndec=16):
     qff = np.zeros_like(t)
     for j in range(ndec):
         te = TCLK0 + (62 + j + 1) * TPER
-        qff = np.where((t >= te + 0.2e-9) & (t < te + TPER + 0.2e-9),
-                       np.interp(te - 0.1e-9, t, q), qff)
+        qff = np.where((t >= te + ff_delay) & (t < te + TPER + ff_delay),
+                       ff_of_q(np.interp(te - 0.1e-9, t, q)), qff)
     code = 76
     cols = {"time": t, "v(clk)": clk, "v(q)": q, "v(qff)": qff, "v(ready)": ready}
     for b in range(7):
@@ -134,6 +135,18 @@ def test_function_unresolved_counts_wrong(tmp_path):
     # the +2 mV decisions sit at mid-rail: two of sixteen
     function_case(tmp_path, LEVELS, lambda lv: VDD / 2 if lv == 2e-3 else (VDD if lv > 0 else 0.0))
     assert figure(m.function_figures(str(tmp_path)), "wrong_decisions") == 2
+
+
+def test_function_slow_flip_flop_is_no_wrong_decision(tmp_path):
+    # Q settles 0.6 ns after the edge, as the flip-flop does near 0.95 V
+    function_case(tmp_path, LEVELS, lambda lv: VDD if lv > 0 else 0.0, ff_delay=0.6e-9)
+    assert figure(m.function_figures(str(tmp_path)), "wrong_decisions") == 0
+
+
+def test_function_flip_flop_capturing_the_wrong_value_counts(tmp_path):
+    function_case(tmp_path, LEVELS, lambda lv: VDD if lv > 0 else 0.0,
+                  ff_of_q=lambda v: VDD - v)
+    assert figure(m.function_figures(str(tmp_path)), "wrong_decisions") == 16
 
 
 def test_function_never_ready_counts_all_wrong(tmp_path):

@@ -202,3 +202,80 @@ signoff/pending); its three planted faults caught; exit 0. Inside the 45-minute 
 with no margin for the run-to-run spread of about 15% seen before, and over the aim of 30
 minutes. The slow samples at reltol 1e-4 took about 550 s each against 230 s at 1e-3 in the
 0a54433 run; every other figure of that run came out the same.
+
+**Third round: the simulator's cost per decision (2026-12-26, third session).** The whole CI
+of the third landing took 345 CPU-minutes, against 200 that a 2-core CI machine can give
+in its 120 minutes. Each cut below was run on the same netlists as its reference (`make
+cosim layout` at commit a149d76, extracted core), one bench at one corner with `signoff
+sim ... --samples 2 -j 1` under `/usr/bin/time`, 5 to 12 ngspice runs sharing the 8 cores.
+The CPU seconds are user time of the whole signoff sim, both samples.
+
+1. *One transient a bisection* (benches/trip_run.ctl). A bisection step used to be a
+   transient of its own (an operating point, a warm-up decision and the decision read). The
+   new script runs the whole bisection in one transient, pausing in the reset phase after
+   each decision to move the input (notes/bench-methods.md). Same seeds, same netlists:
+
+   | bench, corner | before | after | figures |
+   |---|---|---|---|
+   | offset, typ 1.08 V | 75.9 s | 37.3 s | offsets 6.7932 and 13.019 mV in both |
+   | carry, fast_hot | 338.6 s | 174.0 s | each trip within 0.037 mV (one step); carry_step_max 0.5469 mV in both |
+   | calibrate, typ | 311.3 s | 253.9 s | codes 47 and 55, residuals 0.4492 and 0.1367 mV in both |
+   | calibrate, slow_cold | 474.9 s | 340.8 s | codes 39 and 51 in both; residual 0.2148 in both and 0.2930 against 0.3320 mV (one step of 0.039 mV); the moves within one step (0.031 mV) |
+   | trim, typ | 565.9 s | 414.7 s | every step equal to 0.0001 mV; ranges +44.898/-45.483 against +44.861/-45.520 mV (one step of 0.037 mV) |
+
+2. *trtol in the decks with XSPICE devices.* ngspice cuts trtol from 7 to 1 wherever a
+   circuit holds XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), which the
+   calibrate sessions, the end sessions and the function decks do (d_cosim and its bridges).
+   `.option xtrtol=7` restores the truncation-error control of the purely analog decks. The
+   power-up transient of calibrate typ sample 1 alone (225 ns, 40 ps cap), with dip - din
+   read at 0.6 vdd on every decision and referred to the input by G1 = 4.32 (model bench,
+   typ), against the most accurate setting (trtol 1, reltol 1e-4, 148.8 s):
+
+   | setting | CPU | vote decisions against the reference | code |
+   |---|---|---|---|
+   | trtol 1, reltol 1e-3 (the third landing, plain corners) | 83.5 s | within 0.015 mV, most within 0.008 | 47 |
+   | xtrtol 7, reltol 1e-3 | 57.8 to 59.6 s | 0.016 to 0.041 mV | 46 |
+   | xtrtol 7, reltol 3e-4 | 71.8 s | within 0.009 mV | 47 |
+   | xtrtol 7, reltol 1e-4 | 95.0 s | within 0.003 mV (0.013 once) | 47 |
+   | xtrtol 7, reltol 1e-3, 100 ps cap | 45.0 s | 0.03 to 0.08 mV | 46 |
+   | trtol 1, reltol 3e-3 | 71.6 s | not read | 46 |
+   | trtol 1, KLU | 93.4 s | not read | 47 |
+
+   The decks at the slow corner (the model's replay) and the end sessions keep reltol 1e-4,
+   now with xtrtol 7: their votes stay within 0.003 mV of the reference, where the replay
+   needs 0.01 mV (notes/model-replay.md), at 64% of the old setting's time. The plain corners
+   take xtrtol 7 at reltol 1e-3: their votes move by 0.02 to 0.04 mV, a tenth to a fifth of
+   the decision noise that calibrate injects (0.20 to 0.27 mV rms), and their residual is
+   read afterwards by bisection at the code found. Typ sample 1 then ends on code 46 in place
+   of 47: a vote of its last bit lay within that distance of its trip, and the residual at
+   code 46 is -0.2148 mV against +0.4492 mV at 47, both read by bisection. Calibrate with
+   both cuts, two samples a corner (same seeds):
+
+   | corner | before (CPU, two samples) | after | codes and residuals |
+   |---|---|---|---|
+   | typ | 311.3 s | 193.8 s | 46 (-0.2148 mV) and 55 (0.1758 mV, one step from 0.1367) |
+   | slow_cold | 474.9 s | 253.2 s | 39 and 51 as before, residuals 0.2148 and 0.3320 mV |
+   | slow | 1374.9 s | 551.4 s | codes 42 and 53, residuals 0.1367 and 0.5273 mV as before; the model's replay 41 and 53 as before (model_diff 0.5716 against 0.5859 mV, the known case of sample 1) |
+   | fast | not run | 200.9 s | |
+   | fast_hot | not run | 191.5 s | |
+
+3. *The model bench* read dip - din from transients at a 10 ps cap and reltol 1e-4. At typ:
+   142.0 s; with a 40 ps cap 95.9 s, the weights within 0.03 mV (w6 45.525 against 45.494),
+   the largest step 0.7274 against 0.7290 mV; with reltol 1e-3 as well 50.3 s, the weights
+   within 0.3 % (w6 45.400), the largest step 0.7271 mV, the raw sigma 5.028 against
+   5.030 mV, the yield 100.00 % in all three. The planted trim-MSB fault runs this bench at
+   every corner again, so each second counts twice. Taken: 40 ps and reltol 1e-3.
+4. *The noise deck* (run by noise, by model, and by every calibrate sample) found its
+   integration window from one cycle at a 5 ps cap: 13.6 s a deck at typ. At a 40 ps cap,
+   5.9 s, and at the five corners noise_mv within 0.0001 mV and the window within 1.1 ps of
+   the 5 ps cap.
+5. *Calibrate's read-back and stop.* The code under the override is now read from the trim
+   lines at the end of the residual's bisection, not from a transient of its own, and the
+   power-up stops one cycle after ready instead of three. A calibration whose ready never
+   rises now prints a failing ready figure (1000 cycles); it printed the window length
+   before, which the ready row would have passed.
+
+Tried and not taken: the delay bench's measuring transient at a 40 ps cap read the slow
+delay 8.6 ps short (1.4205 against 1.4291 ns) for 27 % less time. A 100 ps cap in the
+power-up moved the votes by up to 0.08 mV. KLU took 6 % off one power-up, within the spread
+of one run.
