@@ -24,14 +24,18 @@ K_STOP = K_READY + 3
 RECAL_K, RECAL_V = 7.0, 0.012
 TEMP_RANGE, VDD_RANGE = (-20.0, 85.0), (1.08, 1.32)
 
-# modes and their calibration reference vcmp - vcmn: the ends are 1 mV inside
-# the 24 mV trim range
-MODES = {"": 0.0, "end_pos": 0.023, "end_neg": -0.023}
+# modes: the plain calibration, and the ends of the trim range; an end mode
+# calibrates against a reference vcmp - vcmn END_MARGIN inside the trip point of
+# code 127 or 0 at the corner, found first under the override
+MODES = {"": 0, "end_pos": 1, "end_neg": -1}
+END_MARGIN = 0.001
+END_BRACKET, END_STEPS = 0.128, 10
 
 # where the plain calibration measures more than its residual: the trip points
 # of the model's replay (slow), and the moves of the recalibration rule (slow_cold)
 TRIP_CORNERS = ("slow",)
 DRIFT_CORNERS = ("slow_cold",)
+END_DRIFT_CORNERS = ("slow_cold", "typ", "fast_hot")
 
 
 def env(name):
@@ -79,16 +83,16 @@ def set_override(code, cal, vdd):
     return "\n".join(out) + "\n"
 
 
-def move_block(tag, temp, vdd):
+def move_block(tag, temp, vdd, width=0.002, steps=7):
     """Trip point at the pins after a move of temperature and supply, code frozen."""
     vcm = vdd / 2
     c = ["setplot const", f"option temp = {temp}",
          f"alter v_vdd pwl = [ 0 {vdd} 1 {vdd} ]", f"alter v_vddb pwl = [ 0 {vdd} 1 {vdd} ]",
          f"alter v_cmp pwl = [ 0 {vcm} 1 {vcm} ]", f"alter v_cmn pwl = [ 0 {vcm} 1 {vcm} ]",
          f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}"]
-    # within 2 mV of the trip before the move, at the step of a +-8 mV bracket
-    return "\n".join(c) + "\n" + bisect_block(tag, "v_inp", "v_inn", "tfin - 0.002",
-                                              "tfin + 0.002", 7)
+    # within width of the trip before the move, in steps of 0.031 mV
+    return "\n".join(c) + "\n" + bisect_block(tag, "v_inp", "v_inn", f"tfin - {width:g}",
+                                              f"tfin + {width:g}", steps)
 
 
 def read_code(var, vdd):
@@ -224,7 +228,8 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
 
     # d. the frozen code after moves of temperature and supply
     for tag, temp, vmove in moves:
-        c.append(move_block(tag, temp, vmove))
+        # a range end's correction (up to 60 mV) moves further than a sample's
+        c.append(move_block(tag, temp, vmove, *((0.004, 8) if vref else ())))
     c += [".endc", ".end"]
     return "\n".join(c) + "\n"
 
@@ -432,8 +437,8 @@ def moves_in_range(temp, vdd):
     return moves
 
 
-def move_lines(plan, moves):
-    """The trip point after each move, and the worst magnitude over the moves."""
+def move_lines(plan, moves, ref=0.0):
+    """The trip point after each move against ref, and the worst magnitude."""
     if not moves:
         raise meas.MeasureError("no move of temperature or supply lies in the operating range")
     lines, worst = [], 0.0
@@ -445,25 +450,56 @@ def move_lines(plan, moves):
             lines.append(f"note: {tag} lies outside its bisection bracket")
             worst = max(worst, 8e-3)
             continue
-        lines.append(f"{tag}_signed_mv = {v[0] * 1e3:.4f}")
-        worst = max(worst, abs(v[0]))
+        lines.append(f"{tag}_signed_mv = {(v[0] - ref) * 1e3:.4f}")
+        worst = max(worst, abs(v[0] - ref))
     lines.append(f"residual_drift_mv = {worst * 1e3:.4f}")
     return lines
 
 
-def end_figures(d, vref):
+def end_find_control(vdd, sign):
+    """The control block that bisects the trip point of code 127 or 0."""
+    code = 127 if sign > 0 else 0
+    lo, hi = sorted((0.0, sign * END_BRACKET))
+    # reltol 1e-3: 0.15 mV off at the ends, well inside END_MARGIN
+    c = [".control", "setplot const", f"let vsup = {vdd}",
+         f"let bis_vcm = {vdd / 2}", f"let bis_vsup = {vdd}", "option reltol=1e-3",
+         "let bis_tstep = 40e-12", f"let bis_tstop = {TCLK0 + TPER + 2.3e-9}",
+         f'echo "vdd {vdd}" > plan.txt',
+         set_override(code, 0, vdd) + bisect_block("trip_end", "v_inp", "v_inn", lo, hi, END_STEPS),
+         ".endc", ".end"]
+    return "\n".join(c) + "\n"
+
+
+def end_reference(plan, sign):
+    """(trip point of the end code, reference END_MARGIN inside it), in V."""
+    v = plan.get("trip_end")
+    if not v or len(v) != 2:
+        raise meas.MeasureError("plan has no trip point of the end code")
+    if v[1] != 1 or sign * v[0] <= 0:
+        raise meas.MeasureError(f"the end code's trip point lies outside 0 .. "
+                                f"{sign * END_BRACKET * 1e3:g} mV")
+    return v[0], v[0] - sign * END_MARGIN
+
+
+def end_figures(d, vref, trip_end, moves=()):
     plan, wave = powerup(d)
+    lines = [f"trip_end_mv = {trip_end * 1e3:.4f}", f"reference_mv = {vref * 1e3:.4f}"]
     if meas.ready_cycles(wave, plan) is None:
-        return ["note: ready never rose; nothing is measured", "residual_end_mv = 1000"]
+        lines += ["note: ready never rose; nothing is measured", "residual_end_mv = 1000"]
+        return lines + (["residual_drift_mv = 1000"] if moves else [])
     fin = plan.get("trip_final")
     if not fin or len(fin) != 2:
         raise meas.MeasureError("plan has no trip point")
-    lines = [f"reference_mv = {vref * 1e3:.4f}", f"code = {final_code(plan)}"]
+    lines.append(f"code = {final_code(plan)}")
     if fin[1] != 1:
-        return lines + ["note: the trip point lies more than 5 mV from the reference",
-                        "residual_end_mv = 5"]
-    return lines + [f"residual_end_signed_mv = {(fin[0] - vref) * 1e3:.4f}",
-                    f"residual_end_mv = {abs(fin[0] - vref) * 1e3:.4f}"]
+        lines += ["note: the trip point lies more than 5 mV from the reference",
+                  "residual_end_mv = 5"]
+        return lines + (["residual_drift_mv = 1000"] if moves else [])
+    lines += [f"residual_end_signed_mv = {(fin[0] - vref) * 1e3:.4f}",
+              f"residual_end_mv = {abs(fin[0] - vref) * 1e3:.4f}"]
+    if moves:
+        lines += move_lines(plan, moves, ref=vref)
+    return lines
 
 
 def main():
@@ -472,9 +508,9 @@ def main():
     mode = sys.argv[1] if len(sys.argv) == 2 else ""
     if mode not in MODES or len(sys.argv) > 2:
         raise SystemExit(f"calibrate: unknown mode {' '.join(sys.argv[1:])}")
-    vref, corner = MODES[mode], env("SIGNOFF_CORNER")
+    sign, corner = MODES[mode], env("SIGNOFF_CORNER")
     trips = mode == "" and corner in TRIP_CORNERS
-    drift = mode == "" and corner in DRIFT_CORNERS
+    drift = corner in (END_DRIFT_CORNERS if sign else DRIFT_CORNERS)
     seed_s = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed_s) if seed_s.strip() else 0
     # 1. noise estimate at this corner
@@ -483,7 +519,18 @@ def main():
     meas.run_ngspice(deck, d, "noise", "calibrate")
     nz = meas.noise_figures(d)
     sigma = float([l for l in nz if l.startswith("noise_mv")][0].split("=")[1]) * 1e-3
-    # 2. the session; noise values: one a period from edge 0 to the ready edge
+    # 2. an end mode's reference, from the end code's trip point at this corner
+    vref = trip_end = 0.0
+    if sign:
+        deck = deck_text(os.path.join(HERE, "calibrate_session.sp"), "shutcal calibrate: end code",
+                         header, netlist) + end_find_control(vdd, sign)
+        meas.run_ngspice(deck, d, "end", "calibrate")
+        os.replace(os.path.join(d, "plan.txt"), os.path.join(d, "plan_end.txt"))
+        try:
+            trip_end, vref = end_reference(meas.read_plan(os.path.join(d, "plan_end.txt")), sign)
+        except meas.MeasureError as e:
+            raise SystemExit(f"calibrate: {e}")
+    # 3. the session; noise values: one a period from edge 0 to the ready edge
     rng = np.random.default_rng(seed)
     noise = rng.normal(0.0, sigma, K_READY + 1)
     noise = np.concatenate((noise, np.zeros(1)))      # stops at ready
@@ -495,8 +542,8 @@ def main():
     with open(os.path.join(d, "noise_seq.txt"), "w") as f:
         f.write("noise_v\n" + "\n".join(f"{x:.6e}" for x in noise) + "\n")
     try:
-        if vref:
-            lines = end_figures(d, vref)
+        if sign:
+            lines = end_figures(d, vref, trip_end, moves)
         else:
             lines = figures(d, trips=trips, moves=moves, noise=noise)
     except meas.MeasureError as e:
