@@ -21,7 +21,7 @@ K_READY = K_W0 + BITS * (VOTES + 2)
 K_STOP = K_READY + 3
 
 # recalibration rule of the datasheet, and the operating range
-RECAL_K, RECAL_V = 7.0, 0.012
+RECAL_K, RECAL_V = 4.0, 0.006
 TEMP_RANGE, VDD_RANGE = (-20.0, 85.0), (1.08, 1.32)
 
 # modes: the plain calibration, and the ends of the trim range; an end mode
@@ -83,16 +83,16 @@ def set_override(code, cal, vdd):
     return "\n".join(out) + "\n"
 
 
-def move_block(tag, temp, vdd, width=0.002, steps=7):
+def move_block(tag, temp, vdd):
     """Trip point at the pins after a move of temperature and supply, code frozen."""
     vcm = vdd / 2
     c = ["setplot const", f"option temp = {temp}",
          f"alter v_vdd pwl = [ 0 {vdd} 1 {vdd} ]", f"alter v_vddb pwl = [ 0 {vdd} 1 {vdd} ]",
          f"alter v_cmp pwl = [ 0 {vcm} 1 {vcm} ]", f"alter v_cmn pwl = [ 0 {vcm} 1 {vcm} ]",
          f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}"]
-    # within width of the trip before the move, in steps of 0.031 mV
-    return "\n".join(c) + "\n" + bisect_block(tag, "v_inp", "v_inn", f"tfin - {width:g}",
-                                              f"tfin + {width:g}", steps)
+    # within 2 mV of the trip before the move, at the step of a +-8 mV bracket
+    return "\n".join(c) + "\n" + bisect_block(tag, "v_inp", "v_inn", "tfin - 0.002",
+                                              "tfin + 0.002", 7)
 
 
 def read_code(var, vdd):
@@ -228,8 +228,7 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
 
     # d. the frozen code after moves of temperature and supply
     for tag, temp, vmove in moves:
-        # a range end's correction (up to 60 mV) moves further than a sample's
-        c.append(move_block(tag, temp, vmove, *((0.004, 8) if vref else ())))
+        c.append(move_block(tag, temp, vmove))
     c += [".endc", ".end"]
     return "\n".join(c) + "\n"
 
