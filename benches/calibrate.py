@@ -32,10 +32,11 @@ END_MARGIN = 0.001
 END_BRACKET, END_STEPS = 0.128, 10
 
 # where the plain calibration measures more than its residual: the trip points
-# of the model's replay (slow), and the moves of the recalibration rule (slow_cold)
+# of the model's replay (slow), and the moves of the recalibration rule (slow_cold;
+# typ for the range ends, where both signs of each move stay in range)
 TRIP_CORNERS = ("slow",)
 DRIFT_CORNERS = ("slow_cold",)
-END_DRIFT_CORNERS = ("slow_cold", "typ", "fast_hot")
+END_DRIFT_CORNERS = ("typ",)
 
 
 def env(name):
@@ -436,6 +437,13 @@ def moves_in_range(temp, vdd):
     return moves
 
 
+def end_moves(temp, vdd):
+    """The moves that take temperature and supply the same way: both raise the
+    frozen correction, so at a range end one of these leaves the largest residual."""
+    return [m for m in moves_in_range(temp, vdd)
+            if (m[1] - temp) * (m[2] - vdd) > 0]
+
+
 def move_lines(plan, moves, ref=0.0):
     """The trip point after each move against ref, and the worst magnitude."""
     if not moves:
@@ -533,7 +541,8 @@ def main():
     rng = np.random.default_rng(seed)
     noise = rng.normal(0.0, sigma, K_READY + 1)
     noise = np.concatenate((noise, np.zeros(1)))      # stops at ready
-    moves = moves_in_range(float(env("SIGNOFF_TEMP")), vdd) if drift else []
+    temp = float(env("SIGNOFF_TEMP"))
+    moves = [] if not drift else end_moves(temp, vdd) if sign else moves_in_range(temp, vdd)
     deck = deck_text(os.path.join(HERE, "calibrate_session.sp"), "shutcal calibrate session",
                      header, netlist) + session_control(vdd, noise, trips=trips,
                                                         moves=moves, vref=vref)

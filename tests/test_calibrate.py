@@ -106,3 +106,10 @@ def test_end_find_control_sets_the_end_code():
     assert "alter v_c6 pwl = [ 0 0 10e-12 0.0 1 0.0 ]" in bottom
     assert "alter v_c0 pwl = [ 0 0 10e-12 0.0 1 0.0 ]" in bottom
     assert "let bis_lo = -0.128\nlet bis_hi = 0.0\n" in bottom
+
+
+def test_end_moves_take_both_the_same_way():
+    assert cal.end_moves(-20.0, 1.08) == [("move_tp4_vp6", -16.0, 1.086)]
+    assert cal.end_moves(85.0, 1.32) == [("move_tm4_vm6", 81.0, 1.314)]
+    assert cal.end_moves(27.0, 1.2) == [("move_tp4_vp6", 31.0, 1.206),
+                                        ("move_tm4_vm6", 23.0, 1.194)]
