@@ -482,9 +482,9 @@ def end_reference(plan, sign):
     v = plan.get("trip_end")
     if not v or len(v) != 2:
         raise meas.MeasureError("plan has no trip point of the end code")
-    if v[1] != 1 or sign * v[0] <= 0:
-        raise meas.MeasureError(f"the end code's trip point lies outside 0 .. "
-                                f"{sign * END_BRACKET * 1e3:g} mV")
+    if v[1] != 1 or sign * v[0] <= END_MARGIN:
+        raise meas.MeasureError(f"the end code's trip point lies outside "
+                                f"{sign * END_MARGIN * 1e3:g} .. {sign * END_BRACKET * 1e3:g} mV")
     return v[0], v[0] - sign * END_MARGIN
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import os
 
+import numpy as np
 import pytest
 
 import shutcal_meas as m
@@ -85,6 +86,9 @@ def test_end_reference_outside_bracket_or_wrong_side_fails():
         cal.end_reference({"trip_end": [0.1279, 0]}, 1)
     with pytest.raises(m.MeasureError):
         cal.end_reference({"trip_end": [0.03, 1]}, -1)
+    # inside the margin: the reference would sit on the other side of zero
+    with pytest.raises(m.MeasureError):
+        cal.end_reference({"trip_end": [0.0008, 1]}, 1)
 
 
 def test_end_reference_missing_or_garbled_fails(tmp_path):
@@ -113,3 +117,68 @@ def test_end_moves_take_both_the_same_way():
     assert cal.end_moves(85.0, 1.32) == [("move_tm4_vm6", 81.0, 1.314)]
     assert cal.end_moves(27.0, 1.2) == [("move_tp4_vp6", 31.0, 1.206),
                                         ("move_tm4_vm6", 23.0, 1.194)]
+
+
+# ---- the end bench's figures from its session ----
+
+VDD, TPER, TCLK0 = 1.2, 4e-9, 1e-9
+TYP_MOVES = [("move_tp4_vp6", 31.0, 1.206), ("move_tm4_vm6", 23.0, 1.194)]
+
+
+def end_session(d, plan_extra, ready_edge=53, code=126):
+    t = np.arange(0, TCLK0 + 58 * TPER, 20e-12)
+    cols = {"time": t, "v(clk)": np.zeros_like(t), "v(q)": np.zeros_like(t),
+            "v(ready)": np.where(t > TCLK0 + ready_edge * TPER + 0.2e-9, VDD, 0.0)}
+    for b in range(7):
+        cols[f"v(ta{b})"] = np.full_like(t, VDD * ((code >> b) & 1))
+    with open(os.path.join(d, "powerup"), "w") as f:
+        f.write(" ".join(cols) + "\n")
+        np.savetxt(f, np.column_stack(list(cols.values())))
+    text = (f"vdd {VDD}\ntper {TPER}\ntclk0 {TCLK0}\ntrel {TCLK0 + 3.6 * TPER}\n"
+            f"code_end {code} {VDD}\ncode_applied {code}\n" + plan_extra)
+    write_plan(d, "plan.txt", text)
+
+
+def test_end_figures_known(tmp_path):
+    d, ref = str(tmp_path), 43.9375e-3
+    end_session(d, "trip_final 0.0441914 1\nmove_tp4_vp6 0.044801 1\nmove_tm4_vm6 0.043551 1\n")
+    lines = cal.end_figures(d, ref, 44.9375e-3, TYP_MOVES)
+    assert "code = 126" in lines and "trip_end_mv = 44.9375" in lines
+    assert "residual_end_signed_mv = 0.2539" in lines
+    assert "move_tp4_vp6_signed_mv = 0.8635" in lines
+    assert "move_tm4_vm6_signed_mv = -0.3865" in lines
+    assert lines[-1] == "residual_drift_mv = 0.8635"
+    # a bottom end: the signs turn, the worst is the magnitude
+    end_session(d, "trip_final -0.0446523 1\nmove_tp4_vp6 -0.045293 1\nmove_tm4_vm6 -0.044043 1\n",
+                code=1)
+    lines = cal.end_figures(d, -44.4375e-3, -45.4375e-3, TYP_MOVES)
+    assert "residual_end_signed_mv = -0.2148" in lines
+    assert lines[-1] == "residual_drift_mv = 0.8555"
+
+
+def test_end_figures_without_moves_print_no_drift(tmp_path):
+    d = str(tmp_path)
+    end_session(d, "trip_final 0.028293 1\n", code=125)
+    lines = cal.end_figures(d, 28.3125e-3, 29.3125e-3)
+    assert lines[-1] == "residual_end_mv = 0.0195"
+    assert not any(l.startswith("residual_drift_mv") for l in lines)
+
+
+def test_end_figures_missing_or_garbled_fail(tmp_path):
+    d = str(tmp_path)
+    end_session(d, "move_tp4_vp6 0.044801 1\nmove_tm4_vm6 0.043551 1\n")
+    with pytest.raises(m.MeasureError):
+        cal.end_figures(d, 43.9375e-3, 44.9375e-3, TYP_MOVES)
+    end_session(d, "trip_final 0.0441914 1\nmove_tp4_vp6 0.044801 1\n")
+    with pytest.raises(m.MeasureError):
+        cal.end_figures(d, 43.9375e-3, 44.9375e-3, TYP_MOVES)
+    end_session(d, "trip_final 0.0441914 1\nmove_tp4_vp6 0.0448O1 1\nmove_tm4_vm6 0.043551 1\n")
+    with pytest.raises(m.MeasureError):
+        cal.end_figures(d, 43.9375e-3, 44.9375e-3, TYP_MOVES)
+
+
+def test_end_figures_ready_never_rose_fails_the_rows(tmp_path):
+    d = str(tmp_path)
+    end_session(d, "trip_final 0.0441914 1\n", ready_edge=80)
+    lines = cal.end_figures(d, 43.9375e-3, 44.9375e-3, TYP_MOVES)
+    assert "residual_end_mv = 1000" in lines and lines[-1] == "residual_drift_mv = 1000"
