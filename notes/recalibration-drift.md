@@ -45,8 +45,9 @@ same netlists (offset bench, `signoff sim signoff/shutcal.toml offset --corner s
 --samples 0 --at temp=-20,-13 --at vdd=1.08,1.092`, and the same at fast_hot with 78 and
 85 C, 1.308 and 1.32 V, commit 05eb667, extracted core) lay between -0.092 and +0.055 mV and
 moved by at most 0.037 mV (one bisection step), so the correction is the trip point of the
-frozen code and the shift of that trip point is the drift of the correction. The same run
-at typ was stopped before it gave a figure.
+frozen code and the shift of that trip point is the drift of the correction. At typ
+(20, 27 and 34 C, 1.188, 1.2 and 1.212 V, commit 13c93a2) it lay between +0.018 and
++0.055 mV.
 
 **Coefficients.** Shift of the frozen code's trip point per kelvin and per 10 mV of supply,
 from the single moves of the table (mean of both signs at typ), in mV and per mV of
@@ -107,11 +108,30 @@ fast_hot the moves go one way only.
 
 ## Rows in CI
 
-`recalibration_drift_end_pos` and `recalibration_drift_end_neg` hold the end benches'
-residual_drift_mv at typ to 1.5 mV. At typ the end benches measure the two moves that take
-temperature and supply the same way (+4 K and +6 mV, -4 K and -6 mV); the other six cannot
-be worse while both coefficients have the same sign. The end benches at slow_cold, which
-the rows range_end_pos and range_end_neg read, measure no move.
+`recalibration_drift_end_pos` holds the end_pos bench's residual_drift_mv at typ to 1.5 mV.
+At typ the end benches measure the two moves that take temperature and supply the same way
+(+4 K and +6 mV, -4 K and -6 mV); the other six cannot be worse while both coefficients
+have the same sign. One end is held: at typ the bottom end gave 0.856 mV against the top's
+0.863 mV, within a bisection step. The end benches at slow_cold, which the rows
+range_end_pos and range_end_neg read, measure no move.
+
+CPU time (user plus sys, /usr/bin/time on `signoff sim ... -j 1`, other runs sharing the 8
+cores): end_pos at typ 399 s (commit 13c93a2, build/drift/ci_typ_pos), both ends at typ
+898 s (5e44e43, build/drift/ci_typ). Both ends at slow_cold took 618 s (5e44e43,
+build/drift/ci_sc) against 561 s before the end codes' first run (a149d76, build/drift/old),
+so CI gains about 57 s at slow_cold and 399 s at typ.
+
+The rows `recalibration_drift_end_pos` (typ) and `recalibration_drift` (slow_cold, 10 samples)
+with the rule of 4 K and 6 mV, extracted core, 2026-12-26:
+
+| row | command, commit | figure |
+|---|---|---|
+| recalibration_drift_end_pos | `signoff sim signoff/shutcal.toml end_pos end_neg --corner typ -j 1 --out build/drift/ci_typ`, 5e44e43 | 0.863 mV (end_neg 0.856 mV) |
+| recalibration_drift | `signoff sim signoff/shutcal.toml calibrate --corner slow_cold --samples 10 -j 2 --out build/drift/cal_sc`, 40d396a | 0.356 mV at sample 10 (0.027 to 0.356 mV) |
+
+The ten samples' codes were 39 to 85 and their residuals after calibration 0.020 to
+0.293 mV. With the rule of 7 K and 12 mV the same row gave 0.481 mV at sample 10 (CI run of
+commit 3de4d62).
 
 ## Failures
 
@@ -122,8 +142,11 @@ residual is 1.78 mV. Cause: the range reaches 60 mV at fast_hot, and the end dri
 same absolute amount at every corner. Fix: the rule of 4 K and 6 mV.
 
 **The ±23 mV reference was not the range end.** The end benches calibrated against ±23 mV,
-1 mV inside the 24 mV of the trim_range rows. That lies about 6.3 mV (13 codes) inside the
-range at slow_cold and 37 mV inside it at fast_hot, so the largest correction was never
-calibrated. Fix: each end bench finds the trip point of code 127
-or 0 at its corner first and places the reference 1 mV inside it; the codes are now 125
-and 2 at slow_cold, 126 and 1 at typ and fast_hot.
+1 mV inside the 24 mV of the trim_range rows. That lies about 6.3 mV inside the range at
+slow_cold and 37 mV inside it at fast_hot, so the largest correction was never calibrated.
+At slow_cold the search stopped at codes 115 and 14, with residuals of +0.566 and +0.020 mV
+(commit a149d76, `signoff sim signoff/shutcal.toml end_pos end_neg --corner slow_cold -j 1`
+in an export of that commit with this checkout's build/layout, build/drift/old, extracted
+core). Fix: each end bench finds the trip point of code 127 or 0 at its corner first and
+places the reference 1 mV inside it. The codes are now 125 and 2 at slow_cold, 126 and 1 at
+typ and fast_hot.
