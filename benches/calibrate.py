@@ -21,17 +21,22 @@ K_READY = K_W0 + BITS * (VOTES + 2)
 K_STOP = K_READY + 1
 
 # recalibration rule of the datasheet, and the operating range
-RECAL_K, RECAL_V = 7.0, 0.012
+RECAL_K, RECAL_V = 4.0, 0.006
 TEMP_RANGE, VDD_RANGE = (-20.0, 85.0), (1.08, 1.32)
 
-# modes and their calibration reference vcmp - vcmn: the ends are 1 mV inside
-# the 24 mV trim range
-MODES = {"": 0.0, "end_pos": 0.023, "end_neg": -0.023}
+# modes: the plain calibration, and the ends of the trim range; an end mode
+# calibrates against a reference vcmp - vcmn END_MARGIN inside the trip point of
+# code 127 or 0 at the corner, found first under the override
+MODES = {"": 0, "end_pos": 1, "end_neg": -1}
+END_MARGIN = 0.001
+END_BRACKET, END_STEPS = 0.128, 10
 
 # where the plain calibration measures more than its residual: the trip points
-# of the model's replay (slow), and the moves of the recalibration rule (slow_cold)
+# of the model's replay (slow), and the moves of the recalibration rule (slow_cold;
+# typ for the range ends, where both signs of each move stay in range)
 TRIP_CORNERS = ("slow",)
 DRIFT_CORNERS = ("slow_cold",)
+END_DRIFT_CORNERS = ("typ",)
 
 
 def env(name):
@@ -437,8 +442,15 @@ def moves_in_range(temp, vdd):
     return moves
 
 
-def move_lines(plan, moves):
-    """The trip point after each move, and the worst magnitude over the moves."""
+def end_moves(temp, vdd):
+    """The moves that take temperature and supply the same way: both raise the
+    frozen correction, so at a range end one of these leaves the largest residual."""
+    return [m for m in moves_in_range(temp, vdd)
+            if (m[1] - temp) * (m[2] - vdd) > 0]
+
+
+def move_lines(plan, moves, ref=0.0):
+    """The trip point after each move against ref, and the worst magnitude."""
     if not moves:
         raise meas.MeasureError("no move of temperature or supply lies in the operating range")
     lines, worst = [], 0.0
@@ -450,25 +462,56 @@ def move_lines(plan, moves):
             lines.append(f"note: {tag} lies outside its bisection bracket")
             worst = max(worst, 8e-3)
             continue
-        lines.append(f"{tag}_signed_mv = {v[0] * 1e3:.4f}")
-        worst = max(worst, abs(v[0]))
+        lines.append(f"{tag}_signed_mv = {(v[0] - ref) * 1e3:.4f}")
+        worst = max(worst, abs(v[0] - ref))
     lines.append(f"residual_drift_mv = {worst * 1e3:.4f}")
     return lines
 
 
-def end_figures(d, vref):
+def end_find_control(vdd, sign):
+    """The control block that bisects the trip point of code 127 or 0."""
+    code = 127 if sign > 0 else 0
+    lo, hi = sorted((0.0, sign * END_BRACKET))
+    # reltol 1e-3: 0.15 mV off at the ends, well inside END_MARGIN
+    c = [".control", "setplot const", f"let vsup = {vdd}",
+         f"let bis_vcm = {vdd / 2}", f"let bis_vsup = {vdd}", "option reltol=1e-3",
+         "let bis_tstep = 40e-12", f"let bis_tstop = {TCLK0 + TPER + 2.3e-9}",
+         f'echo "vdd {vdd}" > plan.txt',
+         set_override(code, 0, vdd) + bisect_block("trip_end", "v_inp", "v_inn", lo, hi, END_STEPS),
+         ".endc", ".end"]
+    return "\n".join(c) + "\n"
+
+
+def end_reference(plan, sign):
+    """(trip point of the end code, reference END_MARGIN inside it), in V."""
+    v = plan.get("trip_end")
+    if not v or len(v) != 2:
+        raise meas.MeasureError("plan has no trip point of the end code")
+    if v[1] != 1 or sign * v[0] <= END_MARGIN:
+        raise meas.MeasureError(f"the end code's trip point lies outside "
+                                f"{sign * END_MARGIN * 1e3:g} .. {sign * END_BRACKET * 1e3:g} mV")
+    return v[0], v[0] - sign * END_MARGIN
+
+
+def end_figures(d, vref, trip_end, moves=()):
     plan, wave = powerup(d)
+    lines = [f"trip_end_mv = {trip_end * 1e3:.4f}", f"reference_mv = {vref * 1e3:.4f}"]
     if meas.ready_cycles(wave, plan) is None:
-        return ["note: ready never rose; nothing is measured", "residual_end_mv = 1000"]
+        lines += ["note: ready never rose; nothing is measured", "residual_end_mv = 1000"]
+        return lines + (["residual_drift_mv = 1000"] if moves else [])
     fin = plan.get("trip_final")
     if not fin or len(fin) != 2:
         raise meas.MeasureError("plan has no trip point")
-    lines = [f"reference_mv = {vref * 1e3:.4f}", f"code = {final_code(plan)}"]
+    lines.append(f"code = {final_code(plan)}")
     if fin[1] != 1:
-        return lines + ["note: the trip point lies more than 5 mV from the reference",
-                        "residual_end_mv = 5"]
-    return lines + [f"residual_end_signed_mv = {(fin[0] - vref) * 1e3:.4f}",
-                    f"residual_end_mv = {abs(fin[0] - vref) * 1e3:.4f}"]
+        lines += ["note: the trip point lies more than 5 mV from the reference",
+                  "residual_end_mv = 5"]
+        return lines + (["residual_drift_mv = 1000"] if moves else [])
+    lines += [f"residual_end_signed_mv = {(fin[0] - vref) * 1e3:.4f}",
+              f"residual_end_mv = {abs(fin[0] - vref) * 1e3:.4f}"]
+    if moves:
+        lines += move_lines(plan, moves, ref=vref)
+    return lines
 
 
 def main():
@@ -477,9 +520,9 @@ def main():
     mode = sys.argv[1] if len(sys.argv) == 2 else ""
     if mode not in MODES or len(sys.argv) > 2:
         raise SystemExit(f"calibrate: unknown mode {' '.join(sys.argv[1:])}")
-    vref, corner = MODES[mode], env("SIGNOFF_CORNER")
+    sign, corner = MODES[mode], env("SIGNOFF_CORNER")
     trips = mode == "" and corner in TRIP_CORNERS
-    drift = mode == "" and corner in DRIFT_CORNERS
+    drift = corner in (END_DRIFT_CORNERS if sign else DRIFT_CORNERS)
     seed_s = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed_s) if seed_s.strip() else 0
     # 1. noise estimate at this corner
@@ -488,11 +531,23 @@ def main():
     meas.run_ngspice(deck, d, "noise", "calibrate")
     nz = meas.noise_figures(d)
     sigma = float([l for l in nz if l.startswith("noise_mv")][0].split("=")[1]) * 1e-3
-    # 2. the session; noise values: one a period from edge 0 to the ready edge
+    # 2. an end mode's reference, from the end code's trip point at this corner
+    vref = trip_end = 0.0
+    if sign:
+        deck = deck_text(os.path.join(HERE, "calibrate_session.sp"), "shutcal calibrate: end code",
+                         header, netlist) + end_find_control(vdd, sign)
+        meas.run_ngspice(deck, d, "end", "calibrate")
+        os.replace(os.path.join(d, "plan.txt"), os.path.join(d, "plan_end.txt"))
+        try:
+            trip_end, vref = end_reference(meas.read_plan(os.path.join(d, "plan_end.txt")), sign)
+        except meas.MeasureError as e:
+            raise SystemExit(f"calibrate: {e}")
+    # 3. the session; noise values: one a period from edge 0 to the ready edge
     rng = np.random.default_rng(seed)
     noise = rng.normal(0.0, sigma, K_READY + 1)
     noise = np.concatenate((noise, np.zeros(1)))      # stops at ready
-    moves = moves_in_range(float(env("SIGNOFF_TEMP")), vdd) if drift else []
+    temp = float(env("SIGNOFF_TEMP"))
+    moves = [] if not drift else end_moves(temp, vdd) if sign else moves_in_range(temp, vdd)
     deck = deck_text(os.path.join(HERE, "calibrate_session.sp"), "shutcal calibrate session",
                      header, netlist) + session_control(vdd, noise, trips=trips,
                                                         moves=moves, vref=vref)
@@ -500,8 +555,8 @@ def main():
     with open(os.path.join(d, "noise_seq.txt"), "w") as f:
         f.write("noise_v\n" + "\n".join(f"{x:.6e}" for x in noise) + "\n")
     try:
-        if vref:
-            lines = end_figures(d, vref)
+        if sign:
+            lines = end_figures(d, vref, trip_end, moves)
         else:
             lines = figures(d, trips=trips, moves=moves, noise=noise)
     except meas.MeasureError as e:
