@@ -475,8 +475,8 @@ def end_find_control(vdd, sign):
     # reltol 1e-3: 0.15 mV off at the ends, well inside END_MARGIN
     c = [".control", "setplot const", f"let vsup = {vdd}",
          f"let bis_vcm = {vdd / 2}", f"let bis_vsup = {vdd}", "option reltol=1e-3",
-         "let bis_tstep = 40e-12", f"let bis_tstop = {TCLK0 + TPER + 2.3e-9}",
-         f'echo "vdd {vdd}" > plan.txt',
+         "let bis_tstep = 40e-12", f"let bis_tclk0 = {TCLK0}", f"let bis_tper = {TPER}",
+         f"set bis_keep = ( {SAVED} )", f'echo "vdd {vdd}" > plan.txt',
          set_override(code, 0, vdd) + bisect_block("trip_end", "v_inp", "v_inn", lo, hi, END_STEPS),
          ".endc", ".end"]
     return "\n".join(c) + "\n"
