@@ -336,21 +336,6 @@ def energy_figures(d):
     return lines
 
 
-def read_column(path):
-    """A file of one header line and one number a line."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no file {path}")
-    with open(path) as f:
-        rows = f.read().split("\n")[1:]
-    try:
-        vals = [float(r) for r in rows if r.strip()]
-    except ValueError as e:
-        raise MeasureError(f"{path}: garbled: {e}")
-    if not vals:
-        raise MeasureError(f"{path}: empty")
-    return np.array(vals)
-
-
 def stage1_difference(wave, vdd, t_edge, tper, level=0.6):
     """dip - din when their mean first falls to level*vdd after t_edge."""
     t = wave["time"]
@@ -376,12 +361,78 @@ def trip_by_interpolation(va, da, vb, db):
     return va - da * (vb - va) / (db - da)
 
 
+SWEEP_MAIN, SWEEP_GAIN, SWEEP_WARM = 0, 1, 2     # roles of the trim sweep's decisions
+
+
+def read_schedule(path, ncode):
+    """The trim sweeps' schedule -> {column: array}, one entry a decision.
+
+    Each run's decision 0 warms up. The main decisions take every code once,
+    in order. A gain decision reads a code again at another level, either
+    right after its main decision or at the main decision's place in another
+    run, so that both see the same history.
+    """
+    names, data = read_table(path)
+    if names != ["run", "decision", "code", "level", "role"]:
+        raise MeasureError(f"{path}: header {names}")
+    sched = {n: data[:, i] for i, n in enumerate(names)}
+    for n in ("run", "decision", "code", "role"):
+        if np.any(sched[n] != np.round(sched[n])):
+            raise MeasureError(f"{path}: {n} is not a whole number")
+        sched[n] = sched[n].astype(int)
+    run, dec, code, role = sched["run"], sched["decision"], sched["code"], sched["role"]
+    for r in np.unique(run):
+        mine = run == r
+        if not np.array_equal(dec[mine], np.arange(mine.sum())):
+            raise MeasureError(f"{path}: run {r}'s decisions not numbered 0, 1, ...")
+        if role[mine][0] != SWEEP_WARM or np.any(role[mine][1:] == SWEEP_WARM):
+            raise MeasureError(f"{path}: run {r}: decision 0 alone must warm up")
+    if np.any((role != SWEEP_MAIN) & (role != SWEEP_GAIN) & (role != SWEEP_WARM)):
+        raise MeasureError(f"{path}: unknown role")
+    main = np.nonzero(role == SWEEP_MAIN)[0]
+    if not np.array_equal(code[main], np.arange(ncode)):
+        raise MeasureError(f"{path}: the main decisions do not take each code once, in order")
+    gain = np.nonzero(role == SWEEP_GAIN)[0]
+    g_codes = code[gain]
+    if len(np.unique(g_codes)) != len(gain) or len(gain) < 2:
+        raise MeasureError(f"{path}: fewer than two gain codes, or one twice")
+    if g_codes.min() != 0 or g_codes.max() != ncode - 1:
+        raise MeasureError(f"{path}: the gain codes must span 0 to {ncode - 1}")
+    for k in gain:
+        j = main[code[k]]
+        after = run[k] == run[j] and dec[k] == dec[j] + 1
+        beside = run[k] != run[j] and dec[k] == dec[j]
+        if not (after or beside):
+            raise MeasureError(f"{path}: code {code[k]}'s gain decision does not share its main one's history")
+        if sched["level"][k] == sched["level"][j]:
+            raise MeasureError(f"{path}: code {code[k]}'s gain decision at its main level")
+    return sched
+
+
+def sweep_trips(sched, diff):
+    """Each code's trip from its main decision and G1 = d(dip - din)/dv.
+
+    G1 is measured at the gain codes and interpolated linearly in code
+    between them. It must be negative: a larger input discharges dip faster.
+    """
+    code, role, level = sched["code"], sched["role"], sched["level"]
+    main = np.nonzero(role == SWEEP_MAIN)[0]
+    gain = np.nonzero(role == SWEEP_GAIN)[0]
+    gain = gain[np.argsort(code[gain])]
+    pair = main[code[gain]]
+    g1 = (diff[gain] - diff[pair]) / (level[gain] - level[pair])
+    if not np.all(g1 < 0):
+        raise MeasureError(f"dip - din did not fall with the input at codes {code[gain][g1 >= 0]}")
+    g1_main = np.interp(code[main], code[gain], g1)
+    return level[main] - diff[main] / g1_main
+
+
 def trim_transfer(d):
     """Bisected trips at codes 0, 63, 64, 127 and the swept T(code) (V)."""
     plan = read_plan(os.path.join(d, "plan.txt"))
     vdd = plan_value(plan, "vdd")
     tper, tclk0 = plan_value(plan, "tper"), plan_value(plan, "tclk0")
-    first, ncode = int(plan_value(plan, "sweep_first")), int(plan_value(plan, "ncode"))
+    ncode = int(plan_value(plan, "ncode"))
     trips = {}
     for c in (0, 63, 64, 127):
         tr = plan.get(f"trip_c{c}")
@@ -390,19 +441,14 @@ def trim_transfer(d):
         if tr[1] != 1:
             raise MeasureError(f"code {c}: the trip point lies outside the bisection bracket")
         trips[c] = tr[0]
-    need = ["time", DIP, DIN]
-    wa = read_wave(os.path.join(d, "sweep_-3e-3"), need)
-    wb = read_wave(os.path.join(d, "sweep_3e-3"), need)
-    la = read_column(os.path.join(d, "levels_-3e-3"))
-    lb = read_column(os.path.join(d, "levels_3e-3"))
-    if len(la) != ncode + first or len(lb) != ncode + first:
-        raise MeasureError("level files do not hold one level a decision")
-    v0 = np.empty(ncode)
-    for c in range(ncode):
-        k = c + first
-        te = tclk0 + k * tper
-        v0[c] = trip_by_interpolation(la[k], stage1_difference(wa, vdd, te, tper),
-                                      lb[k], stage1_difference(wb, vdd, te, tper))
+    sched = read_schedule(os.path.join(d, "schedule"), ncode)
+    diff = np.full(len(sched["code"]), np.nan)
+    for r in np.unique(sched["run"]):
+        wave = read_wave(os.path.join(d, f"sweep_{r}"), ["time", DIP, DIN])
+        for k in np.nonzero((sched["run"] == r) & (sched["role"] != SWEEP_WARM))[0]:
+            te = tclk0 + sched["decision"][k] * tper
+            diff[k] = stage1_difference(wave, vdd, te, tper)
+    v0 = sweep_trips(sched, diff)
     t_fast = v0 - v0[64]
     return trips, t_fast
 

@@ -23,7 +23,7 @@ v_cala cala 0 0
 
 * noopiter: every transient's operating point needs gmin stepping; skip the direct try
 .option method=gear reltol=1e-4 noopiter
-.save v(q) v(x_dut.xco.dip) v(x_dut.xco.din)
+.save v(q)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -31,19 +31,18 @@ setplot const
 echo "vdd $&vsup" > plan.txt
 echo "tper $&tper" >> plan.txt
 echo "tclk0 $&tclk0" >> plan.txt
-let bis_lo = -0.15
-let bis_hi = 0.15
-let bis_steps = 13
+* bisection grid: 0.3 V over 2^13, brackets on it about code 64's trip
+let bis_s = 0.3 / 2^13
 let bis_vcm = vsup / 2
 let bis_vsup = vsup
 let bis_tstep = 40e-12
 let bis_tclk0 = tclk0
 let bis_tper = tper
-set bis_keep = ( v(q) v(x_dut.xco.dip) v(x_dut.xco.din) )
+set bis_keep = ( v(q) )
 set bis_p = v_inp
 set bis_n = v_inn
 set bis_out = q
-foreach code 0 64 127 63
+foreach code 64 63 0 127
   setplot const
   let cv = $code
   foreach src v_ta0 v_ta1 v_ta2 v_ta3 v_ta4 v_ta5 v_ta6
@@ -52,74 +51,157 @@ foreach code 0 64 127 63
     let lv = bit * vsup
     alter $src pwl = [ 0 $&lv 1 $&lv ]
   end
+  if $code = 64
+    let bis_lo = -256 * bis_s
+    let bis_hi = 256 * bis_s
+    let bis_steps = 9
+  end
+  if $code = 63
+    let bis_lo = below64 - 128 * bis_s
+    let bis_hi = below64 + 128 * bis_s
+    let bis_steps = 8
+  end
+  if $code = 0
+    let bis_lo = below64 - 2048 * bis_s
+    let bis_hi = below64
+    let bis_steps = 11
+  end
+  if $code = 127
+    let bis_lo = below64 + bis_s
+    let bis_hi = below64 + bis_s + 2048 * bis_s
+    let bis_steps = 11
+  end
   source $ROOT/benches/trip_run.ctl
   echo "trip_c$code $&bis_trip $&bis_ok" >> plan.txt
   let trip_c$code = bis_trip
+  let below64 = trip_c64 - bis_s / 2
 end
 setplot const
 * the sweep at reltol 1e-3: steps within 0.04 mV of 1e-4 at a 10 ps cap (notes/ci-time.md)
 option reltol=1e-3
-* code sweep: code c is applied stp_lead before edge c+1 (edge 0 warms up at 0)
+
+* linear estimate of each code's trip
 let ncode = 128
+let lin = vector(ncode)
+let c = 0
+while c < ncode
+  if c < 64
+    let lin[c] = trip_c0 + (trip_c64 - trip_c0) * c / 64
+  else
+    let lin[c] = trip_c64 + (trip_c127 - trip_c64) * (c - 64) / 63
+  end
+  let c = c + 1
+end
+
+* sweep schedules
+* Run 0 warms up at code 0 and reads every code once at swp_main below its
+* estimate; a gain code is read again at swp_gain in the next decision.
+* Both levels lie below the trip point, so every decision is a 0 after a 0.
+* Codes 0 and 1 are read in decisions 1 and 2, before the sweep has settled
+* from the operating point, where the trip depends on the decisions before
+* it: run 0 reads them at swp_lo and run 1 at swp_hi, both from a warm-up at
+* their level, and their gain comes from that pair.
+let swp_main = -1e-3
+let swp_gain = -4e-3
+let swp_lo = -3e-3
+let swp_hi = 3e-3
+compose gain_codes values 32 64 96 127
 let stp_lead = 1.9e-9
 let stp_edge = 50e-12
-let b = 0
-foreach src v_ta0 v_ta1 v_ta2 v_ta3 v_ta4 v_ta5 v_ta6
-  let w = vector(4 * ncode)
-  let w[0] = 0
-  let w[1] = 0
-  let c = 1
-  let i = 2
-  while c < ncode
-    let t = tclk0 + (c + 1) * tper - stp_lead
-    let bprev = floor((c - 1) / 2^b) - 2 * floor((c - 1) / 2^(b + 1))
-    let bnow = floor(c / 2^b) - 2 * floor(c / 2^(b + 1))
-    let w[i] = t
-    let w[i + 1] = bprev * vsup
-    let w[i + 2] = t + stp_edge
-    let w[i + 3] = bnow * vsup
-    let c = c + 1
-    let i = i + 4
-  end
-  let w[4 * ncode - 2] = tclk0 + (ncode + 2) * tper
-  let w[4 * ncode - 1] = bnow * vsup
-  alter $src pwl = w
-  let b = b + 1
-end
 let stp_vcm = vsup / 2
 let stp_tper = tper
 let stp_tclk0 = tclk0
 set stp_p = v_inp
 set stp_n = v_inn
-let tstop = tclk0 + (ncode + 1) * tper
-echo "sweep_first 1" >> plan.txt
-echo "ncode 128" >> plan.txt
-foreach lvl -3e-3 3e-3
+echo "ncode $&ncode" >> plan.txt
+echo "run decision code level role" > schedule
+foreach run 1 0
   setplot const
-  let stp_lv = vector(ncode + 1)
-  let stp_lv[0] = trip_c0 + $lvl
-  let c = 0
-  while c < ncode
-    if c < 64
-      let tl = trip_c0 + (trip_c64 - trip_c0) * c / 64
-    else
-      let tl = trip_c64 + (trip_c127 - trip_c64) * (c - 64) / 63
+  if $run = 1
+    let ndec = 3
+    compose sch_code values 0 0 1
+    compose sch_role values 2 1 1
+    let sch_lv = vector(ndec)
+    let sch_lv[0] = lin[0] + swp_hi
+    let sch_lv[1] = lin[0] + swp_hi
+    let sch_lv[2] = lin[1] + swp_hi
+  else
+    let ndec = 1 + ncode + length(gain_codes)
+    let sch_code = vector(ndec)
+    let sch_lv = vector(ndec)
+    let sch_role = vector(ndec)
+    let sch_code[0] = 0
+    let sch_lv[0] = lin[0] + swp_lo
+    let sch_role[0] = 2
+    let k = 1
+    let g = 0
+    let c = 0
+    while c < ncode
+      let sch_code[k] = c
+      let sch_lv[k] = lin[c] + swp_main
+      if c < 2
+        let sch_lv[k] = lin[c] + swp_lo
+      end
+      let sch_role[k] = 0
+      let k = k + 1
+      if g < length(gain_codes)
+        if c = gain_codes[g]
+          let sch_code[k] = c
+          let sch_lv[k] = lin[c] + swp_gain
+          let sch_role[k] = 1
+          let k = k + 1
+          let g = g + 1
+        end
+      end
+      let c = c + 1
     end
-    let stp_lv[c + 1] = tl + $lvl
-    let c = c + 1
   end
-  source $ROOT/benches/step_input.ctl
-* 40 ps cap: the steps within 0.02 mV of a 10 ps cap (notes/ci-time.md)
-  tran 40p $&tstop
-  wrdata sweep_$lvl v(x_dut.xco.dip) v(x_dut.xco.din)
-  setplot const
   let k = 0
-  echo "levels_$lvl" > levels_$lvl
-  while k < ncode + 1
-    let lvk = stp_lv[k]
-    echo "$&lvk" >> levels_$lvl
+  while k < ndec
+    let kc = sch_code[k]
+    let kl = sch_lv[k]
+    let kr = sch_role[k]
+    echo "$run $&k $&kc $&kl $&kr" >> schedule
     let k = k + 1
   end
+
+* code sources: decision k's code is applied stp_lead before edge k
+  let b = 0
+  foreach src v_ta0 v_ta1 v_ta2 v_ta3 v_ta4 v_ta5 v_ta6
+    let w = vector(4 * ndec)
+    let w[0] = 0
+    let w[1] = 0
+    let k = 1
+    let i = 2
+    while k < ndec
+      let t = tclk0 + k * tper - stp_lead
+      let cprev = sch_code[k - 1]
+      let cnow = sch_code[k]
+      let bprev = floor(cprev / 2^b) - 2 * floor(cprev / 2^(b + 1))
+      let bnow = floor(cnow / 2^b) - 2 * floor(cnow / 2^(b + 1))
+      let w[i] = t
+      let w[i + 1] = bprev * vsup
+      let w[i + 2] = t + stp_edge
+      let w[i + 3] = bnow * vsup
+      let k = k + 1
+      let i = i + 4
+    end
+    let w[4 * ndec - 2] = tclk0 + (ndec + 1) * tper
+    let w[4 * ndec - 1] = bnow * vsup
+    alter $src pwl = w
+    let b = b + 1
+  end
+
+* one transient a run, to half a period after its last edge
+  let stp_lv = sch_lv
+  source $ROOT/benches/step_input.ctl
+  let tstop = tclk0 + (ndec - 1) * tper + tper / 2
+  delete all
+  save v(x_dut.xco.dip) v(x_dut.xco.din)
+* 40 ps cap: the steps within 0.02 mV of a 10 ps cap (notes/ci-time.md)
+  tran 40p $&tstop
+  wrdata sweep_$run v(x_dut.xco.dip) v(x_dut.xco.din)
+  setplot const
   destroy all
 end
 .endc

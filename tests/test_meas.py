@@ -251,6 +251,117 @@ def test_stage1_difference_at_level():
     assert m.stage1_difference(w, VDD, te, TPER) == pytest.approx(-0.096, abs=1e-4)
 
 
+GAIN_CODES = (32, 64, 96, 127)
+
+
+def trim_schedule(ncode=128, gain_codes=GAIN_CODES):
+    """Rows (run, decision, code, level, role) as benches/trim.sp writes them."""
+    rows = [(1, 0, 0, 3e-3, 2), (1, 1, 0, 3e-3, 1), (1, 2, 1, 3e-3, 1), (0, 0, 0, -3e-3, 2)]
+    k = 1
+    for c in range(ncode):
+        rows.append((0, k, c, -3e-3 if c < 2 else -1e-3, 0))
+        k += 1
+        if c in gain_codes:
+            rows.append((0, k, c, -4e-3, 1))
+            k += 1
+    return rows
+
+
+def write_schedule(d, rows, header="run decision code level role"):
+    with open(os.path.join(d, "schedule"), "w") as f:
+        f.write(header + "\n")
+        for r in rows:
+            f.write(" ".join(repr(float(x)) for x in r) + "\n")
+
+
+def known_trips(ncode=128, big=(100, 1.2e-3)):
+    """0.75 mV steps with one step of big[1] after code big[0]."""
+    steps = np.full(ncode - 1, 0.75e-3)
+    steps[big[0]] = big[1]
+    return np.concatenate(([0.0], np.cumsum(steps))) - 48e-3
+
+
+def gain_of(code):
+    """G1 of a code, linear in code so that interpolation between gain codes is exact."""
+    return -4.0 - 0.004 * (code - 64)
+
+
+def trim_case(d, trips, rows=None, gain=gain_of, t_step=20e-12):
+    """Sweep waves whose dip - din at each read is G1 (level - trip)."""
+    rows = trim_schedule() if rows is None else rows
+    write_schedule(d, rows)
+    write_plan(d, vdd=VDD, tper=TPER, tclk0=TCLK0, ncode=len(trips),
+               trip_c0=[trips[0], 1], trip_c63=[trips[63], 1], trip_c64=[trips[64], 1],
+               trip_c127=[trips[127], 1])
+    for run in (0, 1):
+        mine = [r for r in rows if r[0] == run]
+        t = np.arange(0, TCLK0 + len(mine) * TPER, t_step)
+        k = np.clip(np.floor((t - TCLK0) / TPER).astype(int), 0, len(mine) - 1)
+        # the mean falls from vdd after each edge, 0.6 vdd 0.5 ns later
+        ph = np.clip(t - TCLK0 - k * TPER, 0, None)
+        cm = np.where(ph < TPER / 2, VDD - 0.48 / 0.5e-9 * ph, VDD)
+        diff = np.array([gain(r[2]) * (r[3] - trips[r[2]]) for r in mine])[k]
+        write_wave(os.path.join(d, f"sweep_{run}"),
+                   {"time": t, "v(x_dut.xco.dip)": cm + diff / 2, "v(x_dut.xco.din)": cm - diff / 2})
+
+
+def test_trim_sweep_known_steps_in_both_orders(tmp_path):
+    d = str(tmp_path)
+    trips = known_trips(big=(100, 1.2e-3))
+    trips[0] -= 0.4e-3                                  # the step 0/1 1.15 mV
+    trim_case(d, trips)
+    _, t_fast = m.trim_transfer(d)
+    assert t_fast == pytest.approx(trips - trips[64], abs=1e-9)
+    lines = m.trim_figures(d)
+    assert figure(lines, "step_max_mv") == pytest.approx(1.2, abs=1e-4)
+    assert figure(lines, "step_end_low_mv") == pytest.approx(1.15, abs=1e-4)
+    assert figure(lines, "range_neg_mv") == pytest.approx(48.4, abs=1e-4)
+    trips = known_trips(big=(5, 1.15e-3))
+    trips[0] -= 0.45e-3                                 # the step 0/1 1.2 mV
+    trim_case(d, trips)
+    assert figure(m.trim_figures(d), "step_max_mv") == pytest.approx(1.2, abs=1e-4)
+
+
+def test_trim_sweep_gain_of_the_wrong_sign_fails(tmp_path):
+    d = str(tmp_path)
+    trim_case(d, known_trips(), gain=lambda code: -gain_of(code))
+    with pytest.raises(m.MeasureError):
+        m.trim_transfer(d)
+
+
+def test_trim_schedule_garbled_or_missing_fails(tmp_path):
+    d = str(tmp_path)
+    trim_case(d, known_trips())
+    m.trim_transfer(d)
+    bad = {
+        "header": dict(header="run decision code volts role"),
+        "code missing": dict(rows=[r for r in trim_schedule() if not (r[0] == 0 and r[2] == 50)]),
+        "gain apart from its main": dict(rows=trim_schedule(gain_codes=(32, 96, 127)) +
+                                         [(0, 132, 64, -4e-3, 1)]),
+        "no gain at the top": dict(rows=trim_schedule(gain_codes=(32, 64, 96))),
+        "second warm-up": dict(rows=[r if r[:2] != (0, 7) else (0, 7, 6, -1e-3, 2)
+                                     for r in trim_schedule()]),
+    }
+    for why, case in bad.items():
+        write_schedule(d, case.get("rows", trim_schedule()), case.get("header",
+                       "run decision code level role"))
+        with pytest.raises(m.MeasureError):
+            m.trim_transfer(d)
+            pytest.fail(why)
+    write_schedule(d, trim_schedule())
+    with open(os.path.join(d, "schedule"), "a") as f:
+        f.write("0 136 12 x 0\n")
+    with pytest.raises(m.MeasureError):
+        m.trim_transfer(d)
+    write_schedule(d, trim_schedule())
+    os.remove(os.path.join(d, "sweep_1"))
+    with pytest.raises(m.MeasureError):
+        m.trim_transfer(d)
+    os.remove(os.path.join(d, "schedule"))
+    with pytest.raises(m.MeasureError):
+        m.trim_transfer(d)
+
+
 # ---- noise bench ----
 
 def one_pole_density(path, s0, g0, f_pole, f_stop):
