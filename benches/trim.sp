@@ -31,7 +31,10 @@ setplot const
 echo "vdd $&vsup" > plan.txt
 echo "tper $&tper" >> plan.txt
 echo "tclk0 $&tclk0" >> plan.txt
-* bisection grid: 0.3 V over 2^13, brackets on it about code 64's trip
+* bisection brackets
+* All on one grid of 0.3 V over 2^13 (0.037 mV), about code 64's trip: code
+* 63 within 4.7 mV of it, codes 0 and 127 within 75 mV on their side (the
+* widest range is 61 mV, at fast_hot).
 let bis_s = 0.3 / 2^13
 let bis_vcm = vsup / 2
 let bis_vsup = vsup
@@ -94,13 +97,13 @@ while c < ncode
 end
 
 * sweep schedules
-* Run 0 warms up at code 0 and reads every code once at swp_main below its
-* estimate; a gain code is read again at swp_gain in the next decision.
+* Run 0 warms up at code 0 and reads every code once, swp_main below its
+* estimate. A gain code is read again swp_gain below it in the next decision.
 * Both levels lie below the trip point, so every decision is a 0 after a 0.
-* Codes 0 and 1 are read in decisions 1 and 2, before the sweep has settled
-* from the operating point, where the trip depends on the decisions before
-* it: run 0 reads them at swp_lo and run 1 at swp_hi, both from a warm-up at
-* their level, and their gain comes from that pair.
+* Codes 0 and 1 are read in decisions 1 and 2, where the trip still depends
+* on the decisions since the operating point. Run 0 reads them at swp_lo and
+* run 1 at swp_hi, each after a warm-up at its own level, and their gain
+* comes from that pair.
 let swp_main = -1e-3
 let swp_gain = -4e-3
 let swp_lo = -3e-3

@@ -202,3 +202,69 @@ signoff/pending); its three planted faults caught; exit 0. Inside the 45-minute 
 with no margin for the run-to-run spread of about 15% seen before, and over the aim of 30
 minutes. The slow samples at reltol 1e-4 took about 550 s each against 230 s at 1e-3 in the
 0a54433 run; every other figure of that run came out the same.
+
+**The trim bench cut (2026-12-26).** The trim bench took 388.7 s CPU at typ, 368.3 s at fast_hot
+and 441.8 s at slow_cold (`/usr/bin/time signoff sim signoff/shutcal.toml trim --corner X --out
+build/t/base_X`, extracted core, commit b81b7df, with 6 to 11 ngspice runs of other checkouts on
+the 8 cores). By the file times of the typ run, the four bisections (52 steps at reltol 1e-4)
+took 111 s and each of the two 128-code sweeps about 150 s. Every idea below was timed on the
+run.sp that signoff wrote, cut down where a part was tried alone, and run by `ngspice -b` with
+signoff's start-up file in build/x of this checkout. CPU times move by about 15% with the load
+on the machine, so a change of a few percent was not counted as a gain.
+
+| idea | run | CPU | figures against the b81b7df deck | taken |
+|---|---|---|---|---|
+| brackets on the same 0.0366 mV grid: code 64 within ±9.4 mV (9 steps), 63 within ±4.7 mV of 64 (8 steps), 0 and 127 within 75 mV of 64 on their side (11 steps each) | bisections alone, typ | 73.6 s (part of 111 s) | trips at 64 and 63 equal, at 0 and 127 one step (0.037 mV) apart | yes |
+| the same at a 100 ps step cap | bisections alone, typ | 70.6 s | trips as at 40 ps | no, 4% |
+| the same at reltol 3e-4 | bisections alone, typ | 72.2 s | code 127 one step further | no, no gain |
+| no dip and din saved in the bisections, no q in the sweep, the sweep ending half a period after its last edge | with the rows below | not timed alone | none read | yes |
+| the two sweeps at a 100 ps cap | sweeps alone, typ | 216.5 s for both | step_max 0.8139 against 0.7691 mV | no |
+| one sweep, each code read once 1 mV below its linear estimate, the stage-1 gain G1 read again 4 mV below at codes 0, 1, 32, 64, 96 and 127 and interpolated in code between them | sweep alone, typ and fast_hot | 168.2 and 163.8 s | steps within 0.003 mV but the one from code 0 to 1, 0.013 mV (typ) and 0.078 mV (fast_hot) off | no |
+| as above, G1 at codes 0 and 1 from a second short run, also 4 mV below | sweep alone, fast_hot | 172.3 s | step 0 to 1 still 0.046 mV off | no |
+| as above, the second run and the first two codes of the sweep at +3 and -3 mV, as the two sweeps had read them | sweep alone, typ and fast_hot | 164.8 and 165.8 s | every step within 0.0029 mV, crosscheck equal at typ | yes |
+| that sweep at reltol 2e-3 | sweep alone, typ | 176.7 s | steps up to 0.064 mV off | no |
+| that sweep at a 60 ps cap | sweep alone, typ | 150.1 s | steps up to 0.163 mV off | no |
+
+G1 varies smoothly with code (by 0.5% at typ and 0.7% at fast_hot from the ends to code 64),
+and each code's level lies within about 1.6 mV of its trip, so an interpolated G1 moves a trip
+by less than 0.01 mV. Code 0 is read in the second decision after the operating point, where the
+trip still depends on the decisions before it. Its G1 and read therefore have to come from a
+pair of runs that start as the two sweeps did, one at -3 mV with every decision a 0 and one at
++3 mV with every decision a 1. A single level is more sensitive to the step cap than the pair of
+levels was, because an error that the two waveforms shared cancelled in the interpolation. The
+sweep keeps the 40 ps cap and reltol 1e-3.
+
+The bench now runs the narrower bisections, the short run (warm-up and codes 0 and 1 at +3 mV)
+and one sweep of 133 decisions. Its figures, extracted core, from `signoff sim` of commit
+97325ec into build/t/new_X, against those of build/t/base_X, are listed here (mV):
+
+| figure | typ before / after | fast_hot before / after | slow_cold before / after |
+|---|---|---|---|
+| range_pos_mv | 44.861 / 44.898 | 60.168 / 60.132 | 29.260 / 29.297 |
+| range_neg_mv | 45.520 / 45.483 | 60.681 / 60.718 | 29.663 / 29.663 |
+| step_max_mv | 0.7691 / 0.7710 | 1.0289 / 1.0292 | 0.5501 / 0.5502 |
+| step_end_low_mv | 0.7517 / 0.7516 | 0.9650 / 0.9656 | 0.4741 / 0.4741 |
+| step_end_high_mv | 0.7540 / 0.7542 | 1.0289 / 1.0292 | 0.5444 / 0.5444 |
+| step_min_mv | 0.4853 / 0.4858 | 0.4266 / 0.4273 | 0.3701 / 0.3720 |
+| step_63_64_mv | 0.5859 / 0.5859 | 0.5127 / 0.5127 | 0.4395 / 0.4395 |
+| crosscheck_mv | 0.1094 / 0.0965 | 0.2809 / 0.3193 | 0.5076 / 0.5174 |
+
+The trips at codes 0 and 127 moved by one bisection step (0.037 mV) or not at all. The narrower
+brackets lie on the same grid, so their last steps try the same inputs, but after other
+decisions. The crosscheck moved with them. Of the 127 swept steps, every one lies within
+0.003 mV of the b81b7df deck at typ and fast_hot. At slow_cold every step lies within 0.002 mV
+but the step from code 1 to 2, which is 0.020 mV smaller. That is the size of the history term
+at slow_cold (notes/trip-history.md). Codes 0 and 1 are still read from a level on each side of
+the trip, after a 0 and after a 1, and the other codes after a 0 alone, so the term can appear
+once between codes 1 and 2 and cancel everywhere else. The slow_cold post script of the b81b7df
+run was run again by the reader of that commit, because the reader had changed before the run
+ended.
+
+The CPU time at typ came to 285.1 s against 388.7 s, at fast_hot 288.8 s against 368.3 s and at
+slow_cold 266.2 s against 441.8 s, but these runs were made at different loads (the b81b7df runs
+beside about 8 other ngspice runs, the new ones beside 2 to 4). The two typ decks run side by
+side at the same time (`ngspice -b` on the two run.sp files, build/x/pair_old and pair_new)
+took 435.5 s and 257.8 s, 59% of the time before. By the file times of pair_new, the bisections
+(43 clock edges at reltol 1e-4) took 110 s of its 259 s and the sweep's 136 decisions the rest.
+Half of the time before was not reached: the bisections need their 0.037 mV step at codes 0 and
+127 and reltol 1e-4, and the sweep needs a read of every code at the 40 ps cap and reltol 1e-3.

@@ -22,3 +22,11 @@ at the slow corners and errs on the safe side of the
 1.5 mV limit (0.87 mV at slow, 0.64 mV at slow_cold). The bench prints `crosscheck_mv`
 at every corner so the gap stays in view. Reading the sweep at a later level, or scaling
 the sweep to the bisected end points, might narrow the gap; neither is tried yet.
+
+**One read a code (2026-12-26).** The sweep now reads each code once, 1 mV below its linear
+estimate, with G1 interpolated between gain codes, and reads codes 0 and 1 at both levels as
+before (notes/ci-time.md, the trim bench cut). On the extracted core the cross-check printed
+0.0965 mV at typ, 0.3193 mV at fast_hot and 0.5174 mV at slow_cold (`signoff sim
+signoff/shutcal.toml trim --corner X --out build/t/new_X`, commit 97325ec), against 0.1094,
+0.2809 and 0.5076 mV with the two sweeps (commit b81b7df). The changes follow the bisected ends,
+which moved by one bisection step, and the sweep's end codes, which moved by up to 0.027 mV.
