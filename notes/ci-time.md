@@ -264,7 +264,8 @@ The CPU time at typ came to 285.1 s against 388.7 s, at fast_hot 288.8 s against
 slow_cold 266.2 s against 441.8 s, but these runs were made at different loads (the b81b7df runs
 beside about 8 other ngspice runs, the new ones beside 2 to 4). The two typ decks run side by
 side at the same time (`ngspice -b` on the two run.sp files, build/x/pair_old and pair_new)
-took 435.5 s and 257.8 s, 59% of the time before. By the file times of pair_new, the bisections
+took 435.5 s and 257.8 s, 59% of the time before, and the two fast_hot decks run the same way
+(build/x/pairfh_old and pairfh_new) 556.9 s and 310.7 s, 56%. By the file times of pair_new, the bisections
 (43 clock edges at reltol 1e-4) took 110 s of its 259 s and the sweep's 136 decisions the rest.
 Half of the time before was not reached: the bisections need their 0.037 mV step at codes 0 and
 127 and reltol 1e-4, and the sweep needs a read of every code at the 40 ps cap and reltol 1e-3.
