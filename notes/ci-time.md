@@ -205,16 +205,17 @@ minutes. The slow samples at reltol 1e-4 took about 550 s each against 230 s at 
 
 **The trim bench cut (2026-12-26).** The trim bench took 388.7 s CPU at typ, 368.3 s at fast_hot
 and 441.8 s at slow_cold (`/usr/bin/time signoff sim signoff/shutcal.toml trim --corner X --out
-build/t/base_X`, extracted core, commit b81b7df, with 6 to 11 ngspice runs of other checkouts on
+build/t/base_X`, extracted core, commit b81b7df, beside about 8 ngspice runs of other checkouts on
 the 8 cores). By the file times of the typ run, the four bisections (52 steps at reltol 1e-4)
 took 111 s and each of the two 128-code sweeps about 150 s. Every idea below was timed on the
-run.sp that signoff wrote, cut down where a part was tried alone, and run by `ngspice -b` with
-signoff's start-up file in build/x of this checkout. CPU times move by about 15% with the load
+run.sp that signoff wrote, cut down where a part was tried alone (a sweep alone takes the
+bisected trips of the b81b7df run), and run by `ngspice -b` with signoff's start-up file in
+build/x of this checkout. CPU times move by about 15% with the load
 on the machine, so a change of a few percent was not counted as a gain.
 
 | idea | run | CPU | figures against the b81b7df deck | taken |
 |---|---|---|---|---|
-| brackets on the same 0.0366 mV grid: code 64 within ±9.4 mV (9 steps), 63 within ±4.7 mV of 64 (8 steps), 0 and 127 within 75 mV of 64 on their side (11 steps each) | bisections alone, typ | 73.6 s (part of 111 s) | trips at 64 and 63 equal, at 0 and 127 one step (0.037 mV) apart | yes |
+| brackets on the same 0.0366 mV grid: code 64 within ±9.4 mV (9 steps), 63 within ±4.7 mV of 64 (8 steps), 0 and 127 within 75 mV of 64 on their side (11 steps each) | bisections alone, typ | 73.6 s (about 111 s before) | trips at 64 and 63 equal, at 0 and 127 one step (0.037 mV) apart | yes |
 | the same at a 100 ps step cap | bisections alone, typ | 70.6 s | trips as at 40 ps | no, 4% |
 | the same at reltol 3e-4 | bisections alone, typ | 72.2 s | code 127 one step further | no, no gain |
 | no dip and din saved in the bisections, no q in the sweep, the sweep ending half a period after its last edge | with the rows below | not timed alone | none read | yes |
@@ -231,7 +232,8 @@ by less than 0.01 mV. Code 0 is read in the second decision after the operating 
 trip still depends on the decisions before it. Its G1 and read therefore have to come from a
 pair of runs that start as the two sweeps did, one at -3 mV with every decision a 0 and one at
 +3 mV with every decision a 1. A single level is more sensitive to the step cap than the pair of
-levels was, because an error that the two waveforms shared cancelled in the interpolation. The
+levels was, most likely because an error that the two waveforms shared cancelled in the
+interpolation. The
 sweep keeps the 40 ps cap and reltol 1e-3.
 
 The bench now runs the narrower bisections, the short run (warm-up and codes 0 and 1 at +3 mV)
