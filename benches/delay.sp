@@ -32,7 +32,11 @@ echo "vdd $&vsup" > plan.txt
 echo "tper $&tper" >> plan.txt
 echo "tclk0 $&tclk0" >> plan.txt
 echo "codes 0 64 127" >> plan.txt
-foreach code 0 64 127
+* code 64 first; the ends within 75 mV of it, on the grid of a +-150 mV
+* bracket in 13 steps (0.0366 mV), as the trim bench does
+let bis_s = 0.3 / 8192
+let below64 = 0
+foreach code 64 0 127
   setplot const
   let cv = $code
   foreach src v_ta0 v_ta1 v_ta2 v_ta3 v_ta4 v_ta5 v_ta6
@@ -40,9 +44,21 @@ foreach code 0 64 127
     let cv = floor(cv / 2)
     alter $src dc = bit * vsup
   end
-  let bis_lo = -0.15
-  let bis_hi = 0.15
-  let bis_steps = 13
+  if $code = 64
+    let bis_lo = -256 * bis_s
+    let bis_hi = 256 * bis_s
+    let bis_steps = 9
+  end
+  if $code = 0
+    let bis_lo = below64 - 2048 * bis_s
+    let bis_hi = below64
+    let bis_steps = 11
+  end
+  if $code = 127
+    let bis_lo = below64 + bis_s
+    let bis_hi = below64 + bis_s + 2048 * bis_s
+    let bis_steps = 11
+  end
   let bis_vcm = vsup / 2
   let bis_vsup = vsup
   let bis_tstep = 40e-12
@@ -54,6 +70,8 @@ foreach code 0 64 127
   set bis_out = q
   source $ROOT/benches/trip_run.ctl
   echo "trip_c$code $&bis_trip $&bis_ok" >> plan.txt
+  let trip_c$code = bis_trip
+  let below64 = trip_c64 - bis_s / 2
   let stp_lv = vector(6)
   let stp_lv[0] = bis_trip - 1e-3
   let stp_lv[1] = bis_trip - 1e-3
