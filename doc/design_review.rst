@@ -8,8 +8,10 @@ shutcal design review record
 The table holds every failing case found in the review of the plan (R), in this
 project's own runs (T), in the second review of the plan (S), in the review of
 the first circuit (C), in the review of the plan to stop stage 1 after the
-decision (P, notes/plan-stage1-stop.md) and in the review of the plan to buffer
-the output latch (Q, notes/plan-srlatch-buffered.md). Severity is high where a binding row fails or can fail
+decision (P, notes/plan-stage1-stop.md), in the review of the plan to buffer
+the output latch (Q, notes/plan-srlatch-buffered.md) and in the review of the
+third landing (D, held on the drawn core with the model, the logic and its flow).
+Severity is high where a binding row fails or can fail
 unseen, medium where a margin or a measurement is wrong, and low where only the
 record is affected. Figures are from schematic runs of `signoff sim` on the
 committed cells at the row's corner, unless the line names another run.
@@ -108,9 +110,10 @@ committed cells at the row's corner, unless the line names another run.
    * - S1
      - A code frozen at power-up drifts as temperature and supply move.
      - high
-     - The datasheet's recalibration rule (7 K, 12 mV).
-     - calibrate bench at slow_cold, row recalibration_drift, 10 samples
-       (notes/recalibration-drift.md).
+     - The datasheet's recalibration rule, 4 K and 6 mV since D4 (7 K and 12 mV
+       before).
+     - calibrate bench at slow_cold, row recalibration_drift, 10 samples; the
+       range ends, see D4 (notes/recalibration-drift.md).
    * - C1
      - 3 fF more on dip and din takes the range at slow_cold below 24 mV.
      - high
@@ -274,3 +277,57 @@ committed cells at the row's corner, unless the line names another run.
      - `signoff sim signoff/shutcal.toml history --corner slow_cold --samples 4` and
        `--corner fast_hot --at vdd=1.08` (commit 94fc928); the history2 bench at three
        corners (notes/trip-history.md).
+   * - D1
+     - Energy is missed, and its largest lever is the fixed capacitance on dip and
+       din: 331.0 fJ at typ on the extracted core against 300. With the trim unit
+       re-sized to hold the range, each fF a node costs 4.5 to 4.9 fJ; the drawn
+       core carries 15 fF a node, and the latch stage draws a 140 uA crowbar for
+       0.3 ns at typ.
+     - high
+     - Open: less wiring on dip and din, a wider stage-1 tail, the trim re-sized and
+       a latch stage without crowbar, with the sizer and a redraw.
+     - energy at typ on the extracted core (signoff/pending, energy).
+   * - D2
+     - The model's raw offset takes the pair and the latch stage's input devices
+       only: 5.03 mV at typ against the transistors' 6.27 mV over 30 samples.
+     - medium
+     - Open: every material device of the latch stage referred to the input by a
+       simulated sensitivity.
+     - signoff/pending, model_raw_sigma.
+   * - D3
+     - The whole CI took 345 CPU-minutes, about 170 minutes on a 2-core machine
+       against CI's 120.
+     - high
+     - Each bisection runs in one transient (benches/trip_run.ctl); xtrtol=7 in the
+       decks with XSPICE devices; the trim bench reads each code once; the model
+       bench and the noise deck at a 40 ps cap. No row lost a sample, corner or
+       step of resolution; the figures of each change were compared on the same
+       netlists.
+     - `time bash .ci/run` on a clean clone (notes/ci-time.md).
+   * - D4
+     - The recalibration rule fails at the trim range's ends: calibrated against
+       +23 mV at slow_cold (code 115), code frozen, +7 K and +12 mV leave
+       +1.582 mV. The ten samples of recalibration_drift need corrections of
+       12 mV or less, and +-23 mV is not the largest correction either.
+     - high
+     - The end benches calibrate 1 mV inside the trip point of code 127 or 0 found
+       at the corner; the drift of the frozen end codes was measured at slow_cold,
+       typ and fast_hot (0.08 to 0.09 mV a kelvin, 0.48 to 0.53 mV for 10 mV of
+       supply), and the rule is now 4 K and 6 mV.
+     - rows recalibration_drift (slow_cold, 10 samples) and
+       recalibration_drift_end_pos (typ, the corner where both signs of each move
+       stay in range, the measured worst); notes/recalibration-drift.md.
+   * - D5
+     - Four of the datasheet's five curves were made before the trim array was
+       redrawn.
+     - low
+     - Open: made again from the run that the table names.
+     - signoff/pending, datasheet_curves.
+   * - D6
+     - The yield row cannot see a sensor's loss: 2000 draws resolve 500 ppm, while
+       99 % of thousand-column sensors needs 10 ppm of columns beyond the range.
+     - medium
+     - Open: a row of the project's own at every corner, the share of columns
+       beyond the range from the model's raw offset distribution and the simulated
+       range.
+     - signoff/pending, range_tail.

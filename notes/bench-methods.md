@@ -168,17 +168,20 @@ raw offset sigma.
 **benches/trim.sp** measures the trim transfer T(code) = V_trip(code) - V_trip(64) over all
 128 codes in two steps.
 
-1. Bisection (to 0.04 mV) at codes 0, 64, 127 and 63.
-2. A fast method: two transients sweep all 128 codes, one a period (with one period of
-   warm-up at code 0). The input sits at level A = Tlin(code) - 3 mV in one and
-   B = Tlin(code) + 3 mV in the other, where Tlin is the bisected trip point interpolated
-   piecewise linearly through codes 0, 64 and 127.
+1. Bisection (to 0.0366 mV) at codes 64, 63, 0 and 127, code 64 first and the others on
+   brackets placed from it on the same grid (notes/ci-time.md, the trim bench cut).
+2. A fast method: one transient sweeps all 128 codes, one a period. Each code is read once,
+   1 mV below Tlin(code), the bisected trip point interpolated piecewise linearly through
+   codes 0, 64 and 127. The stage-1 gain G1 is read again 4 mV below at codes 32, 64, 96
+   and 127 and interpolated in code between them. Codes 0 and 1 are read at -3 and +3 mV
+   after a warm-up at the same level, the +3 mV reads in a second, three-decision run.
 
 The post script (benches/shutcal_meas.py trim) reads dip - din when their mean falls to
-0.6 vdd, near latch firing, and finds each code's trip point by interpolating between the two
-levels. It cross-checks codes 0, 63 and 127 against the bisection. It prints
-range_pos_mv = T(127) and range_neg_mv = -T(0), both signed so that a reversed array gives
-negative ranges, and step_max_mv, the largest of the 127 steps from the sweep.
+0.6 vdd, near latch firing, and finds each code's trip point from its read and G1. It
+cross-checks codes 0, 63 and 127 against the bisection. It prints range_pos_mv = T(127) and
+range_neg_mv = -T(0), both signed so that a reversed array gives negative ranges (a trip
+outside its bracket fails the bench), and step_max_mv, the largest of the 127 steps from the
+sweep.
 
 ## 3. Sizer decks
 

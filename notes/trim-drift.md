@@ -19,12 +19,11 @@ such dependence, so a code frozen at power-up leaves a residual of about 2.3 mV 
 warm-up from 27 C to 85 C. Every calibrate and function run calibrates and measures at one
 temperature and supply, so no row sees it.
 
-**Rule stated in the datasheet (first estimate).** Keep the drift of a correction of up to
-24 mV (the trim range at slow_cold) within 0.3 mV: recalibrate, by a low pulse on rst_n
-(52 cycles until ready), whenever the die temperature has moved by more than 7 K or the
-supply by more than 12 mV since the last calibration. 0.3 mV / (24 mV x 0.18 %/K) = 7 K;
-0.3 mV / (24 mV x 0.1 %/mV) = 12 mV. The raw offset's own drift (the current-factor term)
-is not in this estimate.
-
-**Open.** A bench that calibrates at one temperature and supply, freezes the code and
-measures the residual at the others, over mismatch samples, is not built (signoff/pending).
+**First estimate of the rule (superseded).** Keep the drift of a correction of up to
+24 mV within 0.3 mV: recalibrate whenever the die temperature has moved by more than 7 K or
+the supply by more than 12 mV since the last calibration. 0.3 mV / (24 mV x 0.18 %/K) = 7 K;
+0.3 mV / (24 mV x 0.1 %/mV) = 12 mV. The estimate took a correction of 24 mV and the
+relative drift at 27 C and 1.2 V; at the ends of the range (29 to 60 mV of correction) and
+at slow_cold, where the drift per 10 mV of supply is 1.9 %, it does not hold. The rule is
+now 4 K and 6 mV, from the drift of the frozen end codes measured at slow_cold, typ and
+fast_hot (notes/recalibration-drift.md).
