@@ -33,10 +33,10 @@ END_BRACKET, END_STEPS = 0.128, 10
 
 # where the plain calibration measures more than its residual: the trip points
 # of the model's replay (slow), and the moves of the recalibration rule (slow_cold;
-# typ for the range ends, where both signs of each move stay in range)
+# slow_cold and typ for the range ends)
 TRIP_CORNERS = ("slow",)
 DRIFT_CORNERS = ("slow_cold",)
-END_DRIFT_CORNERS = ("typ",)
+END_DRIFT_CORNERS = ("slow_cold", "typ")
 
 
 def env(name):
