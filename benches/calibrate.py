@@ -182,9 +182,9 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     c = [".control", "set wr_singlescale", "set wr_vecnames", "setplot const",
          f"let vsup = {vdd}",
          f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}",
-         # 1e-4 where a trip must hold to 0.01 mV: the replay's votes, and codes
-         # near 0 and 127, which trip 0.15 mV off at 1e-3 (notes/ci-time.md)
-         "option reltol=1e-4" if (vref or trips) else "option reltol=1e-3",
+         # 1e-4 where a trip must hold to 0.01 mV (the replay's votes); 3e-4 at
+         # the range ends, whose codes trip 0.15 mV off at 1e-3 (notes/ci-time.md)
+         f"option reltol={'1e-4' if trips else '3e-4' if vref else '1e-3'}",
          "let bis_tstep = 40e-12",
          f"let bis_tclk0 = {TCLK0}", f"let bis_tper = {TPER}", f"set bis_keep = ( {SAVED} )",
          f'echo "vdd {vdd}" > plan.txt', f'echo "tper {TPER}" >> plan.txt',

@@ -37,9 +37,13 @@ set bis_keep = ( v(q) )
 set bis_p = v_inp
 set bis_n = v_inn
 set bis_out = q
+* code 63 first on the +-150 mV bracket; 31 and 95 within 75 mV of it, on the
+* same 0.0366 mV grid; each upper code about its lower code's trip
+let bis_s = 0.3 / 8192
+let trip63 = 0
 let lower_trip = 0
 
-foreach code 31 32 63 64 95 96
+foreach code 63 64 31 32 95 96
   setplot const
   let cv = $code
   foreach src v_ta0 v_ta1 v_ta2 v_ta3 v_ta4 v_ta5 v_ta6
@@ -49,20 +53,33 @@ foreach code 31 32 63 64 95 96
     alter $src pwl = [ 0 $&lv 1 $&lv ]
   end
 
-  * lower code of a pair: wide bracket; upper code: about the lower trip
   let upper = 1 - ($code - 2 * floor($code / 2))
   if upper > 0.5
     let bis_lo = lower_trip - 4e-3
     let bis_hi = lower_trip + 4e-3
     let bis_steps = 8
-  else
-    let bis_lo = -0.15
-    let bis_hi = 0.15
+  end
+  if $code = 63
+    let bis_lo = -4096 * bis_s
+    let bis_hi = 4096 * bis_s
     let bis_steps = 13
+  end
+  if $code = 31
+    let bis_lo = trip63 - 2048 * bis_s
+    let bis_hi = trip63
+    let bis_steps = 11
+  end
+  if $code = 95
+    let bis_lo = trip63 + bis_s
+    let bis_hi = trip63 + bis_s + 2048 * bis_s
+    let bis_steps = 11
   end
   source $ROOT/benches/trip_run.ctl
   echo "trip_c$code $&bis_trip $&bis_ok" >> plan.txt
   let lower_trip = bis_trip
+  if $code = 63
+    let trip63 = bis_trip - bis_s / 2
+  end
 end
 .endc
 .end

@@ -29,9 +29,10 @@ v_cala cala 0 0
 .save v(q)
 .control
 setplot const
-let bis_lo = -0.15
-let bis_hi = 0.15
-let bis_steps = 13
+* +-37.5 mV on the grid of +-150 mV in 13 steps (0.0366 mV): six raw sigmas
+let bis_lo = -1024 * 0.3 / 8192
+let bis_hi = 1024 * 0.3 / 8192
+let bis_steps = 11
 let bis_vcm = vsup / 2
 let bis_vsup = vsup
 let bis_tstep = 40e-12
@@ -46,7 +47,7 @@ if bis_ok = 1
   let offset_mv = bis_trip * 1000
   echo "offset_mv = $&offset_mv"
 else
-  echo "offset: the trip point lies outside +-150 mV; no figure"
+  echo "offset: the trip point lies outside +-37.5 mV; no figure"
   quit 1
 end
 .endc
