@@ -77,12 +77,50 @@ to noise.
 
 ### 4.3 Recalibration
 
-The trim step follows the input pair's I/gm, which rises with temperature and supply
-(notes/trim-drift.md). The macro must be recalibrated, by a low pulse on rst_n, whenever the
-die temperature has moved by more than 7 K or the supply by more than 12 mV since the last
-calibration. With the code frozen, the residual after such a move is at most 0.481 mV at
-slow_cold over ten mismatch samples (row recalibration_drift, section 5;
-notes/recalibration-drift.md).
+The trim step follows the input pair's I/gm, which rises with temperature and with the input
+common mode, half the supply. A frozen code therefore corrects more after a rise of either, in
+proportion to its correction, while the offset that it cancels stays (notes/trim-drift.md). The
+macro must be recalibrated, by a low pulse on rst_n, whenever the die temperature has moved by
+more than 4 K or the supply by more than 6 mV since the last calibration.
+
+The rule is set at the ends of the trim range, where the correction is largest. The following
+table gives the drift of the frozen end codes per kelvin and per 10 mV of supply, in mV and
+relative to the correction. The figures are from the extracted core with nominal devices
+(`signoff sim signoff/shutcal.toml end_pos end_neg --corner slow_cold,typ,fast_hot`, commit
+05eb667, notes/recalibration-drift.md).
+
+| corner | correction at the range end | drift per K | drift per 10 mV of supply |
+|---|---|---|---|
+| slow_cold | 28.3 to 28.7 mV | 0.083 mV (0.29 %) | 0.534 mV (1.9 %) |
+| typ | 44.2 to 44.7 mV | 0.080 mV (0.18 %) | 0.50 to 0.52 mV (1.1 to 1.2 %) |
+| fast_hot | 59.1 to 59.6 mV | 0.087 mV (0.15 %) | 0.48 to 0.51 mV (0.8 to 0.9 %) |
+
+The temperature term comes from the thermal voltage and the threshold, and the supply term from
+the pair's gate-source voltage, which moves by half the supply step. Both raise I/gm. The range
+grows with I/gm from slow_cold to fast_hot while the relative drift falls, so the ends drift by
+about the same amount at every corner. With the worst coefficients, a move of 4 K and 6 mV
+together shifts an end by at most 0.67 mV, which leaves at most RESWORST_PLUS mV with the worst
+residual after calibration (RESWORST mV, section 5). In the sign-off run, with the code frozen,
+the residual after the allowed moves is at most ENDDRIFT mV at the range ends (rows
+recalibration_drift_end_pos and recalibration_drift_end_neg, slow_cold and typ) and SAMPDRIFT mV
+over ten mismatch samples at slow_cold (row recalibration_drift).
+
+A calibration takes 50 cycles (200 ns at 250 MHz) and fits in the blanking of a frame. Because
+each bit is kept on a majority of five noisy decisions, two calibrations of one column can end
+one code apart, and its residual then moves by one trim step. The following table gives, from
+the model, the share of columns whose code changes between two calibrations, the rms change of
+the residual, and the temporal column noise that a calibration in every frame adds. Each corner
+has 2000 draws, each calibrated twice with independent vote noise (model, on the extracted
+core's parameters, the run of section 5).
+
+RECALTABLE
+
+A calibration in every frame adds temporal column noise of about 0.2 mV rms (0.11 to 0.18 LSB
+of 1.56 mV), most of the residual's own variance, and is seen as flickering column stripes. The
+macro should be recalibrated at power-up and when the rule above requires it. Each such
+recalibration changes the code of 15 to 29 % of the columns by one step, once, and a
+column-offset correction in the readout must be measured again after it
+(notes/recalibration-in-use.md).
 
 ## 5. Electrical characteristics
 
