@@ -99,26 +99,36 @@ The temperature term comes from the thermal voltage and the threshold, and the s
 the pair's gate-source voltage, which moves by half the supply step. Both raise I/gm. The range
 grows with I/gm from slow_cold to fast_hot while the relative drift falls, so the ends drift by
 about the same amount at every corner. With the worst coefficients, a move of 4 K and 6 mV
-together shifts an end by at most 0.67 mV, which leaves at most RESWORST_PLUS mV with the worst
-residual after calibration (RESWORST mV, section 5). In the sign-off run, with the code frozen,
-the residual after the allowed moves is at most ENDDRIFT mV at the range ends (rows
-recalibration_drift_end_pos and recalibration_drift_end_neg, slow_cold and typ) and SAMPDRIFT mV
+together shifts an end by at most 0.67 mV, which leaves at most 1.24 mV with the worst
+residual after calibration (0.566 mV, section 5). In the sign-off run, with the code frozen,
+the residual after the allowed moves is at most 1.012 mV at the range ends (rows
+recalibration_drift_end_pos and recalibration_drift_end_neg, slow_cold and typ) and 0.348 mV
 over ten mismatch samples at slow_cold (row recalibration_drift).
 
 A calibration takes 50 cycles (200 ns at 250 MHz) and fits in the blanking of a frame. Because
 each bit is kept on a majority of five noisy decisions, two calibrations of one column can end
-one code apart, and its residual then moves by one trim step. The following table gives, from
+on adjacent codes, and its residual then moves by one trim step. The following table gives, from
 the model, the share of columns whose code changes between two calibrations, the rms change of
 the residual, and the temporal column noise that a calibration in every frame adds. Each corner
 has 2000 draws, each calibrated twice with independent vote noise (model, on the extracted
 core's parameters, the run of section 5).
 
-RECALTABLE
+| corner | columns whose code changes | rms change, all columns | rms change, columns that change | largest change | column noise, a calibration every frame | residual, rms |
+|---|---|---|---|---|---|---|
+| typ | 20.95 % | 0.325 mV | 0.709 mV | 0.915 mV | 0.230 mV | 0.247 mV |
+| slow | 28.05 % | 0.315 mV | 0.595 mV | 1.205 mV | 0.223 mV | 0.230 mV |
+| slow_cold | 29.00 % | 0.244 mV | 0.453 mV | 0.583 mV | 0.173 mV | 0.172 mV |
+| fast | 15.15 % | 0.318 mV | 0.817 mV | 0.912 mV | 0.225 mV | 0.263 mV |
+| fast_hot | 16.65 % | 0.387 mV | 0.948 mV | 1.091 mV | 0.274 mV | 0.314 mV |
 
-A calibration in every frame adds temporal column noise of about 0.2 mV rms (0.11 to 0.18 LSB
-of 1.56 mV), most of the residual's own variance, and is seen as flickering column stripes. The
+No code moves by more than one, except at slow, where the largest move is two codes. The
+column noise is the rms change divided by the square root of 2, the frame-to-frame sigma of a
+column that is recalibrated in every frame.
+
+A calibration in every frame adds temporal column noise of 0.17 to 0.27 mV rms (0.11 to 0.18
+LSB of 1.56 mV), most of the residual's own variance, and is seen as flickering column stripes. The
 macro should be recalibrated at power-up and when the rule above requires it. Each such
-recalibration changes the code of 15 to 29 % of the columns by one step, once, and a
+recalibration changes the code of 15 to 29 % of the columns, once, and a
 column-offset correction in the readout must be measured again after it
 (notes/recalibration-in-use.md).
 
@@ -129,8 +139,8 @@ figure over the row's corners and samples, and where that figure comes from. "Ex
 means the drawn core simulated from its Magic extraction with wiring capacitance, and the
 blocks outside it (input switches, clock driver, output latch) from the hand-written SPICE of
 cells/ with the top's estimated wire loads. Mismatch is the kit's, on the devices of both.
-Every figure comes from one run: `.ci/run` on a clean clone of commit 3de4d62 with an empty
-HOME (2026-12-26, from 13:13 UTC), that is `signoff run signoff/core.toml` and `signoff run
+Every figure comes from one run: `.ci/run` on a clean clone of commit 89dbe26 with an empty
+HOME (2026-12-26, from 19:46 UTC), that is `signoff run signoff/core.toml` and `signoff run
 signoff/shutcal.toml`.
 
 | row | limit | worst figure | where | met | source |
@@ -138,15 +148,15 @@ signoff/shutcal.toml`.
 | delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.429 ns | slow | yes | extracted core |
 | energy per decision at 250 MHz | at most 300 fJ | 331.0 fJ | typ | no (signoff/pending) | extracted core |
 | raw_offset_sigma | at most 8 mV | 6.27 mV | typ, 1.08 V, 30 samples | yes | extracted core |
-| trim_range_pos | at least 24 mV | 29.26 mV | slow_cold | yes | extracted core |
-| trim_range_neg | at least 24 mV | 29.70 mV | slow_cold | yes | extracted core |
+| trim_range_pos | at least 24 mV | 29.30 mV | slow_cold | yes | extracted core |
+| trim_range_neg | at least 24 mV | 29.66 mV | slow_cold | yes | extracted core |
 | trim_step | at most 1.5 mV | 1.029 mV | fast_hot | yes | extracted core |
-| residual | at most 1.5 mV | 0.527 mV | slow sample 2 and fast_hot (10 samples at each of 5 corners) | yes | extracted core, logic acting |
+| residual | at most 1.5 mV | 0.566 mV | fast_hot sample 3 (10 samples at each of 5 corners) | yes | extracted core, logic acting |
 | ready | at most 80 cycles | 50 cycles | every sample and corner | yes | extracted core, logic acting |
 | function_typ, function | 0 wrong decisions | 0 | every corner | yes | extracted core, logic acting |
 | yield | at least 99% | 100.00% | slow, 1.08 V, 2000 draws | yes | model, on the extracted core's parameters |
 | yield_samples | at least 2000 | 2000 | slow | yes | model |
-| model_agreement | within ±0.2 mV (mean) | 0.034 mV | slow, 10 samples, one model code one below the transistors' | yes | model against extracted core |
+| model_agreement | within ±0.2 mV (mean) | 0.047 mV | slow, 10 samples, three model codes one from the transistors' | yes | model against extracted core |
 | logic_bench | 0 failures | 0 | 443 calibrations | yes | logic in Icarus, model comparator |
 | logic_reset | 0 unknown outputs | 0 | 2 x 63 edges | yes | logic in Icarus |
 | flow_setup_slack | at least 0 ns | 1.406 ns | slow | yes | routed logic, OpenRCX |
@@ -155,20 +165,21 @@ signoff/shutcal.toml`.
 | noise (stretch) | at most 0.5 mV rms | 0.272 mV rms | slow | yes (an estimate from .noise) | extracted core |
 | low_supply (stretch) | 0 wrong decisions at 0.95 V | 0 | typ, 0.95 V | yes | extracted core, logic acting |
 | tgsw_ron (project) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic |
-| trim_carry_step (project) | at most 1.5 mV | 0.828 mV | fast_hot sample 3, 10 samples | yes | extracted core |
+| trim_carry_step (project) | at most 1.5 mV | 0.891 mV | fast_hot sample 3, 10 samples | yes | extracted core |
 | history (project) | at most 0.1 mV | 0.020 mV | slow_cold | yes | extracted core |
-| recalibration_drift (project) | at most 1.5 mV | 0.481 mV | slow_cold sample 10, 10 samples | yes | extracted core, logic acting |
-| range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.566, 0.020 mV | slow_cold | yes | extracted core, logic acting |
+| recalibration_drift (project) | at most 1.5 mV | 0.348 mV | slow_cold sample 10, 10 samples, 4 K and 6 mV | yes | extracted core, logic acting |
+| recalibration_drift_end_pos, recalibration_drift_end_neg (project) | at most 1.5 mV | 0.949, 1.012 mV | typ (slow_cold: 0.777, 0.191 mV) | yes | extracted core, logic acting |
+| range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.137, 0.449 mV | slow_cold, 1 mV inside the trip of code 127 and 0 | yes | extracted core, logic acting |
 | model_yield_all (project) | at least 99% | 100.00% | every corner | yes | model |
-| model_trim_step (project) | at most 1.5 mV | 0.998 mV | fast_hot | yes | model |
-| model_agreement_each (project) | at most 0.2 mV | 0.586 mV | slow sample 1 (a vote 0.001 mV from the trip), the other nine at most 0.048 mV | no (signoff/pending) | model against extracted core |
+| model_trim_step (project) | at most 1.5 mV | 0.997 mV | fast_hot | yes | model |
+| model_agreement_each (project) | at most 0.2 mV | 0.630 mV | slow samples 3, 1 and 10 (a vote 0.004 to 0.015 mV from the trip), the other seven at most 0.050 mV | no (signoff/pending) | model against extracted core |
 | core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout |
 | LU.b tie distance, wide-metal spacing | at most 20 um, none | 7.99 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
 
 The figures at each corner are in build/signoff/shutcal/spec/table.md and values.csv of a
 run. The delay at 1 mV is 0.89 ns at typ, 1.43 ns at slow, 1.40 ns at slow_cold, 0.59 ns at
-fast and 0.68 ns at fast_hot. The worst residual at each corner is 0.45 mV (typ), 0.53 mV
-(slow and fast_hot) and 0.29 mV (slow_cold and fast). The trim range grows from ±29 mV at
+fast and 0.68 ns at fast_hot. The worst residual at each corner is 0.37 mV (typ), 0.53 mV
+(slow), 0.33 mV (slow_cold and fast) and 0.57 mV (fast_hot). The trim range grows from ±29 mV at
 slow_cold to ±60 mV at fast_hot.
 
 ## 6. Typical curves
@@ -258,10 +269,14 @@ The energy per decision is the open binding row: 331.0 fJ against 300 fJ on the 
 core, after five recorded attempts, the last a redraw of the trim array that took the wiring
 on each integration node from 23.3 to 14.95 fF and the energy from 361.2 fJ
 (notes/energy-attempts.md, notes/layout-dip-wiring-load.md). The project's row
-model_agreement_each is missed on one slow sample in ten, whose last-bit vote lay 0.001 mV from
-the trip, closer than a replay can place a trip (notes/model-replay.md). The sizer's targets
-are not met by any legal point, one difference between two runs of the same deck is not
-explained, and the transistors' raw sigma lies above the model's (signoff/pending).
+model_agreement_each is missed on three slow samples in ten, in each of which a vote of the
+deciding bit lay within 0.015 mV of the trip, closer than a replay can place a trip
+(notes/model-replay.md). The whole CI of section 5's run took 228.8 CPU-minutes (31 min 40 s on
+8 cores), against 345 in a run of commit a149d76 and the 200 that a 2-core CI machine gives in
+its 120 minutes (notes/ci-time.md). The sizer's targets are not met by any legal point, one
+difference between two runs of the same deck is not explained, the transistors' raw sigma lies
+above the model's, the curves of section 6 predate the redrawn array, and the share of columns
+beyond the trim range is not yet a row (signoff/pending).
 
 ## 8. Sizing
 

@@ -348,3 +348,61 @@ took 435.5 s and 257.8 s, 59% of the time before, and the two fast_hot decks run
 (43 clock edges at reltol 1e-4) took 110 s of its 259 s and the sweep's 136 decisions the rest.
 Half of the time before was not reached: the bisections need their 0.037 mV step at codes 0 and
 127 and reltol 1e-4, and the sweep needs a read of every code at the 40 ps cap and reltol 1e-3.
+
+**Whole run of commit f9e0614 (2026-12-26, third session).** `time bash .ci/run` on a clean clone
+(`git clone` of main) with an empty HOME, nproc 8, nothing else of this project's running, from
+18:55:47 UTC: real 32 min 33 s, user 233.7 min, sys 1.4 min, so 235.1 CPU-minutes. Exit 0;
+core.toml SIGNOFF PASS; shutcal.toml SIGNOFF OPEN (energy and model_agreement_each, on
+signoff/pending); its three planted faults caught in 171 s. The spec rows took 1730 s of wall
+time. From the file times of each run folder (start to last file, with eight runs on eight
+cores the wall time of a run is about its CPU time), the runs add up to 227 minutes:
+
+| bench | minutes | runs | share | a run |
+|---|---|---|---|---|
+| calibrate | 120.2 | 50 | 52.9 % | typ 87 s, fast 111 s, fast_hot 105 s, slow_cold 129 s, slow 291 s |
+| trim | 20.4 | 5 | 9.0 % | 225 to 267 s |
+| carry | 18.8 | 10 | 8.2 % | 106 to 121 s |
+| delay | 12.9 | 5 | 5.7 % | 143 to 165 s |
+| function | 12.5 | 5 | 5.5 % | 140 to 158 s |
+| offset | 9.5 | 30 | 4.2 % | 19 s |
+| end_pos, end_neg | 15.0 | 4 | 6.6 % | 211 to 235 s |
+| history | 6.4 | 3 | 2.8 % | 118 to 141 s |
+| model | 5.9 | 5 | 2.6 % | 61 to 76 s |
+| the rest | 5.7 | 14 | 2.5 % | lowvdd, flow, energy, noise, logic, tgsw_ron |
+
+This is over the 200 CPU-minutes by 35. The same deck ran faster earlier in the day: the
+power-up transient of calibrate typ sample 1 alone (`ngspice -b` on its deck, xtrtol 7,
+reltol 1e-3) took 57.8 s CPU in a run that ended at 17:28 UTC, beside two other ngspice runs,
+and 82.4, 88.4 and 87.2 s in runs that ended at 19:37, 19:39 and 19:45 UTC, alone on the
+machine, with no steal time in /proc/stat. The machine's speed for the same work moved by half
+between these times, so a CPU-minute figure is only comparable with the reference deck's time
+beside it. The per-bench figures of the
+rounds above were taken between 17:00 and 18:50 UTC.
+
+After that run, three more cuts, each on the same netlists: the range-end sessions at reltol
+3e-4 in place of 1e-4 (end_pos and end_neg at typ: residuals 0.3711 mV in both; the moves'
+residuals 0.9492 and -0.3008 against 1.0117 and -0.2695 mV at 1e-4 for end_pos, within two
+steps of 0.031 mV, well inside the rows' 1.5 mV), carry's codes 31 and 95 bracketed within
+75 mV of code 63 on the same grid (every trip equal or one step of 0.0366 mV apart, the
+largest carry step 0.5469 mV in both), and the offset bench's bracket at +-37.5 mV on the same
+grid (offsets 6.7932 and 13.019 mV in both, samples 1 and 2).
+
+**Whole run of commit 89dbe26 (2026-12-26, third session).** The same way, from 19:45:55 UTC:
+real 31 min 40 s, user 227.5 min, sys 1.3 min, so 228.8 CPU-minutes, nproc 8. Exit 0;
+core.toml SIGNOFF PASS; shutcal.toml SIGNOFF OPEN (energy and model_agreement_each, on
+signoff/pending); its three planted faults caught in 146 s. The reference deck above took
+87.2 s CPU just before the run and 66.9 s just after it (57.8 s at 17:28 UTC). Against the
+run of commit a149d76 (345 CPU-minutes) this is 34 % less, but 28.8 CPU-minutes over the 200
+that CI's smaller machine can give; it stays on signoff/pending (ci_time). What is left is the
+cost of the decisions themselves: 93 % of the time goes into loading the PSP devices (ngspice
+`acct` on the power-up: 79.0 of 87.2 s in matrix load, 22851 iterations at 3.5 ms), about 430
+of them, 258 the trim array's unit fingers, and calibrate's 50 power-ups of 54 cycles, the slow
+corner's replay (about 75 cycles a sample at reltol 1e-4) and the bisections of every row are
+cycles that the rows need. Every row's figures in that run are those of section 5 of the
+README. Against the run of commit f9e0614 (values.csv of both runs compared) only the range-end
+figures and three of carry's steps changed. The end_neg session at slow_cold at reltol 3e-4
+ended on code 3 in place of 2, a last-bit vote gone the other way, so its residual is +0.4492
+against -0.0195 mV (one step) and its drift row's residual 0.1914 against 0.6602 mV; the other
+range-end figures moved by 0.008 to 0.062 mV (up to two bisection steps of 0.031 mV). Carry's
+largest step at samples 2, 3 and 4 moved by 0.031 to 0.063 mV (its trips one step of 0.0366
+mV apart, as in the comparison before the run).

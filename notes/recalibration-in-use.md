@@ -73,16 +73,17 @@ across one of the widest steps of their transfer and move by 0.29 to 0.53 mV rms
 exchange, the trim never drifts by more than one frame's change of temperature and supply,
 and an average of many frames keeps only the mean offset of 0.04 to 0.15 mV rms.
 
-Recalibrating only when the rule of README section 4.3 requires it (a move of 7 K or 12 mV)
+Recalibrating only when the rule of README section 4.3 requires it (a move of 4 K or 6 mV)
 adds no temporal noise between recalibrations. The column pattern then drifts slowly, to a
-residual of at most 0.481 mV at slow_cold (row recalibration_drift, extracted core, logic
-acting, CI run of commit 3de4d62 in README section 5). At each recalibration 15 to 29% of the columns change their code, by 0.45 to 0.95
-mV rms, which is a one-time change of the column pattern (about 150 to 290 of a thousand
-columns).
+residual of at most 0.348 mV over ten samples at slow_cold and 1.012 mV at the ends of the
+trim range (rows recalibration_drift and recalibration_drift_end_pos and _neg, extracted core,
+logic acting, CI run of commit 89dbe26 in README section 5). At each recalibration 15 to 29%
+of the columns change their code, by 0.45 to 0.95 mV rms, which is a one-time change of the
+column pattern (about 150 to 290 of a thousand columns).
 
 Recalibrating at a fixed interval costs the same at each recalibration as the rule above,
 with as many changes of the pattern as there are intervals. The interval must be short
-enough that the die cannot move by 7 K or 12 mV within it, and is useful where temperature
+enough that the die cannot move by 4 K or 6 mV within it, and is useful where temperature
 and supply are not monitored.
 
 ## 4. Recommended use
