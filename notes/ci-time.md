@@ -393,7 +393,10 @@ core.toml SIGNOFF PASS; shutcal.toml SIGNOFF OPEN (energy and model_agreement_ea
 signoff/pending); its three planted faults caught in 146 s. The reference deck above took
 87.2 s CPU just before the run and 66.9 s just after it (57.8 s at 17:28 UTC). Against the
 run of commit a149d76 (345 CPU-minutes) this is 34 % less, but 28.8 CPU-minutes over the 200
-that CI's smaller machine can give; it stays on signoff/pending (ci_time). What is left is the
+that CI's smaller machine can give; it stays on signoff/pending (ci_time). Its runs add up
+to 222 minutes by the same file times: calibrate 116.5, trim 26.6 (20.4 in the run before, the
+same decks), carry 16.7, delay 13.8, function 10.0, offset 9.6, history 6.1, the end benches
+11.8, model 4.7 and the rest 5.7. What is left is the
 cost of the decisions themselves: 93 % of the time goes into loading the PSP devices (ngspice
 `acct` on the power-up: 79.0 of 87.2 s in matrix load, 22851 iterations at 3.5 ms), about 430
 of them, 258 the trim array's unit fingers, and calibrate's 50 power-ups of 54 cycles, the slow

@@ -108,18 +108,24 @@ fast_hot the moves go one way only.
 
 ## Rows in CI
 
-`recalibration_drift_end_pos` holds the end_pos bench's residual_drift_mv at typ to 1.5 mV.
-At typ the end benches measure the two moves that take temperature and supply the same way
-(+4 K and +6 mV, -4 K and -6 mV); the other six cannot be worse while both coefficients
-have the same sign. One end is held: at typ the bottom end gave 0.856 mV against the top's
-0.863 mV, within a bisection step. The end benches at slow_cold, which the rows
-range_end_pos and range_end_neg read, measure no move.
+`recalibration_drift_end_pos` and `recalibration_drift_end_neg` hold the end benches'
+residual_drift_mv to 1.5 mV at slow_cold and typ. At typ the end benches measure the two moves
+that take temperature and supply the same way (+4 K and +6 mV, -4 K and -6 mV); the other six
+cannot be worse while both coefficients have the same sign. At slow_cold the one such move in
+range is +4 K and +6 mV, which the end sessions that the rows range_end_pos and range_end_neg
+read already at that corner apply for a few bisection steps more. The first version of these
+rows held the top end at typ alone (the bottom end gave 0.856 mV against the top's 0.863 mV,
+within a bisection step); both ends at both corners were taken for the whole run, and the end
+sessions moved to reltol 3e-4 to pay for them (notes/ci-time.md).
 
 CPU time (user plus sys, /usr/bin/time on `signoff sim ... -j 1`, other runs sharing the 8
 cores): end_pos at typ 399 s (commit 13c93a2, build/drift/ci_typ_pos), both ends at typ
 898 s (5e44e43, build/drift/ci_typ). Both ends at slow_cold took 618 s (5e44e43,
 build/drift/ci_sc) against 561 s before the end codes' first run (a149d76, build/drift/old),
-so CI gains about 57 s at slow_cold and 399 s at typ.
+so CI gains about 57 s at slow_cold and 399 s at typ with the top end alone. In the CI run of
+commit 89dbe26 the four end runs took 11.8 minutes of the 222 (notes/ci-time.md), with
+residuals after the moves of 0.949 and 1.012 mV at typ and 0.777 and 0.191 mV at slow_cold
+(end_pos, end_neg).
 
 The rows `recalibration_drift_end_pos` (typ) and `recalibration_drift` (slow_cold, 10 samples)
 with the rule of 4 K and 6 mV, extracted core, 2026-12-26:
