@@ -176,20 +176,24 @@ def half_blocks(vdd, noise):
 SAVED = "v(clk) v(q) v(ready) v(cala) " + " ".join(f"v(ta{b})" for b in range(7))
 
 
+def bisect_setup(vdd, reltol):
+    """Control lines: the tolerance and trip_run.ctl's settings of a session."""
+    return ["setplot const", f"let vsup = {vdd}", f"let bis_vcm = {vdd / 2}",
+            f"let bis_vsup = {vdd}", f"option reltol={reltol}", "let bis_tstep = 40e-12",
+            f"let bis_tclk0 = {TCLK0}", f"let bis_tper = {TPER}", f"set bis_keep = ( {SAVED} )",
+            f'echo "vdd {vdd}" > plan.txt']
+
+
 def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     """The control block: trip points, power-up calibration, residual, moves."""
     vcm = vdd / 2
-    c = [".control", "set wr_singlescale", "set wr_vecnames", "setplot const",
-         f"let vsup = {vdd}",
-         f"let bis_vcm = {vcm}", f"let bis_vsup = {vdd}",
-         # 1e-4 where a trip must hold to 0.01 mV (the replay's votes); 3e-4 at
-         # the range ends, whose codes trip 0.15 mV off at 1e-3 (notes/ci-time.md)
-         f"option reltol={'1e-4' if trips else '3e-4' if vref else '1e-3'}",
-         "let bis_tstep = 40e-12",
-         f"let bis_tclk0 = {TCLK0}", f"let bis_tper = {TPER}", f"set bis_keep = ( {SAVED} )",
-         f'echo "vdd {vdd}" > plan.txt', f'echo "tper {TPER}" >> plan.txt',
-         f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
-         f'echo "kw0 {K_W0}" >> plan.txt', f'echo "votes {VOTES}" >> plan.txt']
+    # 1e-4 where a trip must hold to 0.01 mV (the replay's votes); 3e-4 at the
+    # range ends, whose codes trip 0.15 mV off at 1e-3 (notes/ci-time.md)
+    c = [".control", "set wr_singlescale", "set wr_vecnames"]
+    c += bisect_setup(vdd, "1e-4" if trips else "3e-4" if vref else "1e-3")
+    c += [f'echo "tper {TPER}" >> plan.txt',
+          f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
+          f'echo "kw0 {K_W0}" >> plan.txt', f'echo "votes {VOTES}" >> plan.txt']
     # a. trip points with the override, DC supply, logic held in reset
     if trips:
         c.append(set_override(64, 0, vdd) + bisect_block("trip_norm_64", "v_inp", "v_inn", -0.06, 0.06, 12))
@@ -473,12 +477,9 @@ def end_find_control(vdd, sign):
     code = 127 if sign > 0 else 0
     lo, hi = sorted((0.0, sign * END_BRACKET))
     # reltol 1e-3: 0.15 mV off at the ends, well inside END_MARGIN
-    c = [".control", "setplot const", f"let vsup = {vdd}",
-         f"let bis_vcm = {vdd / 2}", f"let bis_vsup = {vdd}", "option reltol=1e-3",
-         "let bis_tstep = 40e-12", f"let bis_tclk0 = {TCLK0}", f"let bis_tper = {TPER}",
-         f"set bis_keep = ( {SAVED} )", f'echo "vdd {vdd}" > plan.txt',
-         set_override(code, 0, vdd) + bisect_block("trip_end", "v_inp", "v_inn", lo, hi, END_STEPS),
-         ".endc", ".end"]
+    c = [".control"] + bisect_setup(vdd, "1e-3")
+    c += [set_override(code, 0, vdd) + bisect_block("trip_end", "v_inp", "v_inn", lo, hi, END_STEPS),
+          ".endc", ".end"]
     return "\n".join(c) + "\n"
 
 

@@ -1,28 +1,16 @@
 # ----------------------------------------------------------------------------
 # test_history_bisect.py: known answers of benches/history_bisect.ctl
 # ----------------------------------------------------------------------------
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from ngspice_case import run_case as run_deck
 
 
 def run_case(tmp_path, vos, h, lo=-0.06, hi=0.06):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    src = open(os.path.join(ROOT, "tests", "cases", "history_known.sp")).read()
-    deck = (src.replace("VOS", repr(vos)).replace("=H ", f"={h!r} ")
-            .replace("BLO", repr(lo)).replace("BHI", repr(hi))
-            .replace("SCRIPT", os.path.join(ROOT, "benches", "history_bisect.ctl")))
-    p = tmp_path / "case.sp"
-    p.write_text(deck)
-    r = subprocess.run(["ngspice", "-b", str(p)], cwd=tmp_path, capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    assert r.returncode == 0, out
+    out = run_deck(tmp_path, "history_known.sp", "history_bisect.ctl",
+                   {"VOS": repr(vos), "=H ": f"={h!r} ", "BLO": repr(lo), "BHI": repr(hi)})
     found = {}
     for first in (0, 1):
         m = re.search(rf"after{first} = (\S+) (\S+)", out)

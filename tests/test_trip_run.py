@@ -1,28 +1,17 @@
 # ----------------------------------------------------------------------------
 # test_trip_run.py: known answers of benches/trip_run.ctl
 # ----------------------------------------------------------------------------
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from ngspice_case import run_case as run_deck
 
 
 # an ideal comparator with a set trip point stands in for the IP
 def run_case(tmp_path, vos, lo=-0.15, hi=0.15):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    src = open(os.path.join(ROOT, "tests", "cases", "trip_run_known.sp")).read()
-    deck = (src.replace("VOS", repr(vos)).replace("BLO", repr(lo)).replace("BHI", repr(hi))
-            .replace("SCRIPT", os.path.join(ROOT, "benches", "trip_run.ctl")))
-    p = tmp_path / "case.sp"
-    p.write_text(deck)
-    r = subprocess.run(["ngspice", "-b", str(p)], cwd=tmp_path, capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    assert r.returncode == 0, out
+    out = run_deck(tmp_path, "trip_run_known.sp", "trip_run.ctl",
+                   {"VOS": repr(vos), "BLO": repr(lo), "BHI": repr(hi)})
     values = {}
     for key in ("trip_v", "ok", "next_end"):
         m = re.search(rf"{key} = (\S+)", out)
