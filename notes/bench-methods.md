@@ -40,6 +40,13 @@ in bis_keep. ngspice warns that the first stop lies "in the past" (the time of t
 transient); the stop still pauses the new transient at its first time point past 2.3 ns, which
 is all that the read needs.
 
+One run read edge by edge (the offset deck of typ sample 1 at 1.08 V from the CI run of commit
+89dbe26, with the input pins, xp, xn, dip and din saved as well): the warm-up and the first step
+both sit at 0 mV and give 0, the steps then go to 18.75, 9.38, 14.06, 11.72, 12.89, 13.48,
+13.18, 13.04, 12.96 and 13.00 mV, q is 1 exactly when the step lies above the final 13.02 mV,
+xp - xn follows the pins to 0.003 mV by 0.1 ns before each edge, and dip and din start every
+evaluation within 0.3 mV of vdd and fall to the rail.
+
 - In: as trip_bisect.ctl, with bis_tclk0 (first edge) and bis_tper in place of bis_tstop, and
   the variable bis_keep, the deck's saved vectors as a list, ( v(q) ... ).
 - Out: bis_trip and bis_ok, as trip_bisect.ctl.
