@@ -409,3 +409,10 @@ against -0.0195 mV (one step) and its drift row's residual 0.1914 against 0.6602
 range-end figures moved by 0.008 to 0.062 mV (up to two bisection steps of 0.031 mV). Carry's
 largest step at samples 2, 3 and 4 moved by 0.031 to 0.063 mV (its trips one step of 0.0366
 mV apart, as in the comparison before the run).
+
+**Whole run of commit 80d20f9 (2026-12-26).** After a refactor that leaves calibrate's generated
+control blocks unchanged (compared as text) and a shared helper for the bisection tests, the
+same way from 20:41:09 UTC: real 32 min 1 s, user 226.1 min, sys 1.3 min, so 227.5
+CPU-minutes. Exit 0, core.toml SIGNOFF PASS, shutcal.toml SIGNOFF OPEN on the same two rows,
+faults 3 of 3 in 177 s; values.csv identical to the run of 89dbe26. The reference deck took
+71.5 s before and 69.4 s after.
