@@ -176,10 +176,24 @@ def half_blocks(vdd, noise):
 SAVED = "v(clk) v(q) v(ready) v(cala) " + " ".join(f"v(ta{b})" for b in range(7))
 
 
-def bisect_setup(vdd, reltol):
-    """Control lines: the tolerance and trip_run.ctl's settings of a session."""
+# Integration (notes/ci-time.md). The plain and replay sessions: trap at reltol
+# 1e-3, whose votes lie within 0.007 mV of gear at 1e-4 and trtol 1, where gear
+# at 1e-3 lies 0.041 mV off. The range ends keep gear (3e-4 in the session, 1e-3
+# for the end code): trap at 1e-3 placed the trips of codes 0 and 127, some 45 mV
+# out, 0.1 to 0.25 mV from gear at 1e-4.
+PLAIN, END_SESSION, END_FIND = ("trap", "1e-3"), ("gear", "3e-4"), ("gear", "1e-3")
+# Step caps: 40 ps for every bisection and for the power-ups whose votes must
+# hold to 0.01 mV (the model's replay, the range ends); 60 ps for the other
+# power-ups, whose votes lie within 0.026 mV of the most accurate setting
+STEP_FINE, STEP_PLAIN = 40e-12, 60e-12
+
+
+def bisect_setup(vdd, integration):
+    """Control lines: the integration and trip_run.ctl's settings of a session."""
+    method, reltol = integration
     return ["setplot const", f"let vsup = {vdd}", f"let bis_vcm = {vdd / 2}",
-            f"let bis_vsup = {vdd}", f"option reltol={reltol}", "let bis_tstep = 40e-12",
+            f"let bis_vsup = {vdd}", f"option method={method}", f"option reltol={reltol}",
+            f"let bis_tstep = {STEP_FINE:g}",
             f"let bis_tclk0 = {TCLK0}", f"let bis_tper = {TPER}", f"set bis_keep = ( {SAVED} )",
             f'echo "vdd {vdd}" > plan.txt']
 
@@ -187,10 +201,8 @@ def bisect_setup(vdd, reltol):
 def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     """The control block: trip points, power-up calibration, residual, moves."""
     vcm = vdd / 2
-    # 1e-4 where a trip must hold to 0.01 mV (the replay's votes); 3e-4 at the
-    # range ends, whose codes trip 0.15 mV off at 1e-3 (notes/ci-time.md)
     c = [".control", "set wr_singlescale", "set wr_vecnames"]
-    c += bisect_setup(vdd, "1e-4" if trips else "3e-4" if vref else "1e-3")
+    c += bisect_setup(vdd, END_SESSION if vref else PLAIN)
     c += [f'echo "tper {TPER}" >> plan.txt',
           f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
           f'echo "kw0 {K_W0}" >> plan.txt', f'echo "votes {VOTES}" >> plan.txt']
@@ -217,7 +229,8 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
         wn += [t, vcm - noise[k - 1] / 2, t + 50e-12, vcm - noise[k] / 2]
     c.append("alter v_cmp pwl = [ " + " ".join(f"{x:.6e}" for x in wp) + " ]")
     c.append("alter v_cmn pwl = [ " + " ".join(f"{x:.6e}" for x in wn) + " ]")
-    c += ["let code = 0", "let rdy = 0", f"tran 40p {TCLK0 + K_STOP * TPER}",
+    step = STEP_FINE if trips or vref else STEP_PLAIN
+    c += ["let code = 0", "let rdy = 0", f"tran {step:g} {TCLK0 + K_STOP * TPER}",
           "wrdata powerup v(clk) v(q) v(ready) v(cala) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)"]
     # the found code, read at the end of the run, frozen by the override
     c += read_code("cc", vdd)
@@ -476,8 +489,7 @@ def end_find_control(vdd, sign):
     """The control block that bisects the trip point of code 127 or 0."""
     code = 127 if sign > 0 else 0
     lo, hi = sorted((0.0, sign * END_BRACKET))
-    # reltol 1e-3: 0.15 mV off at the ends, well inside END_MARGIN
-    c = [".control"] + bisect_setup(vdd, "1e-3")
+    c = [".control"] + bisect_setup(vdd, END_FIND)
     c += [set_override(code, 0, vdd) + bisect_block("trip_end", "v_inp", "v_inn", lo, hi, END_STEPS),
           ".endc", ".end"]
     return "\n".join(c) + "\n"

@@ -24,9 +24,9 @@ v_c3 c3_a 0 pwl(0 0 1 0)
 v_c4 c4_a 0 pwl(0 0 1 0)
 v_c5 c5_a 0 pwl(0 0 1 0)
 v_c6 c6_a 0 pwl(0 0 1 0)
-* reltol: set by calibrate.py's control block, per corner and mode (notes/ci-time.md)
+* method, reltol and the step cap: set by calibrate.py's control block, per
+* mode (notes/ci-time.md)
 * noopiter: every transient's operating point needs gmin stepping; skip the direct try
-* xtrtol=7: ngspice cuts trtol to 1 wherever XSPICE devices sit; with 7 the
-* votes lie within 0.003 mV of trtol=1 at reltol 1e-4 (notes/ci-time.md)
-.option method=gear noopiter xtrtol=7
+* xtrtol=7: ngspice cuts trtol to 1 wherever XSPICE devices sit; 7 is its default
+.option noopiter xtrtol=7
 .save v(clk) v(q) v(ready) v(cala) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)

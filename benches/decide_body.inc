@@ -36,11 +36,11 @@ v_c4 c4_a 0 0
 v_c5 c5_a 0 0
 v_c6 c6_a 0 0
 
-* reltol 1e-3: decisions read as signs only; xtrtol=7 in place of the trtol of 1
-* that ngspice sets for XSPICE devices (notes/ci-time.md)
-.option method=gear reltol=1e-3 xtrtol=7
+* trap at reltol 1e-3 and a 60 ps cap: decisions read as signs only; xtrtol=7 in
+* place of the trtol of 1 that ngspice sets for XSPICE devices (notes/ci-time.md)
+.option method=trap reltol=1e-3 xtrtol=7
 .save v(clk) v(q) v(qff) v(ready) v(cala) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6)
-.tran 40p {tclk0+(k0+ndec+1)*tper}
+.tran 60p {tclk0+(k0+ndec+1)*tper}
 .control
 run
 echo "vdd $&vsup" > plan.txt

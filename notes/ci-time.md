@@ -416,3 +416,78 @@ same way from 20:41:09 UTC: real 32 min 1 s, user 226.1 min, sys 1.3 min, so 227
 CPU-minutes. Exit 0, core.toml SIGNOFF PASS, shutcal.toml SIGNOFF OPEN on the same two rows,
 faults 3 of 3 in 177 s; values.csv identical to the run of 89dbe26. The reference deck took
 71.5 s before and 69.4 s after.
+
+**Fourth round: the integration method (2026-12-26, fourth session).** The run of 80d20f9 was
+27.5 CPU-minutes over. The CPU time of a transient follows its Newton iterations (3.5 to
+3.7 ms each on this machine, whatever its load), so the settings below were compared by the
+iterations that ngspice's `acct` counts, not by seconds. The deck is the power-up transient
+of calibrate typ sample 1 (netlists of commit 80d20f9, extracted core, `ngspice -b` in
+/work/exp/lte), with dip - din read where their mean falls to 0.6 vdd on each of the 35
+vote decisions and referred to the input by G1 = 4.32 (model bench, typ), against gear at
+trtol 1 and reltol 1e-4 (the most accurate setting of the third round):
+
+| setting | iterations | timepoints | votes against the reference, max / rms (mV) |
+|---|---|---|---|
+| gear, xtrtol 7, reltol 1e-3, 40 ps cap (plain corners until now) | 22807 | 7062 | 0.041 / 0.020 |
+| gear, 3e-4, 40 ps (range ends until now) | 28099 | 7869 | 0.019 / 0.005 |
+| gear, 1e-4, 40 ps (slow corner until now) | 38748 | 9402 | 0.013 / 0.003 |
+| gear, 1e-3, 100 ps | 16603 | 4182 | 0.081 / 0.039 |
+| gear, 1e-3, 200 ps | 16387 | 3423 | 11.3 / 5.0 |
+| gear, 1e-3, 200 ps and a step guard (below) | 19458 | 4402 | 0.023 / 0.010 |
+| gear, 1e-4, 200 ps and the guard at 0.8 ns | 37484 | 7607 | 0.012 / 0.008 |
+| trap, 1e-3, 40 ps | 21808 | 6885 | 0.007 / 0.005 |
+| trap, 1e-3, 60 ps | 17957 | 5125 | 0.026 / 0.007 |
+| trap, 1e-3, 100 ps | 15356 | 3896 | 0.073 / 0.040 |
+| trap, 1e-3, 200 ps and the guard | 16495 | 3684 | 0.019 / 0.007 |
+
+With a 40 ps cap about 5000 of the 7062 timepoints sit on the cap, away from the clock edges.
+A larger cap halves the timepoints but each takes more iterations (4.8 against 3.2 at
+200 ps), and the first-stage integration in the first 0.8 ns after the rising edge needs the
+small steps: the 200 ps cap alone moved votes by up to 11 mV. The step guard tried here was an
+isolated node driven by 1 - cos(2 pi t / 0.4 ns) in the first 0.8 ns of each cycle and zero
+elsewhere, across 1 pF, so that the truncation-error control keeps the steps near 35 ps there
+while the cap lets the reset phase run at 200 ps. It works, but trap at a 60 ps cap gives the
+same iterations with no extra device in the decks, and the guard buys nothing at 1e-4, where
+the error control already sets the steps. Not taken.
+
+Trap at reltol 1e-3 and a 40 ps cap lies as close to the reference as gear at 1e-4 does, for
+56 % of its iterations. The project used gear from its first benches with no reason
+recorded; the kit note on SG13G2 MOS says gear at reltol 1e-4 helped where transients stopped
+with 'timestep too small'. No deck of the runs below stopped.
+
+Taken, in calibrate (benches/calibrate.py sets method and reltol in each control block):
+- the plain corners and the slow corner's replay: trap at reltol 1e-3; the power-up at a
+  60 ps cap at the plain corners and 40 ps at slow, every bisection at 40 ps;
+- the range ends keep gear: 3e-4 in the session and 1e-3 for the end code's trip.
+
+`signoff sim signoff/shutcal.toml calibrate --corner X -j 8` (extracted core, netlists of
+80d20f9 with this change, into build/t4), ten samples a corner, against the CI run of
+80d20f9 (`/usr/bin/time` user time of the whole sim; the CI figure is ten times a sample's
+span from its files' times, eight runs at once in both):
+
+| corner | CPU, ten samples | CI run of 80d20f9 | figures against that run |
+|---|---|---|---|
+| slow | 1506 s | about 2910 s | every code, residual and raw offset equal (one raw offset one step of 0.029 mV off); weights within 0.05 mV (their brackets' resolution); the model's replay now gives the transistors' code at 9 samples of 10 (7 before): samples 1, 3 and 10 agree, sample 4 differs by one code (0.632 mV), a tie as in notes/model-replay.md; mean model_gap 0.023 mV |
+| slow_cold | 844 s | about 1290 s | every code equal; residuals within one step (0.039 mV); drift moves within 0.04 mV |
+| typ | 682 s | about 870 s | codes equal but sample 1 (47 against 46, the code that gear at 1e-4 gives, with its residual 0.4492 mV) and sample 4 (77 against 78, residual -0.5273 against 0.1367 mV, a last-bit vote); residuals within one step otherwise |
+| fast | 740 s; 776 s with the residual's bisection at 40 ps | about 1110 s | every code equal; residuals within two steps (0.078 mV) at 60 ps, equal or one step apart at 40 ps |
+| fast_hot | 710 s | about 1050 s | every code equal; residuals equal or within two steps (0.078 mV), the residual's bisection at 60 ps in this run |
+
+At fast the residual's bisection at a 60 ps cap lay two steps (0.078 mV) from the same
+bisection at reltol 1e-4 and a 10 ps cap (gear and trap gave the same there: -0.1367 mV at
+sample 1, +0.2930 mV at sample 3); at 40 ps it lies within one step. So only the power-up
+takes 60 ps. The range-end benches with the control block's gear reproduce the run of 80d20f9
+exactly (end_pos and end_neg at typ: 0.3711, 0.3711, 0.9492 and 1.0117 mV), which also shows
+that `option method` in a control block takes effect for the next transient.
+
+Tried and not taken: trap at reltol 1e-3 in the trim bench (bisections and sweep, typ):
+code 0's trip moved 0.11 mV from gear at 1e-4, the sweep's step from code 0 to 1 from 0.7516
+to 0.9217 mV (step_max 0.771 to 0.922 mV). Far from zero input, where codes 0 and 127 trip
+(about 45 mV), reltol 1e-3 is not accurate enough with either method (gear at 1e-3 placed
+them 0.15 mV off, the third round), so the trim bench, the delay bench (which bisects the
+same codes) and the range-end sessions keep their settings.
+
+The function and low-supply decks (benches/decide_body.inc) read decisions as signs only and
+now run trap at reltol 1e-3 and a 60 ps cap: function at typ and slow and lowvdd at typ gave
+the same codes (75 at typ, 64 at 0.95 V) and no wrong decision, in 109, 83 and 87 s CPU
+against 140 to 158 s a corner in the CI run of 80d20f9.

@@ -45,6 +45,11 @@ Two slow samples gave the same weights, model codes and model_diff as with both 
 differ by about 0.02 to 0.03 mV, and a vote that close to the model's trip estimate can flip
 the last bit: two of ten slow samples differed by one code in a CI run (notes/ci-time.md). At
 1e-4 the same two decks agreed to 0.002 mV, so the slow corner's sessions run at 1e-4.
+Since the fourth CI-time round (notes/ci-time.md) they run with trap at reltol 1e-3, whose
+power-up votes lie within 0.007 mV of gear at 1e-4 and trtol 1. In `signoff sim ... calibrate
+--corner slow` of that change (build/t4/cal_slow) the transistors' codes and residuals were
+those of the CI run of 80d20f9, and the replay gave the transistors' code at 9 samples of 10
+(7 of 10 in that run); sample 4 differed by one code.
 
 **Votes on a tie (2026-12-26).** In the CI run of commit e9b22b4 (reltol 1e-4) slow sample 1
 calibrated to code 42 and the model's replay to 41: bit 1's third vote lay 0.001 mV below the
