@@ -301,10 +301,12 @@ committed cells at the row's corner, unless the line names another run.
      - Each bisection runs in one transient (benches/trip_run.ctl); xtrtol=7 in the
        decks with XSPICE devices; the trim bench reads each code once; the model
        bench and the noise deck at a 40 ps cap; narrower bisection brackets on the
-       same grid. No row lost a sample or corner; the figures of each change were
-       compared on the same netlists (notes/ci-time.md).
-     - `time bash .ci/run` on a clean clone: 228.8 CPU-minutes at commit 89dbe26,
-       still over 200 (signoff/pending, ci_time; notes/ci-time.md).
+       same grid; calibrate and the function decks integrate with trap at reltol
+       1e-3 (the slow replay's votes as close as gear at 1e-4). No row lost a sample
+       or corner; the figures of each change were compared on the same netlists
+       (notes/ci-time.md).
+     - `time bash .ci/run` on a clean clone: 194.2 CPU-minutes at commit 3edf54d
+       (notes/ci-time.md).
    * - D4
      - The recalibration rule fails at the trim range's ends: calibrated against
        +23 mV at slow_cold (code 115), code frozen, +7 K and +12 mV leave

@@ -102,7 +102,7 @@ about the same amount at every corner. With the worst coefficients, a move of 4 
 together shifts an end by at most 0.67 mV, which leaves at most 1.24 mV with the worst
 residual after calibration (0.566 mV, section 5). In the sign-off run, with the code frozen,
 the residual after the allowed moves is at most 1.012 mV at the range ends (rows
-recalibration_drift_end_pos and recalibration_drift_end_neg, slow_cold and typ) and 0.348 mV
+recalibration_drift_end_pos and recalibration_drift_end_neg, slow_cold and typ) and 0.356 mV
 over ten mismatch samples at slow_cold (row recalibration_drift).
 
 A calibration takes 50 cycles (200 ns at 250 MHz) and fits in the blanking of a frame. Because
@@ -139,8 +139,8 @@ figure over the row's corners and samples, and where that figure comes from. "Ex
 means the drawn core simulated from its Magic extraction with wiring capacitance, and the
 blocks outside it (input switches, clock driver, output latch) from the hand-written SPICE of
 cells/ with the top's estimated wire loads. Mismatch is the kit's, on the devices of both.
-Every figure comes from one run: `.ci/run` on a clean clone of commit 89dbe26 with an empty
-HOME (2026-12-26, from 19:46 UTC), that is `signoff run signoff/core.toml` and `signoff run
+Every figure comes from one run: `.ci/run` on a clean clone of commit 3edf54d with an empty
+HOME (2026-12-26, from 22:40 UTC), that is `signoff run signoff/core.toml` and `signoff run
 signoff/shutcal.toml`.
 
 | row | limit | worst figure | where | met | source |
@@ -156,7 +156,7 @@ signoff/shutcal.toml`.
 | function_typ, function | 0 wrong decisions | 0 | every corner | yes | extracted core, logic acting |
 | yield | at least 99% | 100.00% | slow, 1.08 V, 2000 draws | yes | model, on the extracted core's parameters |
 | yield_samples | at least 2000 | 2000 | slow | yes | model |
-| model_agreement | within ±0.2 mV (mean) | 0.047 mV | slow, 10 samples, three model codes one from the transistors' | yes | model against extracted core |
+| model_agreement | within ±0.2 mV (mean) | 0.023 mV | slow, 10 samples, one model code one from the transistors' | yes | model against extracted core |
 | logic_bench | 0 failures | 0 | 443 calibrations | yes | logic in Icarus, model comparator |
 | logic_reset | 0 unknown outputs | 0 | 2 x 63 edges | yes | logic in Icarus |
 | flow_setup_slack | at least 0 ns | 1.406 ns | slow | yes | routed logic, OpenRCX |
@@ -167,19 +167,19 @@ signoff/shutcal.toml`.
 | tgsw_ron (project) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic |
 | trim_carry_step (project) | at most 1.5 mV | 0.891 mV | fast_hot sample 3, 10 samples | yes | extracted core |
 | history (project) | at most 0.1 mV | 0.020 mV | slow_cold | yes | extracted core |
-| recalibration_drift (project) | at most 1.5 mV | 0.348 mV | slow_cold sample 10, 10 samples, 4 K and 6 mV | yes | extracted core, logic acting |
+| recalibration_drift (project) | at most 1.5 mV | 0.356 mV | slow_cold sample 10, 10 samples, 4 K and 6 mV | yes | extracted core, logic acting |
 | recalibration_drift_end_pos, recalibration_drift_end_neg (project) | at most 1.5 mV | 0.949, 1.012 mV | typ (slow_cold: 0.777, 0.191 mV) | yes | extracted core, logic acting |
 | range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.137, 0.449 mV | slow_cold, 1 mV inside the trip of code 127 and 0 | yes | extracted core, logic acting |
 | model_yield_all (project) | at least 99% | 100.00% | every corner | yes | model |
 | model_trim_step (project) | at most 1.5 mV | 0.997 mV | fast_hot | yes | model |
-| model_agreement_each (project) | at most 0.2 mV | 0.630 mV | slow samples 3, 1 and 10 (a vote 0.004 to 0.015 mV from the trip), the other seven at most 0.050 mV | no (signoff/pending) | model against extracted core |
+| model_agreement_each (project) | at most 0.2 mV | 0.632 mV | slow sample 4 (model code one from the transistors'), the other nine at most 0.025 mV | no (signoff/pending) | model against extracted core |
 | core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout |
 | LU.b tie distance, wide-metal spacing | at most 20 um, none | 7.99 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
 
 The figures at each corner are in build/signoff/shutcal/spec/table.md and values.csv of a
 run. The delay at 1 mV is 0.89 ns at typ, 1.43 ns at slow, 1.40 ns at slow_cold, 0.59 ns at
-fast and 0.68 ns at fast_hot. The worst residual at each corner is 0.37 mV (typ), 0.53 mV
-(slow), 0.33 mV (slow_cold and fast) and 0.57 mV (fast_hot). The trim range grows from ±29 mV at
+fast and 0.68 ns at fast_hot. The worst residual at each corner is 0.53 mV (typ and slow),
+0.33 mV (slow_cold and fast) and 0.57 mV (fast_hot). The trim range grows from ±29 mV at
 slow_cold to ±60 mV at fast_hot.
 
 ## 6. Typical curves
@@ -269,11 +269,12 @@ The energy per decision is the open binding row: 331.0 fJ against 300 fJ on the 
 core, after five recorded attempts, the last a redraw of the trim array that took the wiring
 on each integration node from 23.3 to 14.95 fF and the energy from 361.2 fJ
 (notes/energy-attempts.md, notes/layout-dip-wiring-load.md). The project's row
-model_agreement_each is missed on three slow samples in ten, in each of which a vote of the
-deciding bit lay within 0.015 mV of the trip, closer than a replay can place a trip
-(notes/model-replay.md). The whole CI of section 5's run took 228.8 CPU-minutes (31 min 40 s on
-8 cores), against 345 in a run of commit a149d76 and the 200 that a 2-core CI machine gives in
-its 120 minutes (notes/ci-time.md). The sizer's targets are not met by any legal point, one
+model_agreement_each is missed on one slow sample in ten (one to three in earlier runs), where
+the model's code is one from the transistors': a vote of the deciding bit that lies within
+about 0.02 mV of the trip is closer than a replay can place a trip (notes/model-replay.md). The
+whole CI of section 5's run took 194.2 CPU-minutes (27 min 54 s on 8 cores), within the 200
+that a 2-core CI machine gives in its 120 minutes, against 345 in a run of commit a149d76
+(notes/ci-time.md). The sizer's targets are not met by any legal point, one
 difference between two runs of the same deck is not explained, the transistors' raw sigma lies
 above the model's, the curves of section 6 predate the redrawn array, and the share of columns
 beyond the trim range is not yet a row (signoff/pending).

@@ -491,3 +491,36 @@ The function and low-supply decks (benches/decide_body.inc) read decisions as si
 now run trap at reltol 1e-3 and a 60 ps cap: function at typ and slow and lowvdd at typ gave
 the same codes (75 at typ, 64 at 0.95 V) and no wrong decision, in 109, 83 and 87 s CPU
 against 140 to 158 s a corner in the CI run of 80d20f9.
+
+**Whole run of commit 3edf54d (2026-12-26, fourth session).** `time bash .ci/run` on a clean
+clone with an empty HOME, nproc 8, nothing else of this project's running, from 22:40:23 UTC:
+real 27 min 54 s, user 192.9 min, sys 1.2 min, so 194.2 CPU-minutes, within the 200. Exit 0;
+core.toml SIGNOFF PASS; shutcal.toml SIGNOFF OPEN (energy and model_agreement_each, on
+signoff/pending); faults 3 of 3 in 178 s. The reference deck took 76.9 s just before the run
+and 88.1 s just after it, against 71.5 and 69.4 s around the run of 80d20f9: the machine was
+slower, not faster, than for that run. By the file times of each run folder the runs add up
+to 187 minutes:
+
+| bench | minutes | runs | a run |
+|---|---|---|---|
+| calibrate | 89.0 | 50 | typ 86 s, fast 83 s, fast_hot 69 s, slow_cold 108 s, slow 188 s (87, 111, 105, 129 and 291 s in the run of 89dbe26) |
+| trim | 26.2 | 5 | |
+| carry | 15.8 | 10 | |
+| delay | 12.7 | 5 | |
+| end_pos, end_neg | 10.7 | 4 | |
+| offset | 8.8 | 30 | |
+| function | 7.8 | 5 | |
+| history | 5.6 | 3 | |
+| model | 5.0 | 5 | |
+| the rest | 5.1 | 14 | energy, lowvdd, flow, noise, logic, tgsw_ron |
+
+Against the run of 80d20f9 (values.csv of both compared) only calibrate's figures changed: the
+residuals of 13 of the 50 samples, each by one or two bisection steps (0.039 or 0.078 mV) but
+typ samples 1 and 4, whose last bit went the other way (0.2148 to 0.4492 mV and 0.1367 to
+0.5273 mV; the worst residual over all corners stays 0.566 mV, fast_hot sample 3); five of the
+drift row's samples by 0.008 to 0.039 mV (worst 0.3555 against 0.3477 mV); and the model's
+replay, which now gives the transistors' code at nine slow samples of ten (mean 0.0225 against
+0.0472 mV, the worst sample 4 at 0.632 mV). Every other row's figure is equal. The trim, carry,
+delay and offset benches keep gear; their share (63 minutes) is where a next cut would come
+from.
+
