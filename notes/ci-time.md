@@ -524,3 +524,14 @@ replay, which now gives the transistors' code at nine slow samples of ten (mean 
 delay and offset benches keep gear; their share (63 minutes) is where a next cut would come
 from.
 
+
+**Whole run of commit f614f2f (2026-12-26, fourth session).** The same way, after commits that
+change only README, notes, the review table and signoff/pending, from 23:11:40 UTC: real
+28 min 6 s, user 196.3 min, sys 1.3 min, so 197.6 CPU-minutes, within the 200. Exit 0,
+core.toml SIGNOFF PASS, shutcal.toml SIGNOFF OPEN on the same two rows, faults 3 of 3 in
+174 s; values.csv identical to the run of 3edf54d. The reference deck took 78.7 s just after
+the run. Eight copies of it run at once took 92.9 to 102.5 s each, and one alone 95.1 s right
+after them, so the cost of sharing the cores could not be told apart from the machine's own
+drift. The two runs lie 2.4 and 5.8 CPU-minutes under the 200 on a machine whose speed for the
+same deck has ranged from 57.8 to 95.1 s in one day: the next cut, if one is needed, is in the
+gear benches (trim, carry, delay, offset: 63 of the 187 run-minutes).
