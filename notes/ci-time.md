@@ -535,3 +535,17 @@ after them, so the cost of sharing the cores could not be told apart from the ma
 drift. The two runs lie 2.4 and 5.8 CPU-minutes under the 200 on a machine whose speed for the
 same deck has ranged from 57.8 to 95.1 s in one day: the next cut, if one is needed, is in the
 gear benches (trim, carry, delay, offset: 63 of the 187 run-minutes).
+
+Tried after those runs and not taken (extracted core, `signoff sim ... -j 8` into build/t4,
+compared with the run of f614f2f):
+- the plain power-ups at an 80 ps cap: on the typ power-up deck 16181 iterations against
+  17957 at 60 ps, votes within 0.023 mV of the reference, and every code and residual equal at
+  typ, fast and fast_hot; but at slow_cold sample 3 a last-bit vote went the other way (code
+  46, residual 0.4492 mV, drift row 0.4023 mV, against 45, -0.0195 and 0.1602 mV). The same
+  power-up at 40 ps (trap, 1e-3) and with gear at 1e-4 both end on 45 (/work/exp/sc3), so the
+  80 ps cap moved the vote;
+- trap at a 60 ps cap in the carry bench: 101.6 against 118.5 s CPU for fast_hot sample 3
+  run side by side with its gear deck, but the worst carry step moved from 0.8906 to
+  0.8281 mV, two steps of the bench's 0.031 mV grid, and two others by one step;
+- trap at a 60 ps cap in the offset bench: the sigma of the 30 samples moved from 6.2691 to
+  6.2939 mV, with no gain that the machine's drift let show.
