@@ -176,12 +176,11 @@ def half_blocks(vdd, noise):
 SAVED = "v(clk) v(q) v(ready) v(cala) " + " ".join(f"v(ta{b})" for b in range(7))
 
 
-# Integration (notes/ci-time.md). The plain and replay sessions: trap at reltol
-# 1e-3, whose votes lie within 0.007 mV of gear at 1e-4 and trtol 1, where gear
-# at 1e-3 lies 0.041 mV off. The range ends keep gear (3e-4 in the session, 1e-3
-# for the end code): trap at 1e-3 placed the trips of codes 0 and 127, some 45 mV
-# out, 0.1 to 0.25 mV from gear at 1e-4.
-PLAIN, END_SESSION, END_FIND = ("trap", "1e-3"), ("gear", "3e-4"), ("gear", "1e-3")
+# Integration (notes/ci-time.md). Sessions near zero input, the plain corners'
+# and the slow replay's: trap at reltol 1e-3, votes within 0.007 mV of gear at
+# 1e-4 and trtol 1. The range ends keep gear: about 45 mV out, trap at 1e-3
+# placed code 0's trip 0.11 mV from gear at 1e-4 (trim bench, typ).
+SESSION, END_SESSION, END_FIND = ("trap", "1e-3"), ("gear", "3e-4"), ("gear", "1e-3")
 # Step caps: 40 ps for every bisection and for the power-ups whose votes must
 # hold to 0.01 mV (the model's replay, the range ends); 60 ps for the other
 # power-ups, whose votes lie within 0.026 mV of the most accurate setting
@@ -202,7 +201,7 @@ def session_control(vdd, noise, trips=True, moves=(), vref=0.0):
     """The control block: trip points, power-up calibration, residual, moves."""
     vcm = vdd / 2
     c = [".control", "set wr_singlescale", "set wr_vecnames"]
-    c += bisect_setup(vdd, END_SESSION if vref else PLAIN)
+    c += bisect_setup(vdd, END_SESSION if vref else SESSION)
     c += [f'echo "tper {TPER}" >> plan.txt',
           f'echo "tclk0 {TCLK0}" >> plan.txt', f'echo "trel {TREL}" >> plan.txt',
           f'echo "kw0 {K_W0}" >> plan.txt', f'echo "votes {VOTES}" >> plan.txt']

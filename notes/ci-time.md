@@ -549,3 +549,19 @@ compared with the run of f614f2f):
   0.8281 mV, two steps of the bench's 0.031 mV grid, and two others by one step;
 - trap at a 60 ps cap in the offset bench: the sigma of the 30 samples moved from 6.2691 to
   6.2939 mV, with no gain that the machine's drift let show.
+
+**Trap's ringing, read on the waveforms (2026-12-27).** The power-up of calibrate typ sample 1
+in the run of f614f2f (trap, 60 ps cap) against the run of 80d20f9 (gear, 40 ps), both
+/work/ci*/build/signoff/shutcal/spec/calibrate/typ_sample_1/powerup: clk and q have the same
+phases, levels and overshoot in both (clk 1.278 against 1.274 V at the top, the same undershoot;
+q moves to 1.18 V and back 0.7 ns into each evaluation in both, and ready rises after the same
+50 cycles). The difference is point-to-point ringing after each clock edge on the stiff
+logic nodes, the known artefact of trapezoidal integration: on clk after a rising edge
+1.233, 1.164, 1.229, 1.176, 1.220 V at successive timepoints, where gear gives 1.161, 1.198,
+1.205, 1.203 V. Counted as successive steps of opposite sign above 50 mV on clk: 65 in the
+typ power-up deck at 60 ps, none with gear; above 10 mV on q 48 against 14; on dip and din
+none above 10 mV with either method. The comparison of the 35 votes' dip - din against gear at
+1e-4 and trtol 1 (the table above) is what shows that the decisions do not see it. Damping it
+with `.option xmu` was tried on the same deck: xmu 0.49 left 38 of the 65 and moved the votes
+to 0.038 mV of the reference, xmu 0.45 removed them and moved the votes to 0.082 mV (0.026 mV
+without). Not taken.
