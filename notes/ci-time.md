@@ -565,3 +565,10 @@ none above 10 mV with either method. The comparison of the 35 votes' dip - din a
 with `.option xmu` was tried on the same deck: xmu 0.49 left 38 of the 65 and moved the votes
 to 0.038 mV of the reference, xmu 0.45 removed them and moved the votes to 0.082 mV (0.026 mV
 without). Not taken.
+The function deck shows the same artefact larger on the output flip-flop's Q (qff), which no
+circuit loads: in the typ run of f614f2f it rises to 1.271 V and then alternates 1.139, 1.243,
+1.164, 1.228 V ... over 0.6 ns after each change (steps up to 0.33 V, 241 alternations above
+50 mV), where gear at 40 ps (run of 80d20f9) rises smoothly to 1.225 V with none. The judge
+reads qff 1.5 periods after the edge, where it lies on a rail in every decision of both runs
+(0 wrong decisions at every corner, the same codes). The deck is kept on trap for its time;
+its waveform after a qff edge is not the flip-flop's.
