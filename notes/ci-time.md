@@ -572,3 +572,15 @@ circuit loads: in the typ run of f614f2f it rises to 1.271 V and then alternates
 reads qff 1.5 periods after the edge, where it lies on a rail in every decision of both runs
 (0 wrong decisions at every corner, the same codes). The deck is kept on trap for its time;
 its waveform after a qff edge is not the flip-flop's.
+
+**Whole run of commit 751d3fa (2026-12-27).** `git clone` of main into /tmp/x, empty HOME,
+nproc 8, from 00:14:11 UTC. The commit renames a constant of calibrate.py and rewords its
+comment; the control blocks it writes were compared as text with those of f614f2f and are
+equal. Real 34 min 52 s, user 245.5 min, sys 1.5 min, so 247.0 CPU-minutes, over the 200.
+Exit 0, core.toml SIGNOFF PASS, shutcal.toml SIGNOFF OPEN on the same two rows, faults 3 of
+3 in 201 s, values.csv identical to the runs of 3edf54d and f614f2f. (The lock check reads
+N/A in /tmp, where ../shared/lock does not exist; the clones in /work compared it.) The
+reference deck took 95.1 s just after the run, against 76.9 to 88.1 and 78.7 s around the two
+runs that met the limit. Three runs of the same decks thus gave 194.2, 197.6 and 247.0
+CPU-minutes, in the ratio of the machine's speed; ci_time goes back on signoff/pending.
+
