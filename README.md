@@ -286,7 +286,7 @@ beyond the trim range is not yet a row (signoff/pending).
 The core's sizes come from a region search (sizing/shutcal_size.py, `make size`). Each round
 proposes a box of widths and lengths, an audit clamps it to legal sg13_lv sizes, and a bounded
 search with a fixed seed runs inside it. Every evaluation carries an allowance for the wiring
-on dip and din and is logged. The logged run (sizing/size.log) carried 10 fF on each node,
+on dip and din and is logged. The logged run (sizing/size_first.log) carried 10 fF on each node,
 before the core was drawn; no legal point met every target (notes/sizing-first-search.md), and
 the cells cite the evaluation that set them. sizing/search.toml now carries the drawn core's
 15.0 fF a node (the array as redrawn); that round has not been run (signoff/pending, sizing_targets).

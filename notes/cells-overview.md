@@ -28,7 +28,7 @@ comments stay in one place. dip and din are labelled in the layout's top cell, s
 still probe v(x.dip) and v(x.din) when the core is simulated from its extraction.
 
 **Input stage (cells/shutcal_input.spice).** The sizes come from round 1, evaluation 19 of the
-sizer (sizing/size.log), run with an extraction allowance of 10 fF a node. They were rounded
+sizer (sizing/size_first.log), run with an extraction allowance of 10 fF a node. They were rounded
 to the 10 nm that the kit's generators draw (the sizer proposed a tail of 1.885 um and a
 precharge of 0.875 um). The pair was kept from the offset-area resize
 (notes/core-offset-area.md). The precharge was later widened to 1.2 um for the drawn core's
@@ -43,7 +43,7 @@ dip, dip falls slower, and V_trip rises with code. cal = 1 turns on one more uni
 which shifts V_trip by -1/2 step during calibration only. One unit on dip, with its drive tied
 to vdd, matches that unit's overlap in normal mode. The unit finger's size is set in the
 generator only. It comes from round 1, evaluation 19 of the sizer (0.175/0.195 um in
-sizing/size.log, rounded to the 10 nm that the kit's generator draws). With 10 fF of allowance
+sizing/size_first.log, rounded to the 10 nm that the kit's generator draws). With 10 fF of allowance
 a node it gave a range of 28.2 mV at slow_cold and a largest step of 0.99 mV at fast_hot
 (schematic). The bit drivers have L = 0.13 um.
 

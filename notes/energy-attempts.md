@@ -8,7 +8,7 @@ code 64, +-1 mV about V_trip, 10 fF of allowance a node, precharge 1.0 um, the l
 of attempt 2, 2026-12-25): clock driver 45.4 fJ, input stage 185.4, latch stage 66.6,
 SR latch 12.4, switches and trim drivers under 0.1.
 
-**Attempt 1: sizer round 1.** `make size` (sizing/size.log, 20 evaluations with 10 fF
+**Attempt 1: sizer round 1.** `make size` (sizing/size_first.log, 20 evaluations with 10 fF
 of allowance a node). The lowest energy that keeps the range at slow_cold at least
 26 mV was 347.8 fJ (evaluation 19, whose sizes are the committed ones); the lowest
 energy of any point was 316.1 fJ, with a range of 21.7 mV. Energy and range bind each

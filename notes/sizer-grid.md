@@ -13,7 +13,7 @@ um, 0.885 x 0.3 um gave 0.89 x 0.3 um, 0.18 x 0.2 and 1.49 x 0.13 um came out un
 
 **Fix.** The committed cells round the proposal to 10 nm (unit 0.18/0.20 um, tail
 1.89 um, precharge 0.88 um, clock driver 1.06/2.42 um), and lvs passes. The audit now puts
-lengths and finger widths on 10 nm (a total width on ng times 10 nm); sizing/size.log was
+lengths and finger widths on 10 nm (a total width on ng times 10 nm); sizing/size_first.log was
 written with the 5 nm audit.
 
 ## Legal sizes and the residual estimate of the sizer

@@ -37,7 +37,7 @@ points 12.3 mV either side of code 64, range 11.1 mV at slow_cold, energy 331.6 
 precharge that does not finish leaves a trip point that depends on the previous decision. This
 run is outside the log (one evaluation in build/size/smoke).
 
-**The run** (sizing/size.log, sizing/confirm.log; schematic, with the allowance):
+**The run** (sizing/size_first.log, sizing/confirm_first.log; schematic, with the allowance):
 
 | round | box | evaluations | CPU |
 |---|---|---|---|
@@ -47,9 +47,9 @@ run is outside the log (one evaluation in build/size/smoke).
 
 An evaluation took 775 to 890 CPU-seconds (98 minutes of wall time for round 1 on four
 workers). Round 2 was stopped by hand after evaluation 36 to free the cores for the whole CI
-run; sizing/size.log is that log, with a last line saying so. The confirming run was made
+run; sizing/size_first.log is that log, with a last line saying so. The confirming run was made
 afterwards from that log with `python3 sizing/shutcal_size.py --confirm build/size/size.log`
-(sizing/confirm.log). The committed cells took the sizes of evaluation 19 of round 1 while
+(sizing/confirm_first.log). The committed cells took the sizes of evaluation 19 of round 1 while
 round 2 ran (range 28.2 mV at slow_cold, delay 1.29 ns at slow, step 0.99 mV at fast_hot,
 energy 347.8 fJ, all with the allowance), rounded to 10 nm.
 
