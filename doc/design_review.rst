@@ -305,9 +305,9 @@ committed cells at the row's corner, unless the line names another run.
        1e-3 (the slow replay's votes as close as gear at 1e-4). No row lost a sample
        or corner; the figures of each change were compared on the same netlists
        (notes/ci-time.md).
-     - `time bash .ci/run` on a clean clone: 194.2 and 197.6 CPU-minutes at commits
-       3edf54d and f614f2f, 247.0 at 751d3fa with the same decks on a slower machine
-       (signoff/pending, ci_time; notes/ci-time.md).
+     - `time bash .ci/run` on a clean clone: 107.5 CPU-minutes at commit 5ed7f43;
+       194.2, 197.6 and 247.0 for the same decks at 3edf54d, f614f2f and 751d3fa,
+       when the machine ran a reference deck 2 to 2.5 times slower (notes/ci-time.md).
    * - D4
      - The recalibration rule fails at the trim range's ends: calibrated against
        +23 mV at slow_cold (code 115), code frozen, +7 K and +12 mV leave

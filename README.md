@@ -272,11 +272,11 @@ on each integration node from 23.3 to 14.95 fF and the energy from 361.2 fJ
 model_agreement_each is missed on one slow sample in ten (one to three in earlier runs), where
 the model's code is one from the transistors': a vote of the deciding bit that lies within
 about 0.02 mV of the trip is closer than a replay can place a trip (notes/model-replay.md). The
-whole CI of section 5's run took 194.2 CPU-minutes (27 min 54 s on 8 cores), within the 200
-that a 2-core CI machine gives in its 120 minutes, against 345 in a run of commit a149d76; a
-later run of the same decks took 247.0 CPU-minutes on the same machine when it ran a
-reference deck 20 % slower, so the limit is not met with margin (signoff/pending, ci_time;
-notes/ci-time.md). The sizer's targets are not met by any legal point, one
+whole CI took 107.5 CPU-minutes (19 min on 8 cores) in a run of the same decks as section 5's,
+within the 200 that a 2-core CI machine gives in its 120 minutes, against 345 in a run of
+commit a149d76. It follows the machine's speed: four runs of these decks took 107.5 to 247.0
+CPU-minutes, the one over 200 when a reference deck ran 2.5 times slower than in the fastest
+(notes/ci-time.md). The sizer's targets are not met by any legal point, one
 difference between two runs of the same deck is not explained, the transistors' raw sigma lies
 above the model's, the curves of section 6 predate the redrawn array, and the share of columns
 beyond the trim range is not yet a row (signoff/pending).

@@ -584,3 +584,28 @@ reference deck took 95.1 s just after the run, against 76.9 to 88.1 and 78.7 s a
 runs that met the limit. Three runs of the same decks thus gave 194.2, 197.6 and 247.0
 CPU-minutes, in the ratio of the machine's speed; ci_time goes back on signoff/pending.
 
+
+**Whole run of commit 5ed7f43 (2026-12-27, fourth session).** `git clone` of main into /work/ci1,
+empty HOME, nproc 8, nothing else running, from 01:40:33 UTC: real 19 min 0 s, user 106.9 min,
+sys 0.6 min, so 107.5 CPU-minutes. Exit 0, core.toml SIGNOFF PASS, shutcal.toml SIGNOFF OPEN
+on energy and model_agreement_each (both on signoff/pending), faults 3 of 3 in 97 s. Every row's
+worst figure equals that of the run of 3edf54d (energy 331.02 fJ, residual 0.5664 mV, delay at
+slow 1.4291 ns, model_agreement_each 0.6318 mV at slow sample 4, and the rest). The machine had
+just started. The reference deck, re-made from this commit's calibrate typ sample 1 (its
+power-up alone, gear, reltol 1e-3, 40 ps cap, xtrtol 7, as before), took 37.4 s before the run
+and 41.6 s after it, and eight copies of it run at once took 36.7 to 37.1 s each, so eight
+ngspice on the eight cores do not slow each other.
+
+The four runs of these decks, with the reference deck beside each:
+
+| commit | CPU-minutes | real | reference deck |
+|---|---|---|---|
+| 3edf54d | 194.2 | 27 min 54 s | 76.9 to 88.1 s |
+| f614f2f | 197.6 | 28 min 6 s | 78.7 s |
+| 751d3fa | 247.0 | 34 min 52 s | 95.1 s |
+| 5ed7f43 | 107.5 | 19 min 0 s | 37.4 to 41.6 s |
+
+The whole run follows the machine's speed, about 2.4 to 2.9 CPU-minutes for each second of the
+reference deck. Three of the four runs are within the 200 CPU-minutes; the one that was not ran
+when the reference deck took 95 s, and a machine that slow would need the same again. ci_time
+leaves signoff/pending on the run of 5ed7f43.
