@@ -22,9 +22,25 @@ VARIABLES = [
 ]
 
 
+# targets and offset samples of these tests, whatever the search file holds
+TARGETS = [
+    dict(figure="delay_ns", max=1.3),
+    dict(figure="energy_fj", max=285),
+    dict(figure="offset_sigma_mv", max=6.5),
+    dict(figure="range_pos_mv", min=26),
+    dict(figure="range_neg_mv", min=26),
+    dict(figure="step_max_mv", max=1.2),
+    dict(figure="residual_mv", max=1.1, weight=3),
+]
+
+
 def setup(rounds=None):
     s = size.load_setup(os.path.join(ROOT, "sizing", "search.toml"))
     s["variable"] = VARIABLES
+    s["target"] = TARGETS
+    for job in s["job"]:
+        if job.get("samples"):
+            job["samples"] = len(OFFSETS)
     s["workers"] = 2
     s["round"] = rounds or [dict(evaluations=1, initial=1, batch=1, seed=1, box={"pre_w": [0.4, 0.4]})]
     return s
