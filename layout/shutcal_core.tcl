@@ -28,8 +28,8 @@ set inv_x      3.7                          ;# driver inverters at -inv_x (t to 
 # M3 lines from the drivers to the trim array, distance from the axis, by bit; then cal
 set trunk_x    {2.03 1.61 0.77 0.35 3.49 3.05 1.19 2.45}
 set track      0.42                         ;# M2/M3 track pitch
-set x_dip     -0.6                         ;# dip and din lines below the trim array
-set x_din      0.6
+set x_dip     -3.9                         ;# dip and din lines below the trim array, at the edges
+set x_din      3.9
 
 # ---- Drawing procedures ----------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
@@ -308,16 +308,17 @@ foreach bit {0 1 2 3 4 5 6 7} name {t0 t1 t2 t3 t4 t5 t6 cal} {
 # ============================================================================
 # Input stage and latch stage, below the trim array
 # ============================================================================
-# Rows top down. Each terminal rises on M1 to an M2 track; M3 lines join
-# the tracks of different rows and end at the bottom edge as pins. The clock
+# Rows top down. Terminals rise on M1 to M2 tracks, the pair's drains have
+# their tracks over the rows; M3 lines join the tracks of different rows and
+# end at the bottom edge as pins, dip and din at the pair. The clock
 # runs on two M4 lines, one each side: on one M3 line it coupled 1.8 fF into
 # xn and 0.1 fF into xp, a kick worth 5 mV of offset on the extracted core.
 set x_tail   0.0
 set x_ck     2.0
 set x_xn    -1.32
 set x_xp     1.32
-set x_on    -2.6
-set x_op     2.6
+set x_op    -2.6
+set x_on     2.6
 set x_ckb    0.0
 
 # a terminal's place in a device placed at x y, mirrored in x or not
@@ -354,11 +355,12 @@ set vdd_y [expr {$y - 1.6}]
 rail vdd $vdd_y
 set py [expr {$vdd_y - 0.75 - $w / 2.0}]
 set ck_y [expr {[lindex [at $pre G 0 $py] 1] - 0.5}]
-rect nwell -1.6 [expr {$py - $w / 2.0 - 0.5}] 1.6 $vdd_y
 foreach side {-1 1} {
     lassign [term $pre D] dx
-    set x [expr {$side * (abs($x_din) + abs($dx))}]
-    set mirror [expr {$side < 0}]
+    set x [expr {$side * (abs($x_din) - abs($dx))}]
+    set mirror [expr {$side > 0}]
+    set well_in [expr {abs($x) - [lindex [bbox $pre] 2] - 0.1}]
+    rect nwell [expr {$side * ($half - 0.05)}] [expr {$py - $w / 2.0 - 0.5}] [expr {$side * $well_in}] $vdd_y
     lassign [at $pre D $x $py $mirror] dx dy
     place $pre $x $py [expr {$mirror ? "h" : 0}]
     lassign [at $pre S $x $py $mirror] sx sy
@@ -376,6 +378,32 @@ stack $tx $vdd_y 1 3
 track $ck_y [concat $ck_gates -$x_ck $x_ck]
 foreach x [list -$x_ck $x_ck] { stack $x $ck_y 2 4 }
 
+# ---- Latch input: gates on dip and din, drains down to op and on -----------
+# xm5 and xm6 of the latch stage sit here, between the lines and the op and on
+# lines, so that dip and din end at the pair.
+lassign $size(lat_in) type w l
+set lat_in [device nmos $w $l 1 botc 0]
+set gy [lindex [term $lat_in G] 1]
+set x_input [expr {abs($x_din) - 0.65}]
+set in_y [expr {$ck_y - 0.6}]
+set ny [expr {$in_y - 0.45 - $gy}]
+set y [expr {$ny - $w / 2.0 - 0.75}]
+rail vss $y
+foreach side {-1 1} line [list $x_dip $x_din] out {op on} {
+    set x [expr {$side * $x_input}]
+    set mirror [expr {$side < 0}]
+    place $lat_in $x $ny [expr {$mirror ? "h" : 0}]
+    lassign [at $lat_in S $x $ny $mirror] sx sy
+    vwire m1 $sx $sy $y 0.16
+    lassign [at $lat_in D $x $ny $mirror] dx dy
+    via 1 $dx $dy h s
+    hwire m2 $dy $dx [set x_$out]
+    via 2 [set x_$out] $dy h v
+    set line_top($out) $dy
+    riser [at $lat_in G $x $ny $mirror] $in_y
+    track $in_y [list [lindex [at $lat_in G $x $ny $mirror] 0]] [list $line]
+}
+
 # ---- Input pair: two rows of a cross-quad, dummies at the ends -------------
 # Row 1 reads A A B B B B A A (A = xp, drain dip), row 2 the reverse; pairs of
 # fingers share a drain, every other diffusion is the tail. The dummies are
@@ -391,16 +419,17 @@ proc finger_x {k nf pitch} { expr {($k - ($nf - 1) / 2.0) * $pitch} }
 proc diff_x {j nf pitch} { expr {($j - $nf / 2.0) * $pitch} }
 proc side_of {k fingers} { expr {($k <= $fingers / 4 || $k > 3 * $fingers / 4) ? "A" : "B"} }
 
-set y [expr {$ck_y - 0.9}]
-rail vss $y
 set ga2 [expr {$y - 0.55}]
 set ga1 [expr {$ga2 - $track}]
-set p1 [expr {$ga1 - 0.45 - [lindex [term $row_up G0] 1]}]
-set t1 [expr {$p1 - 0.095 - $fw / 2.0 - 0.45}]
-# the tail track keeps two pitches from its neighbours, a dip and a din track
-foreach k {1 2 3 4 5} step {0 1 3 5 6} { set mid($k) [expr {$t1 - $step * $track}] }
-set p2 [expr {$mid(5) - 0.45 - 0.095 - $fw / 2.0}]
-set gb1 [expr {$p2 + [lindex [term $row_down G0] 1] - 0.45}]
+set sd_up   [lindex [term $row_up D0] 1]
+set sd_down [lindex [term $row_down D0] 1]
+set g_up    [lindex [term $row_up G0] 1]
+set g_down  [lindex [term $row_down G0] 1]
+set p1 [expr {$ga1 - 0.45 - $g_up}]
+# rows 0.58 apart in active (the poly end caps), the tail bar between them
+set tail_y [expr {$p1 + $sd_up - $fw / 2.0 - 0.29}]
+set p2 [expr {$tail_y - 0.29 - $fw / 2.0 - $sd_down}]
+set gb1 [expr {$p2 + $g_down - 0.45}]
 set gb2 [expr {$gb1 - $track}]
 set y [expr {$gb2 - 0.55}]
 rail vss $y
@@ -408,23 +437,26 @@ set pair_rail $y
 
 place $row_up 0 $p1
 place $row_down 0 $p2
-set sd_up   [lindex [term $row_up D0] 1]
-set sd_down [lindex [term $row_down D0] 1]
-set g_up    [lindex [term $row_up G0] 1]
-set g_down  [lindex [term $row_down G0] 1]
-# drains: row 1 on tracks 1 (dip) and 2 (din), row 2 on 4 (dip) and 5 (din), so
-# each of dip and din has one track beside the tail's; tails on 3
+# drains on two M2 tracks over each row, dip outer in row 1 and inner in row 2,
+# so that the drain tracks map onto each other under the pair's point symmetry;
+# no drain riser leaves the rows. Tails join on an M1 bar between the rows.
+set over [expr {$fw / 2.0 - 0.07 - 0.145}]
+if {$over < 0.3} { error "the pair's fingers are too narrow for two drain tracks" }
+set mid(1) [expr {$p1 + $sd_up + 0.3}]
+set mid(2) [expr {$p1 + $sd_up - 0.3}]
+set mid(3) [expr {$p2 + $sd_down + 0.3}]
+set mid(4) [expr {$p2 + $sd_down - 0.3}]
 foreach row {1 2} py [list $p1 $p2] sdy [list $sd_up $sd_down] gy [list $g_up $g_down] {
     for {set j 0} {$j <= $nf} {incr j} {
         set x [diff_x $j $nf $pitch]
         if {$j % 2 || $j == 0 || $j == $nf} {
-            set t 3
-        } else {
-            set s [side_of [expr {$j - 1}] $fingers]
-            set a [expr {($s eq "A") == ($row == 1)}]
-            set t [expr {$a ? ($row == 1 ? 1 : 4) : ($row == 1 ? 2 : 5)}]
+            rect m1 [expr {$x - 0.13}] [expr {$py + $sdy}] [expr {$x + 0.13}] $tail_y
+            continue
         }
-        riser [list $x [expr {$py + $sdy}]] $mid($t)
+        set s [side_of [expr {$j - 1}] $fingers]
+        set a [expr {($s eq "A") == ($row == 1)}]
+        set t [expr {$row == 1 ? ($a ? 1 : 2) : ($a ? 3 : 4)}]
+        via 1 $x $mid($t) v h
         lappend on_mid($t) $x
     }
     for {set k 0} {$k < $nf} {incr k} {
@@ -449,18 +481,21 @@ foreach row {1 2} py [list $p1 $p2] sdy [list $sd_up $sd_down] gy [list $g_up $g
         }
     }
 }
+hwire m1 $tail_y [diff_x 0 $nf $pitch] [diff_x $nf $nf $pitch]
+stack $x_tail $tail_y 1 3
 track $ga2 $gxp_up [list $x_xp]
 track $ga1 $gxn_up [list $x_xn]
 track $gb1 $gxp_down [list $x_xp]
 track $gb2 $gxn_down [list $x_xn]
 track $mid(1) $on_mid(1) [list $x_dip]
 track $mid(2) $on_mid(2) [list $x_din]
-track $mid(3) $on_mid(3) [list $x_tail]
-track $mid(4) $on_mid(4) [list $x_dip]
-track $mid(5) $on_mid(5) [list $x_din]
+track $mid(3) $on_mid(3) [list $x_dip]
+track $mid(4) $on_mid(4) [list $x_din]
 set line_top(xp) $ga2
 set line_top(xn) $ga1
-set line_top(tail) $mid(3)
+set line_top(tail) $tail_y
+set line_end(dip) $mid(3)
+set line_end(din) $mid(4)
 
 # ---- Tail: source to the pair's lower rail, drain onto the tail line -------
 lassign $size(tail) type w l
@@ -480,52 +515,40 @@ track $ck2_y [list $x -$x_ck $x_ck]
 foreach x [list -$x_ck $x_ck] { stack $x $ck2_y 2 4 }
 
 # ---- Latch stage, mirrored about the axis ----------------------------------
-# NMOS row, gate tracks, PMOS row
-# Left half drives op (xm5 from dip, xm3 from on), right half on; the PMOS
-# cross pair xm1/xm2 sits either side of the clocked tail xm0.
+# NMOS row, gate track, PMOS row
+# Left half drives on (xm4 and xm2, gates on op), right half op; the PMOS
+# cross pair xm1/xm2 sits either side of the clocked tail xm0. The inputs
+# xm5 and xm6 sit below the trim array.
 set y [expr {$ck2_y - 0.9}]
 rail vss $y
 set dn2 [expr {$y - 0.55}]
 set dn1 [expr {$dn2 - $track}]
 set lat_n  [device nmos {*}[lrange $size(lat_n) 1 2] 1 topc 0]
-set lat_in [device nmos {*}[lrange $size(lat_in) 1 2] 1 topc 0]
 lassign $size(lat_p) type wp lp
 lassign $size(lat_tail) type wt lt nft
 set lat_p [device pmos $wp $lp 1 botc 0]
 set lat_tail [device pmos [expr {$wt / $nft}] $lt $nft botc 0]
-# places from the devices' outer contacts: cross pairs beside the tail, inputs outside
+# places from the devices' outer contacts: cross pairs beside the tail
 proc reach {cell name} { expr {abs([lindex [term $cell $name] 0]) + 0.15} }
 set x_cross [expr {[reach $lat_tail D0] + 0.3 + max([reach $lat_p S], [reach $lat_n S])}]
-set x_input [expr {$x_cross + [reach $lat_n S] + 0.3 + [reach $lat_in S]}]
-set gate_low 1e9
-foreach cell [list $lat_in $lat_n] dist [list $x_input $x_cross] wsize [list $size(lat_in) $size(lat_n)] {
-    set w [lindex $wsize 1]
-    set ny [expr {$dn1 - 0.45 - 0.095 - $w / 2.0}]
-    foreach side {-1 1} {
-        set x [expr {$side * $dist}]
-        set mirror [expr {$side < 0}]
-        place $cell $x $ny [expr {$mirror ? "h" : 0}]
-        lassign [at $cell S $x $ny $mirror] sx sy
-        vwire m1 $sx $sy $y 0.16
-        riser [at $cell D $x $ny $mirror] [expr {$side < 0 ? $dn2 : $dn1}]
-        lappend [expr {$side < 0 ? "op_n" : "on_n"}] [lindex [at $cell D $x $ny $mirror] 0]
-        set gate_at($cell,$side) [at $cell G $x $ny $mirror]
-        set gate_low [expr {min($gate_low, [lindex $gate_at($cell,$side) 1])}]
-    }
+set w [lindex $size(lat_n) 1]
+set ny [expr {$dn1 - 0.45 - 0.095 - $w / 2.0}]
+foreach side {-1 1} {
+    set x [expr {$side * $x_cross}]
+    set mirror [expr {$side < 0}]
+    place $lat_n $x $ny [expr {$mirror ? "h" : 0}]
+    lassign [at $lat_n S $x $ny $mirror] sx sy
+    vwire m1 $sx $sy $y 0.16
+    riser [at $lat_n D $x $ny $mirror] [expr {$side > 0 ? $dn2 : $dn1}]
+    lappend [expr {$side > 0 ? "op_n" : "on_n"}] [lindex [at $lat_n D $x $ny $mirror] 0]
+    set gate_at($side) [at $lat_n G $x $ny $mirror]
 }
-set ld [expr {$gate_low - 0.45}]
-set lx [expr {$ld - $track}]
-riser $gate_at($lat_in,-1) $ld
-riser $gate_at($lat_in,1) $ld
-riser $gate_at($lat_n,-1) $lx
-riser $gate_at($lat_n,1) $lx
+set lx [expr {[lindex $gate_at(1) 1] - 0.45}]
+riser $gate_at(-1) $lx
+riser $gate_at(1) $lx
 # op beside the rail here and on beside it in the PMOS row, to load them alike
 track $dn2 $op_n [list $x_op]
 track $dn1 $on_n [list $x_on]
-track $ld [list [lindex $gate_at($lat_in,-1) 0]] [list $x_dip]
-track $ld [list [lindex $gate_at($lat_in,1) 0]] [list $x_din]
-set line_end(dip) $ld
-set line_end(din) $ld
 
 set gy [expr {$lx - 0.45}]
 set pp [expr {$gy - [lindex [term $lat_p G] 1]}]
@@ -546,9 +569,9 @@ foreach side {-1 1} {
     place $lat_p $x $pp [expr {$mirror ? "h" : 0}]
     riser [at $lat_p G $x $pp $mirror] $lx
     riser [at $lat_p S $x $pp $mirror] $ptail_y
-    riser [at $lat_p D $x $pp $mirror] [expr {$side < 0 ? $pd1 : $pd2}]
+    riser [at $lat_p D $x $pp $mirror] [expr {$side > 0 ? $pd1 : $pd2}]
     lappend ptail_x [lindex [at $lat_p S $x $pp $mirror] 0]
-    lappend [expr {$side < 0 ? "op_p" : "on_p"}] [lindex [at $lat_p D $x $pp $mirror] 0]
+    lappend [expr {$side > 0 ? "op_p" : "on_p"}] [lindex [at $lat_p D $x $pp $mirror] 0]
 }
 set tail_sd [lindex [term $lat_tail D0] 1]
 for {set j 0} {$j <= $nft} {incr j} {
@@ -565,14 +588,12 @@ for {set k 0} {$k < $nft} {incr k} {
     riser [list $x [expr {$pt + [lindex [term $lat_tail G0] 1]}]] $lx
     lappend ckb_g $x
 }
-track $lx [list [lindex $gate_at($lat_n,-1) 0] -$x_cross] [list $x_on]
-track $lx [list [lindex $gate_at($lat_n,1) 0] $x_cross] [list $x_op]
+track $lx [list [lindex $gate_at(-1) 0] -$x_cross] [list $x_op]
+track $lx [list [lindex $gate_at(1) 0] $x_cross] [list $x_on]
 track $lx $ckb_g [list $x_ckb]
 track $ptail_y $ptail_x
 track $pd1 $op_p [list $x_op]
 track $pd2 $on_p [list $x_on]
-set line_top(op) $dn2
-set line_top(on) $dn1
 set line_top(ckb) $lx
 
 # ---- Lines between rows and pins at the bottom edge ------------------------
@@ -589,7 +610,7 @@ foreach x [list -$x_ck $x_ck] {
 }
 pin ck m4 $x_ck [expr {$bottom_y - 0.05}]
 pin dip m3 $x_dip [expr {$mid(1) - 0.21}] 0
-pin din m3 $x_din [expr {$mid(2) - 0.21}] 0
+pin din m3 $x_din [expr {$mid(4) - 0.21}] 0
 
 # ---- Supply straps ---------------------------------------------------------
 vwire m5 -$strap $bottom_y $top_y 0.5

@@ -99,3 +99,97 @@ the columns of one bit merged at 0.39 um with one drive line a bit (14.57 fF; fa
 enclosed area of the holes in active and Metal1 minimum area); the rows joined by a vertical
 poly spine with one contact at the bottom and no Metal1 gate line (13.85 fF, 326.9 fJ, DRC and
 LVS clean, but about 0.5 kOhm of spine that the C-only extraction does not see).
+
+**Redraw below the array (2026-12-27).** The lines, the precharge, the latch inputs and the
+pair's drain wiring were redrawn; the trim array is as before except for a shorter bar.
+
+- dip and din run on Metal3 at the core's edges (x = -3.9 and +3.9 um), from the bar down to
+  the pair only; the bar is 0.8 um long instead of 4.1 um. The far input's line lies 2.6 um
+  from each, the tail's and the other node's 3.9 um and more.
+- The precharge devices stand at the edges with their drains under the lines.
+- The latch inputs xm5 and xm6 sit between the precharge row and the pair, their gates 0.65 um
+  inside the lines, drawn with the gate contact on top so that op and on leave the drains
+  downwards. The latch stage is mirrored (its left half drives on), so op and on run down at
+  x = -2.6 and +2.6 um beside their own inputs without crossing.
+- The pair's drains join on two Metal2 tracks over each row, 0.3 um either side of the row's
+  centre, dip outer in row 1 and inner in row 2, so the tracks map onto each other under the
+  pair's point symmetry. No drain riser leaves a row. The tails join on a Metal1 bar between
+  the rows, which stand 0.58 um apart in active (the poly end caps), and leave by a stack on
+  the axis. The track order of notes: layout-clock-kick-offset no longer applies.
+
+Every coupling of dip, din, xp, xn, op and on matches its mirror within 0.2 fF (ck into xp
+0.36 fF, into xn 0.34 fF). Area 818.6 um^2 against 833.6, width 9.8 um.
+
+On this tree, `make layout` and `signoff run signoff/core.toml` end SIGNOFF PASS (drc, lvs,
+pex, spec with the rule check, the planted layout fault caught). The extracted wiring is
+11.96 fF on dip and 11.92 fF on din, against the budget of 10 fF (notes: layout-wiring-budget).
+The split by part below comes from a copy of the script with dip's via2 landings and the
+via1s of its drain tracks cut (the method of the section above); the cut pieces couple to
+each other, so the part below the array is given as the whole less the array.
+
+| part of dip | before | now | budget |
+|---|---|---|---|
+| trim array: poly rows, row ends, gate line, bar | 7.85 fF | 7.58 fF | 7.0 fF |
+| edge line, bar to pair | | 1.12 fF | |
+| precharge drain pad | | 0.33 fF | |
+| latch input gate and its stub | | 0.36 fF | |
+| pair drain tracks, two rows | | 2.17 fF | |
+| pair drain contacts (the generator's Metal1, four) | | 1.07 fF | |
+| below the array (whole less array) | 7.09 fF | 4.38 fF | 3.0 fF |
+| total (extracted netlist) | 14.95 fF | 11.96 fF | 10.0 fF |
+
+The same extraction by partner net (every capacitor on dip, summed):
+
+| partner of dip | before | now |
+|---|---|---|
+| vss | 6.02 fF | 6.21 fF |
+| trim drive lines tb0 to tb6 | 2.19 fF | 2.18 fF |
+| tail | 2.09 fF | 1.15 fF |
+| din | 1.67 fF | 0.91 fF |
+| vdd | 0.60 fF | 0.50 fF |
+| xn | 1.37 fF | 0.27 fF |
+| xp | 0.26 fF | 0.25 fF |
+| op | 0.06 fF | 0.27 fF |
+| on | 0.45 fF | 0.01 fF |
+| ck | 0.21 fF | 0.17 fF |
+
+On din the figures mirror these within 0.2 fF (vss 6.01 fF; the supply stacks of the vss
+strap stand on dip's side).
+
+The effect, on the extracted core (the top's other blocks on their schematics):
+
+| bench | command | before | now |
+|---|---|---|---|
+| energy at typ | `signoff sim signoff/shutcal.toml energy --corner typ -j 1 --out build/redraw/energy` | 331.0 fJ | 322.55 fJ |
+| trim range at slow_cold | `signoff sim signoff/shutcal.toml trim --corner slow_cold -j 2 --out build/redraw/trim` | +29.26 / -29.70 mV | +30.07 / -30.54 mV |
+| largest trim step at slow_cold | same run | | 0.539 mV |
+| history at slow_cold | `signoff sim signoff/shutcal.toml history --corner slow_cold -j 1 --out build/redraw/history` | | 0.0039 mV |
+
+The budget is not met. The steps, each extracted the same way (dip):
+
+| step | dip |
+|---|---|
+| main's core | 14.95 fF |
+| lines, precharge and latch input gate stubs at the edges (x = ±4.1 um) | 13.85 fF |
+| drains on tracks over the rows, tails on a Metal1 bar, rows 0.58 um apart | 12.81 fF |
+| drain tracks 0.3 um from the row centre instead of 0.24 um | 12.55 fF |
+| lines at ±3.9 um (±3.7 um gave the same) | 12.43 fF |
+| latch inputs below the array, latch stage mirrored | 11.96 fF |
+
+Tried and dropped: the edge line on Metal4 (the line alone 2.0 fF against 1.7 fF on Metal3;
+it lies nearer the Metal5 strap); the latch input with its gate contact below the device,
+which ran the op line past the gate riser and put 0.55 fF between dip and op.
+
+What is left: the array's 7.6 fF follows the unit count, the column pitch and the unit's
+length (poly over field, 5.1 fF to vss, and 2.2 fF to the drive lines that cross the rows).
+Of the pair's 3.2 fF, 1.07 fF lies in the generator's drain contacts beside the tail
+contacts (0.20 fF each), and the tracks cross the tail contacts and run 0.4 um from the
+other node's track for 2.6 um over each row. The levers not tried are the array's gate line
+(1.7 fF in main's split) and its drive-line crossings.
+
+Sizes of the sizer round, drawn by the same script with the size table edited (checked for
+DRC and the rule check only, since cells/ differs): tail 3.6 um, precharge 0.8 and 1.6 um,
+latch devices w 2.0 um and l 0.25 um, trim unit W 0.22 um at L 0.22 um and W 0.15 um at
+L 0.20 um raise no finding outside the array's jogs below, the rows only growing taller. A trim unit L below 0.20 um (0.13 and 0.16 um tried)
+fails M2.b at the array's top jogs (x = ±3.27 um), with main's script as well; the jogs need
+rework for it.
