@@ -26,6 +26,11 @@ UNIT_RAMP    = (0.2e-9, 1.2e-9)
 UNIT_DVT     = 0.01         # gate shift standing for a threshold shift of the unit finger
 STEP_CAP     = 40e-12       # weights within 0.03 mV of a 10 ps cap (notes/ci-time.md)
 RELTOL       = 1e-3         # weights within 0.3% of 1e-4, the same yield (notes/ci-time.md)
+SENS_SPAN    = 0.5e-3       # reference decisions at the code-64 estimate -+ this
+SENS_DVT     = 2e-3         # gate shift standing for a threshold shift of one device
+SENS_DBETA   = 0.02         # relative current factor change of one device
+LATCH_LEVEL  = 0.3          # op - on read where their mean rises to 0.3 vdd
+OP, ON       = "v(x_dut.op)", "v(x_dut.on)"
 
 # codes read: 64, 63 (the carry of bit 6), then 64 with one bit turned over
 CODES = [64, 63] + [64 ^ (1 << b) for b in range(model.BITS)]
@@ -56,12 +61,12 @@ def size_um(text):
 
 
 def mos_lines(path):
-    """(name, d, g, s, model, w um, l um, m) of every sg13_lv_nmos/pmos instance."""
+    """(name, d, g, s, model, w um, l um, m, line index) of every sg13_lv_nmos/pmos instance."""
     if not os.path.isfile(path):
         raise meas.MeasureError(f"no netlist {path}")
     out = []
     with open(path) as f:
-        for line in f:
+        for index, line in enumerate(f):
             words = line.split()
             if len(words) < 6 or not words[0][0] in "xX" or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
                 continue
@@ -69,25 +74,16 @@ def mos_lines(path):
             if "w" not in kv or "l" not in kv:
                 raise meas.MeasureError(f"{path}: device without w or l: {line.strip()}")
             out.append((words[0], words[1], words[2], words[3], words[5],
-                        size_um(kv["w"]), size_um(kv["l"]), int(float(kv.get("m", "1")))))
+                        size_um(kv["w"]), size_um(kv["l"]), int(float(kv.get("m", "1"))), index))
     return out
 
 
 def core_sizes(path):
-    """Pair and latch input areas, the pair's instances, the trim unit's W and L and
-    its fingers a bit."""
-    devices = mos_lines(path)
-    pair = {"xp": [], "xn": []}
-    latch = {"dip": [], "din": []}
+    """The trim unit's W and L and its fingers a bit."""
     units = []
     count = {"dip": [0] * model.BITS, "din": [0] * model.BITS}
-    for name, d, g, s, kind, w, l, m in devices:
-        ends = {d, s}
-        if kind == "sg13_lv_nmos" and g in pair and ends & {"dip", "din"}:
-            pair[g] += [(w, l)] * m
-        elif kind == "sg13_lv_nmos" and g in latch and ends & {"op", "on"}:
-            latch[g] += [(w, l)] * m
-        elif kind == "sg13_lv_nmos" and g in ("dip", "din") and d == s:
+    for name, d, g, s, kind, w, l, m, _ in mos_lines(path):
+        if kind == "sg13_lv_nmos" and g in ("dip", "din") and d == s:
             units += [(w, l)] * m
             line = re.search(r"t([bt])(\d)$", d)
             if line and line.group(2) != "7":
@@ -95,20 +91,95 @@ def core_sizes(path):
                 if side != g:
                     raise meas.MeasureError(f"{path}: {name}: drive {d} on {g}")
                 count[side][int(line.group(2))] += m
-    for side, devs in list(pair.items()) + list(latch.items()):
-        if not devs:
-            raise meas.MeasureError(f"{path}: no device found with gate {side}")
-    if len(pair["xp"]) != len(pair["xn"]) or len(latch["dip"]) != len(latch["din"]):
-        raise meas.MeasureError(f"{path}: the two sides of the pair or of the latch differ")
     if count["dip"] != count["din"] or 0 in count["dip"]:
         raise meas.MeasureError(f"{path}: trim fingers a bit, dip {count['dip']}, din {count['din']}")
     if len(set(units)) != 1:
         raise meas.MeasureError(f"{path}: trim fingers of more than one size: {sorted(set(units))}")
-    area = lambda devs: sum(w * l for w, l in devs)     # noqa: E731
-    w_pair, l_pair = pair["xp"][0]
-    return dict(pair_area=area(pair["xp"]), pair_count=len(pair["xp"]), pair_w=w_pair, pair_l=l_pair,
-                latch_area=area(latch["dip"]), unit_w=units[0][0], unit_l=units[0][1],
-                fingers=tuple(count["dip"]))
+    return dict(unit_w=units[0][0], unit_l=units[0][1], fingers=tuple(count["dip"]))
+
+
+CORE_CELLS = ("shutcal_core", "shutcal_input", "shutcal_latch")
+
+
+def cell_of_lines(path):
+    """The subcircuit that each line of the netlist lies in, or None."""
+    cells, cell = [], None
+    with open(path) as f:
+        for line in f:
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                cell = words[1]
+            cells.append(cell)
+            if words and words[0].lower() == ".ends":
+                cell = None
+    return cells
+
+
+def core_devices(path, devices=model.DEVICES):
+    """{name: (model, instances)} of each device that the model names, found in the
+    core's cells by its model, gate and channel ends; an instance is (line index, w, l, m).
+
+    tail and ptail take the node found at the other end of the first device that
+    names them. A device with no instance fails the bench.
+    """
+    lines = mos_lines(path)
+    cells = cell_of_lines(path)
+    lines = [x for x in lines if cells[x[-1]] in CORE_CELLS]
+    nodes = {}
+    found = {}
+    for name, kind, gate, ends in devices:
+        known = [nodes.get(e, e) for e in ends]
+        open_ends = [e for e in ends if e in ("tail", "ptail") and e not in nodes]
+        instances, others = [], set()
+        for inst, d, g, s, k, w, l, m, index in lines:
+            pins = {d, s}
+            if k != kind or g != gate:
+                continue
+            if not open_ends and pins == set(known):
+                instances.append((index, w, l, m))
+            elif len(open_ends) == 1 and len(pins) == 2 and set(known) - set(open_ends) <= pins:
+                fixed = (set(known) - set(open_ends)).pop()
+                others.add((pins - {fixed}).pop())
+                instances.append((index, w, l, m))
+        if open_ends and len(others) > 1:
+            raise meas.MeasureError(f"{path}: {name}: {open_ends[0]} is more than one node: {sorted(others)}")
+        if not instances:
+            raise meas.MeasureError(f"{path}: no instance of {name} ({kind}, gate {gate}, "
+                                    f"channel {' '.join(ends)})")
+        if open_ends:
+            nodes[open_ends[0]] = others.pop()
+        found[name] = (kind, instances)
+    return found
+
+
+def shifted_netlist(path, found, controls, out):
+    """A copy of the netlist in which each named device's gate sits behind a source of
+    its own and a current source across its channel carries its drain current times
+    a control: controls[name] = (gate shift V, current factor change) a decision."""
+    with open(path) as f:
+        lines = f.read().split("\n")
+    added = {}
+    for i, (name, (kind, instances)) in enumerate(found.items()):
+        shift, factor = controls[name]
+        for k, (index, _, _, _) in enumerate(instances):
+            words = lines[index].split()
+            drain, gate, source = words[1:4]
+            words[1], words[2] = f"sens_d{i}_{k}", f"sens_g{i}"
+            lines[index] = " ".join(words)
+            add = [f"v_sens_d{i}_{k} {drain} sens_d{i}_{k} 0",
+                   f"b_sens_d{i}_{k} {drain} {source} i=v(sens_b{i})*i(v_sens_d{i}_{k})"]
+            if k == 0:
+                add = [f"* sensitivity of {name}",
+                       f"v_sens_g{i} sens_g{i} {gate} {stepped(shift)}",
+                       f"v_sens_b{i} sens_b{i} 0 {stepped(factor)}"] + add
+            added[index] = add
+    text = []
+    for index, line in enumerate(lines):
+        text.append(line)
+        text += added.get(index, [])
+    with open(out, "w") as f:
+        f.write("\n".join(text))
+    return out
 
 
 # ----------------------------------------------------------------------------
@@ -173,6 +244,63 @@ def first_estimates(diffs):
     return out
 
 
+def sensitivity_schedule(centre, names):
+    """Decisions at code 64 after the second pass, and the controls of each device:
+    a settling decision, the centre -+ SENS_SPAN and the centre with nominal devices,
+    then the centre with each device's gate shifted, then with its current factor."""
+    dec = [(64, 0, centre), (64, 0, centre - SENS_SPAN), (64, 0, centre + SENS_SPAN), (64, 0, centre)]
+    shifts = {}
+    for name in names:
+        shifts[name] = (len(dec), len(dec) + 1)
+        dec += [(64, 0, centre), (64, 0, centre)]
+    return dec, shifts
+
+
+def sensitivity_controls(count, start, shifts):
+    """controls[name] = (gate shift V, current factor change) for each of count decisions,
+    the sensitivity decisions beginning at decision start."""
+    controls = {}
+    for name, (k_vt, k_beta) in shifts.items():
+        vt, beta = [0.0] * count, [0.0] * count
+        vt[start + k_vt], beta[start + k_beta] = SENS_DVT, SENS_DBETA
+        controls[name] = (vt, beta)
+    return controls
+
+
+def latch_difference(wave, vdd, t_edge, tper, level=LATCH_LEVEL):
+    """op - on when their mean first rises to level*vdd after t_edge."""
+    t = wave["time"]
+    op, on = wave[OP], wave[ON]
+    win = (t >= t_edge) & (t <= t_edge + tper / 2)
+    x = meas.crossings(t[win], (op[win] + on[win]) / 2, level * vdd, rising=True)
+    if len(x) == 0:
+        raise meas.MeasureError(f"op and on never rose to {level} vdd after {t_edge:g} s")
+    return float(np.interp(x[0], t, op) - np.interp(x[0], t, on))
+
+
+def sensitivities(diffs, shifts, span=SENS_SPAN):
+    """Trip shift of each device, (per volt of gate shift, V per unit current factor),
+    from op - on at the sensitivity decisions (settling decision first), and the
+    trip and curvature of the nominal decisions (V).
+
+    A larger input makes op - on larger; the trip moves by minus the change of
+    op - on over that gain.
+    """
+    if not all(np.isfinite(diffs)):
+        raise meas.MeasureError("an op - on reading is not a number")
+    low, high, centre = diffs[1], diffs[2], diffs[3]
+    gain = (high - low) / (2 * span)
+    if not gain > 0:
+        raise meas.MeasureError(f"op - on did not rise with the input ({low:g} -> {high:g})")
+    out = {}
+    for name, (k_vt, k_beta) in shifts.items():
+        out[name] = (-(diffs[k_vt] - centre) / gain / SENS_DVT,
+                     -(diffs[k_beta] - centre) / gain / SENS_DBETA)
+    trip = -centre / gain
+    curvature = (centre - (low + high) / 2) / gain
+    return out, trip, curvature
+
+
 def unit_fingers(vdd, w, l):
     """Unit fingers alone: on and off, nominal, W + dW, L + dL and a gate shift."""
     lo = LEVEL * vdd
@@ -190,7 +318,7 @@ def unit_fingers(vdd, w, l):
     return "\n".join(lines), [f"{tag}_{state}" for tag, _, _, _ in variants for state in ("on", "off")]
 
 
-def params_deck(header, netlist, vdd, decisions, unit=None):
+def params_deck(header, netlist, vdd, decisions, unit=None, latch=False):
     vcm = vdd / 2
     inp = [vcm + lv / 2 if not cal else vcm for _, cal, lv in decisions]
     inn = [vcm - lv / 2 if not cal else vcm for _, cal, lv in decisions]
@@ -205,7 +333,7 @@ def params_deck(header, netlist, vdd, decisions, unit=None):
              f"v_cala cala 0 {stepped([cal * vdd for _, cal, _ in decisions])}"]
     for b in range(model.BITS):
         lines.append(f"v_ta{b} ta{b} 0 {stepped([((c >> b) & 1) * vdd for c, _, _ in decisions])}")
-    save = [meas.DIP, meas.DIN]
+    save = [meas.DIP, meas.DIN] + ([OP, ON] if latch else [])
     if unit:
         text, tags = unit_fingers(vdd, *unit)
         lines.append(text)
@@ -286,15 +414,35 @@ def read_pass(path, vdd, count):
     return wave, differences(wave, vdd, count)
 
 
-def transient(header, netlist, d, name, vdd, decisions, unit=None):
-    meas.run_ngspice(params_deck(header, netlist, vdd, decisions, unit), d, name, "model")
+def transient(header, netlist, d, name, vdd, decisions, unit=None, latch=False):
+    meas.run_ngspice(params_deck(header, netlist, vdd, decisions, unit, latch), d, name, "model")
     os.replace(os.path.join(d, "wave"), os.path.join(d, name + ".wave"))
     return read_pass(os.path.join(d, name + ".wave"), vdd, len(decisions))
+
+
+def latch_differences(wave, vdd, first, count):
+    """op - on of decisions first .. count - 1 (after the warm-up)."""
+    for name in (OP, ON):
+        if name not in wave:
+            raise meas.MeasureError(f"no vector {name}")
+    return [latch_difference(wave, vdd, TCLK0 + (WARMUP + k) * TPER, TPER) for k in range(first, count)]
+
+
+def terms(found, sens):
+    """A model Term for each device: its sensitivities and the kit's sigmas for its instances."""
+    out = []
+    for name, _, _, _ in model.DEVICES:
+        kind, instances = found[name]
+        svt, sbeta = model.device_sigmas(kind, [(w, l, m) for _, w, l, m in instances])
+        vt, beta = sens[name]
+        out.append(model.Term(name, vt, svt, beta * 1e3, sbeta))
+    return tuple(out)
 
 
 def measure(header, netlist, d, vdd):
     """The corner's parameters and the lines that report them."""
     sizes = core_sizes(netlist)
+    found = core_devices(netlist)
 
     # noise, pair current and I/gm
     meas.run_ngspice(noise_deck(header, netlist), d, "noise", "model")
@@ -302,14 +450,22 @@ def measure(header, netlist, d, vdd):
     sigma_n = figure(noise, "noise_mv")
     i_over_gm = figure(noise, "pair_i_over_gm_mv")
 
-    # two passes: a linear estimate, then each trip point by interpolation about it
+    # two passes: a linear estimate, then each trip point by interpolation about it;
+    # the second pass ends with the sensitivity decisions at code 64
     first = first_schedule()
     wave, diffs = transient(header, netlist, d, "pass1", vdd, first,
                             unit=(sizes["unit_w"], sizes["unit_l"]))
     switched = read_unit(wave, vdd)
     centres = first_estimates(diffs)
     second, reads = schedule(centres, SPAN)
-    _, diffs = transient(header, netlist, d, "pass2", vdd, second)
+    extra, shifts = sensitivity_schedule(centres[64], list(found))
+    controls = sensitivity_controls(len(second + extra), len(second), shifts)
+    shifted = shifted_netlist(netlist, found, controls, os.path.join(d, "sensitivity.spice"))
+    wave, diffs = transient(header, shifted, d, "pass2", vdd, second + extra, latch=True)
+    count = len(second) - WARMUP
+    sens, latch_trip, curvature = sensitivities(
+        latch_differences(wave, vdd, count, count + len(extra)), shifts)
+    diffs = diffs[:count]
     tr, gain = trips(diffs, second, reads)
     if not gain > 0:
         raise meas.MeasureError(f"stage-1 gain {gain:g} is not positive")
@@ -323,36 +479,49 @@ def measure(header, netlist, d, vdd):
     mode = tr["cal"] - (tr[64] - shift)
     su, rel_w, rel_l, rel_vt = unit_sigma(switched, sizes["unit_w"], sizes["unit_l"])
     p = model.Params(
-        i_over_gm_mv=i_over_gm, g1=gain, pair_area_um2=sizes["pair_area"],
-        pair_count=sizes["pair_count"], pair_w_um=sizes["pair_w"], pair_l_um=sizes["pair_l"],
-        latch_area_um2=sizes["latch_area"], weights_mv=tuple(w * 1e3 for w in weights),
+        terms=terms(found, sens), weights_mv=tuple(w * 1e3 for w in weights),
         fingers=sizes["fingers"], unit_sigma=su, shift_mv=shift * 1e3, sigma_n_mv=sigma_n,
         mode_mv=mode * 1e3, offset_mv=tr[64] * 1e3, low_scale=low_scale)
-    lines = [f"pair_area_um2 = {sizes['pair_area']:.4f}",
-             f"pair_instances = {sizes['pair_count']}",
-             f"latch_input_area_um2 = {sizes['latch_area']:.4f}",
+    lines = [f"i_over_gm_mv = {i_over_gm:.3f}", f"g1 = {gain:.4f}",
              f"unit_w_um = {sizes['unit_w']:.3f}", f"unit_l_um = {sizes['unit_l']:.3f}",
              f"msb_fingers = {sizes['fingers'][-1]}",
              f"integration_ns = {figure(noise, 'integration_ns'):.4f}",
              f"interp_off_centre_mv = {off_centre*1e3:.4f}",
              f"unit_charge_fc = {abs(switched['nom'])*1e15:.4f}",
              f"unit_sigma_w_pct = {rel_w*100:.3f}", f"unit_sigma_l_pct = {rel_l*100:.3f}",
-             f"unit_sigma_vt_pct = {rel_vt*100:.3f}"]
+             f"unit_sigma_vt_pct = {rel_vt*100:.3f}",
+             f"latch_trip_mv = {(centres[64] + latch_trip)*1e3:.4f}",
+             f"sens_curvature_mv = {curvature*1e3:.4f}"]
+    for name, (_, instances) in found.items():
+        key = name.replace(".", "_")
+        lines.append(f"area_{key}_um2 = {sum(m * w * l for _, w, l, m in instances):.4f}")
     return p, lines
 
 
+def term_name(t):
+    return t.name.replace(".", "_")
+
+
 def parameter_lines(p):
-    svt, sbeta = model.pair_sigmas(p)
-    raw_sigma = np.sqrt(svt ** 2 + (p.i_over_gm_mv * sbeta) ** 2 + (model.latch_sigma(p) / p.g1) ** 2)
     w = np.asarray(p.weights_mv)
     steps = [model.transfer(w, c + 1, p.low_scale) - model.transfer(w, c, p.low_scale)
              for c in range(127)]
-    lines = [f"i_over_gm_mv = {p.i_over_gm_mv:.3f}", f"g1 = {p.g1:.4f}",
-             f"sigma_dvth_pair_mv = {svt:.4f}", f"sigma_beta_pair_pct = {sbeta*100:.4f}",
-             f"sigma_latch_input_mv = {model.latch_sigma(p):.4f}",
-             f"raw_sigma_mv = {raw_sigma:.4f}", f"offset_mv = {p.offset_mv:.4f}"]
+    lines = []
+    for t in p.terms:
+        key = term_name(t)
+        lines += [f"sens_vt_{key} = {t.vt:.4f}", f"sigma_vt_{key}_mv = {t.sigma_vt_mv:.4f}",
+                  f"sens_beta_{key}_mv = {t.beta_mv:.3f}", f"sigma_beta_{key}_pct = {t.sigma_beta*100:.4f}",
+                  f"term_vt_{key}_mv = {abs(t.vt * t.sigma_vt_mv):.4f}",
+                  f"term_beta_{key}_mv = {abs(t.beta_mv * t.sigma_beta):.4f}"]
+    sigma = model.raw_sigma(p)
+    range_pos, range_neg = float(w[:-1].sum()), float(w[-1])
+    above, below = model.beyond_range_ppm(p.offset_mv, sigma, range_pos, range_neg)
+    lines += [f"trim_imbalance_sigma_mv = {model.trim_sigma(p):.4f}",
+              f"raw_sigma_mv = {sigma:.4f}", f"offset_mv = {p.offset_mv:.4f}"]
     lines += [f"w{b}_mv = {w[b]:.4f}" for b in range(model.BITS)]
-    lines += [f"range_pos_mv = {w[:-1].sum():.4f}", f"range_neg_mv = {w[-1]:.4f}",
+    lines += [f"range_pos_mv = {range_pos:.4f}", f"range_neg_mv = {range_neg:.4f}",
+              f"tail_above_ppm = {above:.4g}", f"tail_below_ppm = {below:.4g}",
+              f"range_tail_ppm = {above + below:.4g}",
               f"low_scale = {p.low_scale:.5f}", f"step_63_64_mv = {steps[63]:.4f}",
               f"step_max_mv = {max(abs(s) for s in steps):.4f}",
               f"unit_sigma_pct = {p.unit_sigma*100:.4f}", f"shift_mv = {p.shift_mv:.4f}",

@@ -15,25 +15,71 @@ SEED      = 20261226
 PRUNE     = 1e-12       # search paths less likely than this are dropped
 
 # ----------------------------------------------------------------------------
-# kit mismatch, per device: sigma = A / sqrt(W L), W and L in um
+# kit mismatch, per instance: sigma = A / sqrt(m W L), W and L in um
 # ----------------------------------------------------------------------------
-# lv NMOS only: the pair, the latch input devices and the trim fingers
-AVT_N_MV_UM    = 3.9
-ABETA_N_PCT_UM = 0.5
-DW_UM          = 0.004      # one width error an instance, not scaled
-DL_UM          = 0.002      # one length error an instance, not scaled
+# sg13g2_moslv_mismatch.lib and the sg13_lv_nmos/pmos wrappers of
+# sg13g2_moslv_mod_mismatch.lib (delvto, factuo, w and l)
+AVT_MV_UM    = {"sg13_lv_nmos": 3.9, "sg13_lv_pmos": 2.2}
+ABETA_PCT_UM = {"sg13_lv_nmos": 0.5, "sg13_lv_pmos": 0.33}
+AVT_N_MV_UM  = AVT_MV_UM["sg13_lv_nmos"]
+DW_UM        = 0.004        # one width error an instance, not scaled
+DL_UM        = 0.002        # one length error an instance, not scaled
+
+# ----------------------------------------------------------------------------
+# devices that carry the raw offset
+# ----------------------------------------------------------------------------
+# name, model, gate, channel ends; tail and ptail are the nodes on which the
+# pair's and the PMOS cross pair's sources meet
+DEVICES = (
+    ("input.xm1", "sg13_lv_nmos", "xp",  ("dip", "tail")),     # input pair
+    ("input.xm2", "sg13_lv_nmos", "xn",  ("din", "tail")),
+    ("input.xm0", "sg13_lv_nmos", "ck",  ("tail", "vss")),     # stage-1 tail
+    ("input.xm3", "sg13_lv_pmos", "ck",  ("dip", "vdd")),      # precharge
+    ("input.xm4", "sg13_lv_pmos", "ck",  ("din", "vdd")),
+    ("latch.xm0", "sg13_lv_pmos", "ckb", ("ptail", "vdd")),    # latch tail
+    ("latch.xm1", "sg13_lv_pmos", "on",  ("op", "ptail")),     # cross pair, PMOS
+    ("latch.xm2", "sg13_lv_pmos", "op",  ("on", "ptail")),
+    ("latch.xm3", "sg13_lv_nmos", "on",  ("op", "vss")),       # cross pair, NMOS
+    ("latch.xm4", "sg13_lv_nmos", "op",  ("on", "vss")),
+    ("latch.xm5", "sg13_lv_nmos", "dip", ("op", "vss")),       # latch inputs
+    ("latch.xm6", "sg13_lv_nmos", "din", ("on", "vss")),
+)
+
+
+def device_sigmas(kind, instances):
+    """(sigma dVth mV, sigma dbeta/beta) of one device drawn as instances (w, l, m).
+
+    Each instance has its own draws: the threshold and current factor average
+    over the total area, the W and L errors over the instances, weighted by W/L.
+    """
+    if kind not in AVT_MV_UM or not instances:
+        raise ValueError(f"no mismatch for {kind} with {len(instances)} instances")
+    area = sum(m * w * l for w, l, m in instances)
+    weight = np.array([m * w / l for w, l, m in instances])
+    error = np.array([np.hypot(DW_UM / w, DL_UM / l) for w, l, _ in instances])
+    svt = AVT_MV_UM[kind] / np.sqrt(area)
+    sfac = ABETA_PCT_UM[kind] / 100 / np.sqrt(area)
+    sgeo = np.sqrt(np.sum((weight * error) ** 2)) / weight.sum()
+    return float(svt), float(np.hypot(sfac, sgeo))
+
+
+@dataclasses.dataclass(frozen=True)
+class Term:
+    """One device's share of the raw offset: its sensitivities and the kit's sigmas."""
+    name:        str
+    vt:          float      # trip shift per gate shift, mV/mV
+    sigma_vt_mv: float
+    beta_mv:     float      # trip shift per relative current factor change, mV
+    sigma_beta:  float
+
+    def sigma_mv(self):
+        return float(np.hypot(self.vt * self.sigma_vt_mv, self.beta_mv * self.sigma_beta))
 
 
 @dataclasses.dataclass
 class Params:
     """The figures of one corner; every voltage in mV."""
-    i_over_gm_mv:   float   # input pair, per device
-    g1:             float   # stage-1 gain, input to dip - din at the latch decision
-    pair_area_um2:  float   # W L of one side of the pair, all its instances
-    pair_count:     int     # instances a side (each with its own W and L error)
-    pair_w_um:      float   # width of one instance
-    pair_l_um:      float   # length of one instance
-    latch_area_um2: float   # W L of one latch input device (gate on dip or din)
+    terms:          tuple   # Term of each device that carries the raw offset
     weights_mv:     tuple   # nominal bit weights w0 .. w6
     fingers:        tuple   # unit fingers a side, bits 0 .. 6
     unit_sigma:     float   # relative sigma of one finger's switched charge
@@ -73,14 +119,13 @@ class Samples:
 def design_params():
     """Design values, for benches that run no transistors."""
     step = 26.0 / 64                                  # trim range budget: 26 mV at slow_cold over 64 steps
+    svt, sbeta = device_sigmas("sg13_lv_nmos", [(4.0, 0.3, 1)])     # raw offset budget: pair W L 1.2 um2
+    latch = 8.0 / np.sqrt(2)                          # raw offset budget: 8 mV at the latch input, both devices
     return Params(
-        i_over_gm_mv   = 28.0,                        # trim range budget: pair I/gm at least 28 mV
-        g1             = 4.0,                         # raw offset budget: latch over stage-1 gain 2 mV
-        pair_area_um2  = 1.2,                         # raw offset budget: pair W L 1.2 um2 a device
-        pair_count     = 1,
-        pair_w_um      = 4.0,                         # 4 x 0.3 um: the same 1.2 um2
-        pair_l_um      = 0.3,
-        latch_area_um2 = 2 * (AVT_N_MV_UM / 8.0) ** 2,   # 8 mV at the latch input over G1 = 4
+        terms          = (Term("input.xm1", -1.0, svt, -28.0, sbeta),   # trim range budget: I/gm 28 mV
+                          Term("input.xm2", 1.0, svt, 28.0, sbeta),
+                          Term("latch.xm5", -0.25, latch, 0.0, 0.0),    # raw offset budget: G1 = 4
+                          Term("latch.xm6", 0.25, latch, 0.0, 0.0)),
         weights_mv     = tuple(step * 2 ** i for i in range(BITS)),
         fingers        = tuple(2 ** i for i in range(BITS)),
         unit_sigma     = 0.03,                        # unit finger 0.18/0.2 um: kit W and L errors, rounded up
@@ -93,28 +138,27 @@ def design_params():
 # ----------------------------------------------------------------------------
 # raw offset and trim, one draw a sample
 # ----------------------------------------------------------------------------
-def pair_sigmas(p):
-    """(sigma dVth mV, sigma dbeta/beta) of the pair, both devices."""
-    svt = np.sqrt(2) * AVT_N_MV_UM / np.sqrt(p.pair_area_um2)
-    sfac = np.sqrt(2) * ABETA_N_PCT_UM / 100 / np.sqrt(p.pair_area_um2)
-    sgeo = np.sqrt(2) * np.hypot(DW_UM / p.pair_w_um, DL_UM / p.pair_l_um) / np.sqrt(p.pair_count)
-    return svt, np.hypot(sfac, sgeo)
+def trim_sigma(p):
+    """sigma of the trim array's charge imbalance at code 64, mV."""
+    nominal = np.asarray(p.weights_mv, float)
+    units = [nominal[i] / (2 * p.fingers[i]) for i in range(BITS)]
+    return float(p.unit_sigma * np.sqrt(sum(u ** 2 * n for u, n in zip(units, p.fingers))))
 
 
-def latch_sigma(p):
-    """sigma of dV(latch) at the latch input, mV: its input devices."""
-    return np.sqrt(2) * AVT_N_MV_UM / np.sqrt(p.latch_area_um2)
+def raw_sigma(p):
+    """sigma of V_trip(64): every device term and the trim imbalance, in quadrature."""
+    return float(np.sqrt(sum(t.sigma_mv() ** 2 for t in p.terms) + trim_sigma(p) ** 2))
 
 
 def draw(p, n=DRAWS, seed=SEED):
     rng = np.random.default_rng(seed)
-    svt, sbeta = pair_sigmas(p)
 
-    # Vos = dVth(pair) + (I/gm) dbeta/beta + dV(latch)/G1
-    dvth = rng.normal(0.0, svt, n)
-    dbeta = rng.normal(0.0, sbeta, n)
-    dlatch = rng.normal(0.0, latch_sigma(p), n)
-    raw = p.offset_mv + dvth + p.i_over_gm_mv * dbeta + dlatch / p.g1
+    # V_trip(64) = offset + sum over devices of s_vt dVth + s_beta dbeta/beta + trim imbalance
+    raw = np.full(n, p.offset_mv)
+    for t in p.terms:
+        dvth = rng.normal(0.0, t.sigma_vt_mv, n)
+        dbeta = rng.normal(0.0, t.sigma_beta, n)
+        raw = raw + t.vt * dvth + t.beta_mv * dbeta
 
     # trim: fingers[i] a side for bit i, one charge error a finger
     nominal = np.asarray(p.weights_mv, float)
@@ -153,6 +197,26 @@ def trip(sample, code):
 def trip_cal(sample, code):
     """Calibration-mode trip point, on vcmp - vcmn."""
     return trip(sample, code) - sample.shift_mv + sample.mode_mv
+
+
+# ----------------------------------------------------------------------------
+# columns beyond the trim range
+# ----------------------------------------------------------------------------
+def beyond_range_ppm(mean_mv, sigma_mv, range_pos_mv, range_neg_mv):
+    """(above, below) in ppm: shares of a normal raw offset that no code cancels.
+
+    Code 0 moves the trip point down by range_neg, so a raw offset above it
+    stays positive; code 127 moves it up by range_pos, so one below -range_pos
+    stays negative.
+    """
+    values = (mean_mv, sigma_mv, range_pos_mv, range_neg_mv)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise ValueError(f"mean, sigma and ranges must be numbers: {values}")
+    if not (sigma_mv > 0 and range_pos_mv > 0 and range_neg_mv > 0):
+        raise ValueError(f"sigma {sigma_mv} mV, ranges +{range_pos_mv}/-{range_neg_mv} mV")
+    above = 0.5 * math.erfc((range_neg_mv - mean_mv) / (math.sqrt(2) * sigma_mv))
+    below = 0.5 * math.erfc((range_pos_mv + mean_mv) / (math.sqrt(2) * sigma_mv))
+    return 1e6 * above, 1e6 * below
 
 
 # ----------------------------------------------------------------------------

@@ -279,16 +279,53 @@ def test_trim_weight_sigma_per_finger():
 
 
 def test_raw_sigma_from_the_equation():
-    p = ideal(pair_area_um2=2.0, pair_count=1, pair_w_um=10.0, pair_l_um=0.2,
-              i_over_gm_mv=100.0, latch_area_um2=0.5, g1=2.0)
-    svt, sbeta = sm.pair_sigmas(p)
-    assert svt == pytest.approx(np.sqrt(2) * 3.9 / np.sqrt(2.0))
-    geo = np.hypot(0.004 / 10.0, 0.002 / 0.2)
-    assert sbeta == pytest.approx(np.sqrt(2) * np.hypot(0.005 / np.sqrt(2.0), geo))
-    latch = np.sqrt(2) * 3.9 / np.sqrt(0.5)
-    expected = np.sqrt(svt ** 2 + (100 * sbeta) ** 2 + (latch / 2.0) ** 2)
+    terms = (sm.Term("input.xm1", -1.0, 2.0, -90.0, 0.004), sm.Term("latch.xm5", 0.25, 10.0, 0.0, 0.02),
+             sm.Term("latch.xm1", -0.4, 4.0, 60.0, 0.01))
+    p = ideal(terms=terms)
+    devices = np.sqrt(2.0 ** 2 + 0.36 ** 2 + 2.5 ** 2 + 1.6 ** 2 + 0.6 ** 2)
+    assert sm.raw_sigma(p) == pytest.approx(devices)
     s = sm.draw(p, 20000, seed=7)
-    assert np.std(s.raw_mv) == pytest.approx(expected, rel=0.03)
+    assert np.std(s.raw_mv) == pytest.approx(devices, rel=0.03)
+    p = dataclasses.replace(p, unit_sigma=0.1)
+    trim = 0.1 * np.sqrt(sum((w / (2 * n)) ** 2 * n for w, n in zip(p.weights_mv, p.fingers)))
+    assert sm.trim_sigma(p) == pytest.approx(trim)
+    assert sm.raw_sigma(p) == pytest.approx(np.hypot(devices, trim))
+    assert np.std(sm.draw(p, 20000, seed=7).raw_mv) == pytest.approx(np.hypot(devices, trim), rel=0.03)
+
+
+def test_device_sigmas_known():
+    svt, sbeta = sm.device_sigmas("sg13_lv_nmos", [(1.0, 0.25, 1)] * 4)
+    assert svt == pytest.approx(3.9 / 1.0)
+    geo = np.hypot(0.004 / 1.0, 0.002 / 0.25) / 2
+    assert sbeta == pytest.approx(np.hypot(0.005, geo))
+    svt, sbeta = sm.device_sigmas("sg13_lv_pmos", [(2.0, 0.5, 1)])
+    assert svt == pytest.approx(2.2)
+    assert sbeta == pytest.approx(np.hypot(0.0033, np.hypot(0.002, 0.004)))
+    for kind, inst in (("nokit_nmos", [(1.0, 0.25, 1)]), ("sg13_lv_nmos", [])):
+        with pytest.raises(ValueError):
+            sm.device_sigmas(kind, inst)
+
+
+def test_beyond_range_known_each_side():
+    # 3 sigma on each side: 1349.9 ppm each
+    above, below = sm.beyond_range_ppm(0.0, 1.0, 3.0, 3.0)
+    assert above == pytest.approx(1349.898, rel=1e-5)
+    assert below == pytest.approx(1349.898, rel=1e-5)
+    # mean 1 mV: 2 sigma to the top end (22750 ppm), 4 to the bottom (31.67 ppm)
+    above, below = sm.beyond_range_ppm(1.0, 1.0, 3.0, 3.0)
+    assert (above, below) == (pytest.approx(22750.13, rel=1e-5), pytest.approx(31.6712, rel=1e-5))
+    # the ends apart: range_neg bounds the top, range_pos the bottom
+    above, below = sm.beyond_range_ppm(0.0, 2.0, 8.0, 10.0)
+    assert (above, below) == (pytest.approx(0.2866516, rel=1e-5), pytest.approx(31.6712, rel=1e-5))
+    above, below = sm.beyond_range_ppm(0.0, 2.0, 10.0, 8.0)
+    assert (above, below) == (pytest.approx(31.6712, rel=1e-5), pytest.approx(0.2866516, rel=1e-5))
+
+
+def test_beyond_range_missing_or_garbled_fails():
+    for case in ((None, 1.0, 3.0, 3.0), (0.0, float("nan"), 3.0, 3.0), (0.0, 0.0, 3.0, 3.0),
+                 (0.0, 1.0, -3.0, 3.0), (0.0, 1.0, 3.0, float("inf")), (0.0, 1.0, "3", 3.0)):
+        with pytest.raises(ValueError):
+            sm.beyond_range_ppm(*case)
 
 
 def test_transfer_below_64_scaled():
@@ -454,9 +491,6 @@ def netlist(tmp_path, msb=64, extra=""):
 
 def test_core_sizes_known(tmp_path):
     s = bench.core_sizes(netlist(tmp_path))
-    assert s["pair_area"] == pytest.approx(2 * 1.05 * 0.28)
-    assert s["pair_count"] == 2
-    assert s["latch_area"] == pytest.approx(1.04 * 0.13)
     assert (s["unit_w"], s["unit_l"]) == (pytest.approx(0.18), pytest.approx(0.2))
     assert s["fingers"] == (1, 2, 4, 8, 16, 32, 64)
     assert bench.core_sizes(netlist(tmp_path, msb=32))["fingers"][6] == 32
@@ -474,7 +508,151 @@ def test_core_sizes_missing_or_garbled_fail(tmp_path):
         bench.core_sizes(netlist(tmp_path, extra="X9 op din vss vss sg13_lv_nmos w=1.0x l=0.13u\n"))
     with pytest.raises(meas.MeasureError):
         bench.core_sizes(str(tmp_path / "none.spice"))
-    text = open(netlist(tmp_path)).read().replace("X6 vss din on", "X6 vss din n9")
-    (tmp_path / "cells.spice").write_text(text)
+
+
+# ---- devices of the raw offset ----
+
+CORE = """\
+.subckt shutcal_core xp xn ck ckb cal t6 t5 t4 t3 t2 t1 t0 op on vdd vss
+X1 dip xp xin_tail vss sg13_lv_nmos w=1.05u l=0.28u
+X2 xin_tail xp dip vss sg13_lv_nmos w=1.05u l=0.28u
+X3 din xn xin_tail vss sg13_lv_nmos w=1.05u l=0.28u
+X4 xin_tail xn din vss sg13_lv_nmos w=1.05u l=0.28u
+X5 xin_tail xin_tail xin_tail vss sg13_lv_nmos w=1.05u l=0.28u
+X6 vss ck xin_tail vss sg13_lv_nmos w=1.89u l=0.3u
+X7 dip ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+X8 vdd ck din vdd sg13_lv_pmos w=1.2u l=0.13u
+X9 vdd ckb xla_ptail vdd sg13_lv_pmos w=0.71u l=0.13u
+X10 xla_ptail ckb vdd vdd sg13_lv_pmos w=0.71u l=0.13u
+X11 xla_ptail on op vdd sg13_lv_pmos w=1.4u l=0.18u
+X12 on op xla_ptail vdd sg13_lv_pmos w=1.4u l=0.18u
+X13 op on vss vss sg13_lv_nmos w=0.7u l=0.18u
+X14 vss op on vss sg13_lv_nmos w=0.7u l=0.18u
+X15 op dip vss vss sg13_lv_nmos w=1.04u l=0.13u
+X16 vss din on vss sg13_lv_nmos w=1.04u l=0.13u
+.ends
+.subckt shutcal_clkdrv clk ck ckb vdd vss
+xnc ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpc ckb ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+.ends
+"""
+
+
+def core(tmp_path, text=CORE):
+    p = tmp_path / "core.spice"
+    p.write_text(text)
+    return str(p)
+
+
+def test_core_devices_known(tmp_path):
+    found = bench.core_devices(core(tmp_path))
+    assert list(found) == [name for name, _, _, _ in sm.DEVICES]
+    lines = CORE.split("\n")
+    named = lambda name: sorted(lines[i].split()[0] for i, _, _, _ in found[name][1])   # noqa: E731
+    assert named("input.xm1") == ["X1", "X2"]
+    assert named("input.xm0") == ["X6"]
+    assert named("latch.xm0") == ["X10", "X9"]
+    assert named("latch.xm1") == ["X11"] and named("latch.xm2") == ["X12"]
+    assert named("latch.xm3") == ["X13"] and named("latch.xm4") == ["X14"]
+    assert named("latch.xm5") == ["X15"] and named("latch.xm6") == ["X16"]
+    assert found["input.xm3"][0] == "sg13_lv_pmos"
+    assert [(w, l, m) for _, w, l, m in found["latch.xm0"][1]] == [(0.71, 0.13, 1)] * 2
+
+
+def test_core_devices_missing_fails(tmp_path):
+    for line in ("X13 op on vss vss", "X7 dip ck vdd vdd", "X6 vss ck xin_tail vss"):
+        text = "\n".join(l for l in CORE.split("\n") if not l.startswith(line))
+        with pytest.raises(meas.MeasureError, match="no instance"):
+            bench.core_devices(core(tmp_path, text))
+    text = CORE.replace("X13 op on vss vss sg13_lv_nmos", "X13 op on vss vss sg13_lv_pmos")
+    with pytest.raises(meas.MeasureError, match="latch.xm3"):
+        bench.core_devices(core(tmp_path, text))
+    text = CORE.replace("X2 xin_tail xp dip", "X2 other xp dip")
+    with pytest.raises(meas.MeasureError, match="more than one node"):
+        bench.core_devices(core(tmp_path, text))
     with pytest.raises(meas.MeasureError):
-        bench.core_sizes(str(tmp_path / "cells.spice"))
+        bench.core_devices(str(tmp_path / "none.spice"))
+
+
+def test_shifted_netlist_routes_each_device(tmp_path):
+    found = bench.core_devices(core(tmp_path))
+    controls = {name: ([0.0, 0.002], [0.0, 0.0]) for name in found}
+    out = bench.shifted_netlist(core(tmp_path), found, controls, str(tmp_path / "shifted.spice"))
+    text = open(out).read().split("\n")
+    devices = {l.split()[0]: l.split() for l in text if l.startswith("X")}
+    assert devices["X2"][1:4] == ["sens_d0_1", "sens_g0", "dip"]
+    assert devices["X15"][2] == "sens_g10" and devices["X5"][1:4] == ["xin_tail"] * 3
+    assert "v_sens_d0_1 xin_tail sens_d0_1 0" in text
+    assert "b_sens_d0_1 xin_tail dip i=v(sens_b0)*i(v_sens_d0_1)" in text
+    assert sum(l.startswith("v_sens_g") for l in text) == len(sm.DEVICES)
+    assert any(l.startswith("v_sens_g10 sens_g10 dip pwl(") for l in text)
+    ends = [i for i, l in enumerate(text) if l.startswith(".ends")]
+    assert all(i < ends[0] for i, l in enumerate(text) if "sens_" in l)
+    # the clock driver's devices stay as they are
+    assert "xnc ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1" in text
+
+
+def latch_wave(path, readings):
+    """op and on rising after each edge; op - on = readings[k] where their mean is 0.3 vdd."""
+    t, op, on = [0.0], [0.0], [0.0]
+    for k, m in enumerate(readings):
+        te = bench.TCLK0 + k * bench.TPER
+        t += [te, te + 1e-9, te + 2.1e-9]
+        op += [0.0, 0.6 * VDD + m, 0.0]
+        on += [0.0, 0.6 * VDD - m, 0.0]
+    with open(path, "w") as f:
+        f.write(f"time {bench.OP} {bench.ON}\n")
+        np.savetxt(f, np.column_stack([t, op, on]))
+
+
+def test_sensitivity_known_from_a_linear_stand_in(tmp_path):
+    # op - on = G (v - trip - sum of s_vt dVg - sum of s_beta dbeta), in V
+    gain, trip = 40.0, 0.3e-3
+    known = {"input.xm1": (-1.0, -0.092), "latch.xm5": (0.24, 0.004), "latch.xm1": (-0.35, 0.06)}
+    second = [(64, 0, 0.0)] * 6
+    extra, shifts = bench.sensitivity_schedule(0.5e-3, list(known))
+    controls = bench.sensitivity_controls(len(second + extra), len(second), shifts)
+    readings = []
+    for k, (_, _, level) in enumerate(second + extra):
+        m = level - trip
+        for name, (vt, beta) in known.items():
+            m -= vt * controls[name][0][k] + beta * controls[name][1][k]
+        readings.append(gain * m)
+    path = str(tmp_path / "latch.wave")
+    latch_wave(path, readings)
+    wave = meas.read_wave(path, ["time", bench.OP, bench.ON])
+    count = len(second) - bench.WARMUP
+    diffs = bench.latch_differences(wave, VDD, count, count + len(extra))
+    sens, latch_trip, curvature = bench.sensitivities(diffs, shifts)
+    for name, (vt, beta) in known.items():
+        assert sens[name][0] == pytest.approx(vt, abs=1e-6)
+        assert sens[name][1] == pytest.approx(beta, abs=1e-6)
+    assert 0.5e-3 + latch_trip == pytest.approx(trip, abs=1e-9)
+    assert curvature == pytest.approx(0.0, abs=1e-9)
+
+    # the input the other way round: op - on falls with the input, which fails
+    latch_wave(path, [-r for r in readings])
+    wave = meas.read_wave(path, ["time", bench.OP, bench.ON])
+    with pytest.raises(meas.MeasureError):
+        bench.sensitivities(bench.latch_differences(wave, VDD, count, count + len(extra)), shifts)
+
+
+def test_sensitivity_readers_missing_or_garbled_fail(tmp_path):
+    wave = {"time": np.linspace(0, 40e-9, 100), bench.OP: np.zeros(100)}
+    with pytest.raises(meas.MeasureError):
+        bench.latch_differences(wave, VDD, 0, 2)
+    wave[bench.ON] = np.zeros(100)
+    with pytest.raises(meas.MeasureError, match="never rose"):
+        bench.latch_differences(wave, VDD, 0, 2)
+    with pytest.raises(meas.MeasureError):
+        bench.sensitivities([0.0, -0.02, 0.02, 0.0, float("nan"), 0.0], {"latch.xm5": (4, 5)})
+
+
+def test_terms_from_found_devices(tmp_path):
+    found = bench.core_devices(core(tmp_path))
+    sens = {name: (0.5, 0.01) for name in found}
+    terms = bench.terms(found, sens)
+    assert [t.name for t in terms] == [name for name, _, _, _ in sm.DEVICES]
+    pair = terms[0]
+    assert pair.sigma_vt_mv == pytest.approx(3.9 / np.sqrt(2 * 1.05 * 0.28))
+    assert (pair.vt, pair.beta_mv) == (0.5, pytest.approx(10.0))
