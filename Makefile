@@ -75,6 +75,17 @@ layout:
 	@test -f $(BUILD)/layout/shutcal_core.gds || { cat $(BUILD)/layout/magic.log; \
 	  echo "layout: no GDS written"; exit 1; }
 
+# ---- Raw offset over 200 samples, outside CI --------------------------------
+# the offset row's bench, typ and 1.08 V, against the model at the same point;
+# 200 samples take about an hour of one core
+OFFSET_JOBS ?= 2
+.PHONY: offset200
+offset200: $(COSIM) layout
+	signoff sim signoff/shutcal.toml offset --corner typ --samples 200 --at vdd=1.08 \
+	    -j $(OFFSET_JOBS) --out $(BUILD)/offset200
+	signoff sim signoff/shutcal.toml model --corner typ --at vdd=1.08 -j 1 --out $(BUILD)/offset200_model
+	python3 benches/offset_sigma.py $(BUILD)/offset200 $(BUILD)/offset200_model
+
 # ---- Corner crossings, outside CI ------------------------------------------
 # each block's shortest bench (notes/corner-crossings.md)
 CROSS_BENCHES := tgsw_ron delay history end_pos end_neg
