@@ -141,7 +141,8 @@ blocks outside it (input switches, clock driver, output latch) from the hand-wri
 cells/ with the top's estimated wire loads. Mismatch is the kit's, on the devices of both.
 Every figure comes from one run: `.ci/run` on a clean clone of commit 3edf54d with an empty
 HOME (2026-12-26, from 22:40 UTC), that is `signoff run signoff/core.toml` and `signoff run
-signoff/shutcal.toml`.
+signoff/shutcal.toml`, except the rows model_raw_sigma and range_tail and the ratio goal,
+which came later and are from the model runs of section 7.3.
 
 | row | limit | worst figure | where | met | source |
 |---|---|---|---|---|---|
@@ -172,6 +173,9 @@ signoff/shutcal.toml`.
 | range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.137, 0.449 mV | slow_cold, 1 mV inside the trip of code 127 and 0 | yes | extracted core, logic acting |
 | model_yield_all (project) | at least 99% | 100.00% | every corner | yes | model |
 | model_trim_step (project) | at most 1.5 mV | 0.997 mV | fast_hot | yes | model |
+| model_raw_sigma (project) | at most 8 mV | 6.18 mV | typ, 1.08 V (section 7.3's run) | yes | model |
+| model_raw_sigma_ratio (goal), model over raw_offset_sigma | 0.80 to 1.34 | 0.985 | typ, 1.08 V (section 7.3's run against this run's 6.27 mV) | yes | model against extracted core |
+| range_tail (project), columns beyond the trim range | at most 10 ppm | 0.13 ppm | slow_cold (section 7.3's run) | yes | model |
 | model_agreement_each (project) | at most 0.2 mV | 0.632 mV | slow sample 4 (model code one from the transistors'), the other nine at most 0.025 mV | no (signoff/pending) | model against extracted core |
 | core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout |
 | LU.b tie distance, wide-metal spacing | at most 20 um, none | 7.99 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
@@ -249,18 +253,37 @@ the raw offsets stay far inside the range that remains, so the model's trim step
 
 ### 7.3 Model
 
-The yield model (model/shutcal_model.py) computes the raw offset as dVth of the pair plus
-(I/gm) dbeta/beta plus the latch's dV over G1, with the kit's mismatch coefficients. The trim
-transfer is the sum of bit weights, each with the mismatch of its drawn fingers, and the
-calibration is the same search with five noisy votes a bit. Its bench (benches/model.py)
-simulates I/gm, G1, the bit weights, the 63/64 step, the decision noise and the mode term on
-the extracted core at each corner, then draws 2000 samples with a fixed seed. At slow the
+The yield model (model/shutcal_model.py) computes the raw offset as the sum, over every device
+of stage 1 and the latch stage, of its threshold and current-factor mismatch, each times the
+device's sensitivity of the trip point, plus the trim imbalance at code 64. The kit's
+mismatch coefficients give each device's sigma from its drawn instances. The trim transfer is
+the sum of bit weights, each with the mismatch of its drawn fingers, and the calibration is
+the same search with five noisy votes a bit. Its bench (benches/model.py) simulates I/gm, G1,
+the bit weights, the 63/64 step, the decision noise, the mode term and each device's two
+sensitivities (a gate shift of 2 mV and a current change of 2 %, one device at a time) on the
+extracted core at each corner, then draws 2000 samples with a fixed seed. At slow the
 calibrate bench also replays each transistor sample through the model, from that sample's
-measured trip points and its noise sequence. The model's figures at slow are a raw sigma of
-5.05 mV, a range of +37.5/-38.6 mV (trim bench: +38.3/-38.9 mV) and a worst residual of
-0.73 mV over the 2000 draws (section 5's run). The transistors' raw sigma at typ and 1.08 V is
-6.27 mV over 30 samples (5.41 mV before the array was redrawn), against the model's 5.03 mV
-at typ; that difference was not looked into (signoff/pending, model_raw_sigma).
+measured trip points and its noise sequence.
+
+The table gives the model's raw offset sigma and the share of columns beyond the trim range
+at each corner (model, on the extracted core; `signoff sim signoff/shutcal.toml model` on the
+working tree of commit 90fc731 after `make layout`). The share is the normal tail of the raw
+offset, about the nominal trip point at code 64, past each end of the simulated range.
+
+| corner | raw sigma (mV) | range below / above code 64 (mV) | beyond the range (ppm) |
+|---|---|---|---|
+| typ | 6.01 | 45.4 / 44.2 | 1.1e-7 |
+| slow | 6.38 | 38.6 / 37.5 | 2.8e-3 |
+| slow_cold | 5.45 | 29.2 / 28.4 | 0.13 |
+| fast | 5.84 | 52.3 / 51.2 | 1.2e-12 |
+| fast_hot | 6.68 | 60.9 / 59.6 | 3.0e-13 |
+
+At typ the latch input devices carry 4.24 mV, the input pair 3.68 mV and the PMOS cross pair
+2.15 mV; the tails, the precharge devices and the NMOS cross pair carry under 0.06 mV each
+(notes/model-raw-offset-terms.md). At typ and 1.08 V the model gives 6.18 mV, against the
+transistors' 6.27 mV over the raw offset row's 30 samples (ratio 0.985) and 6.06 mV over 200
+samples (extracted core, `make offset200`; notes/offset-200-samples.md). A goal holds that
+ratio between 0.80 and 1.34, the 95 % interval of a sigma over 30 samples.
 
 ### 7.4 Open items
 
@@ -277,9 +300,8 @@ that a 2-core CI machine gives in its 120 minutes, against 345 in a run of commi
 later run of the same decks took 247.0 CPU-minutes on the same machine when it ran a
 reference deck 20 % slower, so the limit is not met with margin (signoff/pending, ci_time;
 notes/ci-time.md). The sizer's targets are not met by any legal point, one
-difference between two runs of the same deck is not explained, the transistors' raw sigma lies
-above the model's, the curves of section 6 predate the redrawn array, and the share of columns
-beyond the trim range is not yet a row (signoff/pending).
+difference between two runs of the same deck is not explained, and the curves of section 6
+predate the redrawn array (signoff/pending).
 
 ## 8. Sizing
 
@@ -299,7 +321,9 @@ the cells cite the evaluation that set them. sizing/search.toml now carries the 
 `make` alone builds the calibration logic for ngspice's d_cosim into build/ (`ngspice vlnggen`,
 Verilator). `make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner, and `make
 layout` draws the core (build/layout/shutcal_core.gds). `make size` runs the sizer (hours, four
-ngspice at once) and `make crossings` the corner crossings; neither is part of CI. CI
+ngspice at once), `make crossings` the corner crossings, and `make offset200` the raw offset
+bench on 200 samples at typ and 1.08 V against the model (about an hour of one core); none is
+part of CI. CI
 (`.ci/run`) installs what it uses and runs `make test`. The curves of section 6 are made by
 
     python3 doc/plots.py --trim build/plots/trim --delay build/plots/delay_curve \

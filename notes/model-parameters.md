@@ -16,23 +16,29 @@ the hand-written SPICE of the other blocks. The bench makes three ngspice runs.
    per-instance W and L errors and its threshold coefficient.
 3. A second transient of 23 decisions holds each code at its estimate -2 and +2 mV and
    finds its trip point by interpolation. One decision more goes before calibration mode
-   and before code 0, which follows an input step of about 50 mV (section 3).
+   and before code 0, which follows an input step of about 50 mV (section 3). Since commit
+   90fc731 it ends with 28 decisions more at code 64, which give each device's sensitivity
+   of the raw offset to its threshold and to its current factor (notes/model-raw-offset-terms.md).
 
 The bit weights are w_b = T(64 xor 2^b) - T(64) for b < 6 and w_6 = T(64) - T(0). Below
 code 64 bits 0 to 5 take their weights times T(63) - T(0) over w_0 + ... + w_5, so the
 63/64 carry is the one measured (section 2). The calibration shift is w_0 / 2 (one unit
 against the two of bit 0). The mode term is V_trip,cal(64) - (V_trip(64) - shift), as the
-calibrate bench defines it. The sizes of the pair, the latch input devices and the unit
-finger, and the fingers of each bit, are read from the simulated netlist: the extracted
-core draws each side of the pair as 8 instances of 1.05/0.28 um (2.352 um2), and each
-instance carries its own W and L error in the current-factor term.
+calibrate bench defines it. The sizes of the unit finger and the fingers of each bit are
+read from the simulated netlist, and so are the instances of each device of the raw offset:
+the extracted core draws each side of the pair as 8 instances of 1.05/0.28 um (2.352 um2),
+and each instance carries its own W and L error in the current-factor term. The raw offset
+is the sum of every device's threshold and current-factor terms, each its simulated
+sensitivity times the kit's sigma for its instances, and the trim imbalance at code 64.
 
 ## 1. Parameters and yield
 
 The table gives the model bench at the five corners (`signoff sim` of the model bench with
 `-j 3` on the working tree of commit 42de835, the bench given the calibrate bench's cell
 list, section 4). The figures are model figures from parameters simulated on the extracted
-core. Each corner took about 90 s of one core, three running at once.
+core. Each corner took about 90 s of one core, three running at once. The raw offset then
+took the pair and the latch input devices only; section 4 of notes/model-raw-offset-terms.md
+gives the raw sigma with every device.
 
 | figure | typ | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|
@@ -79,11 +85,12 @@ at typ 10 of the 2000 draws failed. Measuring bits 0 to 5 a second time about co
 decisions more) gave 0.14 mV, as far off on the other side. Code 63 read next to code 64
 carries no such error, since both trip points lie near zero.
 
-The raw offset sigma from the equation is 4.98 mV at typ and 1.08 V (the model bench with
+The raw offset sigma from the equation was 4.98 mV at typ and 1.08 V (the model bench with
 `--at vdd=1.08`), against 5.41 mV of the offset row over 30 samples (CI run of commit
-70ca01c). The model leaves out the latch stage's cross-coupled pairs: their share is not
-simulated, and notes/core-raw-offset.md puts the latch stage's part almost all in its input
-devices.
+70ca01c), when the model took the pair and the latch input devices only. With every device
+of stage 1 and the latch stage it is 6.18 mV at typ and 1.08 V (model, commit 90fc731),
+against 6.27 mV of the row's 30 samples and 6.06 mV over 200 samples on the extracted core
+(notes/offset-200-samples.md).
 
 ## 3. Failure: the first decision after a large input step
 
@@ -100,7 +107,8 @@ bisection's 26.37 mV there. The cause of the disturbed first decision was not an
 - The history term is not modelled: the history row holds it to 0.019 mV at most.
 - The random part of the mode term (the series and shunt switches' mismatch) is not
   simulated; the nominal mode term is under 0.01 mV at every corner.
-- The cross-coupled pairs of the latch stage (section 2).
+- The threshold part of each device's L error, and the mismatch of the switches, the SR
+  latch and the clock driver.
 - The transfer's curvature between the measured codes, beyond the scale below code 64.
 
 The bench needs the calibrate bench's cell list (sg13g2_buf_1, sg13g2_buf_4 and
