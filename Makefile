@@ -77,7 +77,7 @@ layout:
 
 # ---- Raw offset over 200 samples, outside CI --------------------------------
 # the offset row's bench, typ and 1.08 V, against the model at the same point;
-# 200 samples take about an hour of one core
+# 200 samples take about 35 minutes of one core
 OFFSET_JOBS ?= 2
 .PHONY: offset200
 offset200: $(COSIM) layout

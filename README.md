@@ -322,7 +322,7 @@ the cells cite the evaluation that set them. sizing/search.toml now carries the 
 Verilator). `make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner, and `make
 layout` draws the core (build/layout/shutcal_core.gds). `make size` runs the sizer (hours, four
 ngspice at once), `make crossings` the corner crossings, and `make offset200` the raw offset
-bench on 200 samples at typ and 1.08 V against the model (about an hour of one core); none is
+bench on 200 samples at typ and 1.08 V against the model (about 35 minutes of one core); none is
 part of CI. CI
 (`.ci/run`) installs what it uses and runs `make test`. The curves of section 6 are made by
 
