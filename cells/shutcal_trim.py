@@ -64,9 +64,10 @@ def main():
     ap = argparse.ArgumentParser(description="per-finger netlist of shutcal_trim")
     ap.add_argument("-o", "--output", default=os.path.join(here, "shutcal_trim.spice"))
     ap.add_argument("--length", default=UNIT_L, help="unit finger L, e.g. 0.30u")
+    ap.add_argument("--width", default=UNIT_W, help="unit finger W, e.g. 0.15u")
     args = ap.parse_args()
     with open(args.output, "w") as f:
-        f.write(netlist(l=args.length))
+        f.write(netlist(w=args.width, l=args.length))
 
 
 if __name__ == "__main__":

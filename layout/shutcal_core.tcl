@@ -186,7 +186,10 @@ foreach side {-1 1} {
             # drive line: a jog on M2 at the segment's top contact to its M3 line
             set tx [expr {$side * [lindex $trunk_x $bit]}]
             via 1 $x $y1 v h
-            hwire m2 $y1 $x $tx [expr {abs($x - $tx) < 0.4 ? 0.4 : 0.3}]
+            # a short jog runs on outwards for Metal2's area: widened instead, it
+            # came 0.2 um from the next row's jog with units below L 0.17 um
+            set out [expr {$side * max(0.0, 0.2 - abs($x - $tx))}]
+            hwire m2 $y1 [expr {$x + $out}] $tx 0.3
             if {$side < 0 && $bit == 7} {
                 # the dummy's drive is vdd, taken from the precharge rail below
                 set dummy_drop [list $tx $y1]
