@@ -613,7 +613,7 @@ foreach x [list -$x_ck $x_ck] {
 }
 pin ck m4 $x_ck [expr {$bottom_y - 0.05}]
 pin dip m3 $x_dip [expr {$mid(1) - 0.21}] 0
-pin din m3 $x_din [expr {$mid(4) - 0.21}] 0
+pin din m3 $x_din [expr {$mid(1) - 0.21}] 0
 
 # ---- Supply straps ---------------------------------------------------------
 vwire m5 -$strap $bottom_y $top_y 0.5
