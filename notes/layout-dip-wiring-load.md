@@ -193,3 +193,70 @@ latch devices w 2.0 um and l 0.25 um, trim unit W 0.22 um at L 0.22 um and W 0.1
 L 0.20 um raise no finding outside the array's jogs below, the rows only growing taller. A trim unit L below 0.20 um (0.13 and 0.16 um tried)
 fails M2.b at the array's top jogs (x = ±3.27 um), with main's script as well; the jogs need
 rework for it.
+
+**Trim units below L 0.20 um, and the array's levers (2026-12-27).** The array's jogs are now
+0.3 um wide, a short one running on outwards for Metal2's area (notes: layout-trim-jog-spacing),
+and din's label lies on its line (notes: layout-din-label). Each unit size of the sizer's box
+was drawn on a copy of the tree with the script's size table and `python3 cells/shutcal_trim.py
+--length L --width W` set to match, and checked with `signoff run signoff/core.toml --only
+drc,lvs,pex,spec,faults`. Every size below passed DRC, LVS, the width (9.8 um), the rule check
+and the planted layout fault; the wiring is extracted.
+
+| unit L | dip at W 0.15 um | dip at W 0.18 um | dip at W 0.22 um | area |
+|---|---|---|---|---|
+| 0.13 um | 10.99 fF | 10.83 fF | 10.65 fF | 803.5 um^2 |
+| 0.15 um | 11.31 fF | 11.15 fF | 10.97 fF | 807.8 um^2 |
+| 0.17 um | 11.63 fF | 11.48 fF | 11.30 fF | 812.1 um^2 |
+| 0.20 um | 12.11 fF | 11.96 fF | 11.78 fF | 818.6 um^2 |
+| 0.22 um | 12.43 fF | 12.28 fF | 12.10 fF | 822.9 um^2 |
+
+din reads 0.03 to 0.04 fF below dip in every case. The wiring falls by about 0.16 fF for each
+10 nm off the unit's length (the rows move closer, and the gate line and the drive lines get
+shorter) and by about 0.045 fF for each 10 nm on its width (less poly over field between the
+columns, whose pitch is fixed).
+
+The array's own levers were tried on the committed sizes, each on a copy of the script,
+extracted by `signoff run signoff/core.toml --only drc,lvs,pex,spec,faults`; none was kept.
+
+| attempt | dip | din | checks |
+|---|---|---|---|
+| committed core | 11.96 fF | 11.92 fF | clean |
+| drive lines on Metal2 over the gates, Metal1 kept where another bit's jog crosses a contact | 12.10 fF | 12.06 fF | M2.c1 (via ends) |
+| the same in the outer column only (bits 0 to 3 and cal, beside the gate line) | 12.03 fF | 11.99 fF | M2.c1 |
+| gate line on Metal2, a via at each row's contact | 12.30 fF | 12.27 fF | clean |
+| gate line at ±4.62 um (0.10 um nearer the array) | 12.03 fF | 12.00 fF | clean |
+| gate line at ±4.55 um | 12.18 fF | 12.15 fF | clean |
+| gate line at ±4.45 um | 12.76 fF | 12.74 fF | clean |
+| array 0.08 um nearer the axis (innermost column at 0.42 um) | 11.99 fF | 11.95 fF | clean |
+| array 0.14 um nearer the axis | 12.09 fF | 12.05 fF | M2.d |
+| poly across empty slots and out to the contact at 0.13 um wide | 11.95 fF | 11.92 fF | clean |
+
+The drive lines on Metal2 need a Metal1 pad of 0.09 um2 at each contact beside the rows, and
+came out 0.14 fF worse than the Metal1 lines. On Metal2 the gate line gains 0.41 fF to vss
+with its via pads and loses 0.09 fF to the drive lines. Nearer the array it gains more from the
+outer column's drive line than the shorter rows save. A narrower gate line is not possible:
+it is at Metal1's minimum width (0.16 um). Drive lines on Metal3 would need a Metal2 pad of
+0.144 um2 at each contact, which does not fit the column pitch of 0.51 um; not drawn.
+
+Diagnostic copies, not LVS clean, split the array's share further (dip, extracted): without the
+Metal1 drive lines 11.00 fF; without the Metal3 drive lines over the array 11.87 fF; without
+the Metal5 straps over the array 11.88 fF. The gate line alone (its row contacts cut, the line
+labelled) carries 1.88 fF: 0.75 fF to vss, 0.73 fF to the outer column's drive lines (tb3
+0.36, tb2 0.19, tb1 0.11, tb0 0.07 fF), 0.06 fF to vdd and about 0.3 fF to the cut rows and
+the rest of dip.
+
+With the committed sizes, `signoff run signoff/core.toml --out build/array/core` ends SIGNOFF
+PASS, and the extracted wiring is as in the section above: 11.96 fF on dip and 11.92 fF on din
+against the budget of 10 fF; the split of the section above (array 7.58 fF, below the array
+4.38 fF) stands, the array being unchanged at these sizes but for its short jogs. By partner, dip: vss
+6.21, the drive lines tb0 to tb6 2.18, tail 1.15, din 0.91, vdd 0.50, xn 0.27, op 0.27, xp 0.25,
+ck 0.17 fF. On the extracted core:
+
+| bench | command | result |
+|---|---|---|
+| energy at typ | `signoff sim signoff/shutcal.toml energy --corner typ -j 1 --out build/array/energy` | 322.54 fJ |
+| trim range at slow_cold | `signoff sim signoff/shutcal.toml trim --corner slow_cold -j 2 --out build/array/trim` | +30.07 / -30.54 mV |
+| largest trim step at slow_cold | same run | 0.539 mV |
+
+In a row of cores at the column pitch each node couples about 5.1 fF more to its neighbour's
+gate line (notes: layout-column-abutment); that is the larger lever on the array's load now.
