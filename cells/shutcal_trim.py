@@ -6,10 +6,11 @@
 import argparse
 import os
 
-# unit finger, sized here only: sizer round 1, evaluation 19, on the 10 nm grid
-# the generator draws (notes/cells-overview.md)
-UNIT_W = "0.18u"
-UNIT_L = "0.2u"
+# unit finger, sized here only: energy round, evaluation 6 (sizing/size.log),
+# L 0.18 um in place of its 0.19 um for the drawn core's spare range
+# (notes/sizing-energy-round.md); on the 10 nm grid the generator draws
+UNIT_W = "0.15u"
+UNIT_L = "0.18u"
 
 # bit drivers, inverter tb_i and buffer tt_i, NMOS and PMOS alike
 DRIVER_W = {0: "0.15u", 1: "0.15u", 2: "0.15u", 3: "0.3u", 4: "0.5u", 5: "0.8u", 6: "1.5u"}

@@ -7,13 +7,13 @@
 # Totals as in cells/; fingers is how the drawing splits a device.
 #                     type  w      l     fingers
 set size(pair)      {nmos  8.4    0.28  8}
-set size(tail)      {nmos  1.89   0.30  1}
-set size(pre)       {pmos  1.2    0.13  1}
-set size(lat_tail)  {pmos  1.42   0.13  2}
-set size(lat_p)     {pmos  1.4    0.18  1}
-set size(lat_n)     {nmos  0.7    0.18  1}
-set size(lat_in)    {nmos  1.04   0.13  1}
-set size(unit)      {nmos  0.18   0.20  1}
+set size(tail)      {nmos  3.52   0.30  1}
+set size(pre)       {pmos  0.8    0.13  1}
+set size(lat_tail)  {pmos  1.14   0.13  2}
+set size(lat_p)     {pmos  1.31   0.18  1}
+set size(lat_n)     {nmos  0.56   0.18  1}
+set size(lat_in)    {nmos  1.15   0.13  1}
+set size(unit)      {nmos  0.15   0.18  1}
 # trim drivers, bit 0 to 6, then the cal unit's; NMOS and PMOS alike
 set drive_w         {0.15 0.15 0.15 0.3 0.5 0.8 1.5 0.15}
 set drive_l         0.13
