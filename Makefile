@@ -58,10 +58,10 @@ test: cosim pytest
 	  $(MAKE) --no-print-directory pending; exit $$rc
 
 # ---- Sizer, outside CI -----------------------------------------------------
-# region search of the core sizes: 4 ngspice at once, takes hours
+# region search of the core sizes: ngspice at once as sizing/search.toml sets, takes hours
 .PHONY: size
 size:
-	python3 sizing/shutcal_size.py --search sizing/search.toml --out $(BUILD)/size --workers 4
+	python3 sizing/shutcal_size.py --search sizing/search.toml --out $(BUILD)/size
 
 # ---- Layout ----------------------------------------------------------------
 # drawn core; magic's exit status says nothing of a script error, so the GDS

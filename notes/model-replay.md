@@ -62,3 +62,10 @@ each sample. The rate is of the order of one sample in ten: the CI run of commit
 none in ten, that of 0a54433 (reltol 1e-3) two and that of e9b22b4 (1e-4) one (sample 1).
 The row model_agreement_each stays printed and on signoff/pending; the locked row (the mean
 over the ten samples) is met, and calibrate prints codes_differ for each sample.
+
+**With the energy round's sizes (2026-12-27).** `signoff sim signoff/shutcal.toml calibrate
+--corner slow -j 8` on the extracted core of commit 0dcd0eb: the model's code equals the
+transistors' on all ten slow samples, model_diff at most 0.056 mV (sample 5), so
+model_agreement_each is met and leaves signoff/pending. The mechanism above is unchanged: a
+vote of the deciding bit within about 0.02 mV of the model's trip can still put the model's
+code one from the transistors' on another draw.
