@@ -284,16 +284,23 @@ committed cells at the row's corner, unless the line names another run.
        core carries 15 fF a node, and the latch stage draws a 140 uA crowbar for
        0.3 ns at typ.
      - high
-     - Open: less wiring on dip and din, a wider stage-1 tail, the trim re-sized and
-       a latch stage without crowbar, with the sizer and a redraw.
-     - energy at typ on the extracted core (signoff/pending, energy).
+     - The part of dip's and din's wiring below the trim array redrawn (14.95 to
+       11.7 fF a node against a 10 fF budget), then a sizer round with 10 fF a node
+       as its allowance: stage-1 tail 3.52 um, latch stage narrower, trim unit
+       0.15/0.18 um. The PMOS-input latch stage was not taken: about 1.59 ns at slow
+       extracted (notes/energy-circuit-choice.md). 283.0 fJ at typ.
+     - energy at typ on the extracted core; the wiring budget stays on
+       signoff/pending (notes/sizing-energy-round.md).
    * - D2
      - The model's raw offset takes the pair and the latch stage's input devices
        only: 5.03 mV at typ against the transistors' 6.27 mV over 30 samples.
      - medium
-     - Open: every material device of the latch stage referred to the input by a
-       simulated sensitivity.
-     - signoff/pending, model_raw_sigma.
+     - The model bench refers the threshold and current factor of each device of
+       the pair, the tail, the precharge and the latch stage to the input by a
+       sensitivity simulated at the corner, times the kit's sigma for its area
+       (notes/model-raw-offset-terms.md).
+     - row model_raw_sigma and the goal model_raw_sigma_ratio (0.80 to 1.34 of the
+       30-sample sigma); a 200-sample record (notes/offset-200-samples.md).
    * - D3
      - The whole CI took 345 CPU-minutes, about 170 minutes on a 2-core machine
        against CI's 120.
@@ -331,7 +338,7 @@ committed cells at the row's corner, unless the line names another run.
      - The yield row cannot see a sensor's loss: 2000 draws resolve 500 ppm, while
        99 % of thousand-column sensors needs 10 ppm of columns beyond the range.
      - medium
-     - Open: a row of the project's own at every corner, the share of columns
-       beyond the range from the model's raw offset distribution and the simulated
-       range.
-     - signoff/pending, range_tail.
+     - A row of the project's own at every corner: the normal tail of the model's
+       raw offset (nominal trip at code 64, sigma of every device term) beyond each
+       end of the range that the model bench simulates, at most 10 ppm.
+     - row range_tail at every corner.

@@ -77,3 +77,13 @@ for the sizer to spend on a smaller precharge or trim unit (its next round, with
 15.0 fF a node, has not been run), and a latch stage that does not pull against the input
 stage while dip and din fall, which is a change of topology and needs the specification's
 design review before it is built.
+
+**Attempt 6: wiring below the array, then the sizer (2026-12-27).** The part of each node's
+wiring below the array redrawn (7.1 to 4.4 fF; 14.95 to 11.96 fF a node in all; 322.5 fJ at the
+old sizes, extracted), then a sizer round with 10 fF a node as its allowance
+(notes/sizing-energy-round.md): stage-1 tail 3.52 um, precharge 0.8 um, a narrower latch stage,
+trim unit 0.15/0.18 um. On the extracted core: 283.0 fJ at typ with +27.3/-27.8 mV of range
+at slow_cold (`signoff sim signoff/shutcal.toml energy --corner typ`, commit 0dcd0eb). The row
+is met, and so is the aim of 285 fJ, by 2 fJ. The raw offset sigma rose from 6.27 to 6.92 mV
+over the row's 30 samples, because the wider tail lowers stage 1's gain in front of the latch
+stage.

@@ -27,3 +27,11 @@ against the project's aim of 285 fJ and the row's 300 fJ.
 The part below the array couples mostly to the tail (2.09 fF), to din (1.57 fF) and to the
 far input (1.37 fF). It is the part that a shorter and wider-spaced route can cut. The array's
 part follows the unit count and the unit's poly, and moves little with the unit's size.
+
+**Result (2026-12-27).** The redraw below the array and the array's jogs (notes/layout-dip-wiring-load.md,
+its two newest sections) took the wiring from 14.95 to 11.96 fF on dip at the old unit, and the
+energy round's unit (0.15/0.18 um) to 11.71 fF on dip and 11.67 fF on din (`signoff run
+signoff/core.toml`, extracted, commit 0dcd0eb). The part below the array came to 4.4 fF against
+3.0, and the array's part did not move with any lever tried. The budget is missed by 1.7 fF a
+node and stays on signoff/pending. The energy row and the 285 fJ aim are met without it
+(notes/sizing-energy-round.md).
