@@ -307,11 +307,15 @@ predate the redrawn array (signoff/pending).
 
 The core's sizes come from a region search (sizing/shutcal_size.py, `make size`). Each round
 proposes a box of widths and lengths, an audit clamps it to legal sg13_lv sizes, and a bounded
-search with a fixed seed runs inside it. Every evaluation carries an allowance for the wiring
-on dip and din and is logged. The logged run (sizing/size_first.log) carried 10 fF on each node,
-before the core was drawn; no legal point met every target (notes/sizing-first-search.md), and
-the cells cite the evaluation that set them. sizing/search.toml now carries the drawn core's
-15.0 fF a node (the array as redrawn); that round has not been run (signoff/pending, sizing_targets).
+search with a fixed seed runs inside it. Every evaluation simulates the candidate's schematic
+with an allowance to vss on dip and din standing for the wiring, and is logged. The committed
+sizes come from the energy round, with 10 fF a node (the layout's wiring budget): a wide search
+(sizing/size_wide.log) whose linear fit set the box of a second one (sizing/size.log), whose
+evaluation 6 met every target and was run again with 30 offset samples (sizing/confirm.log).
+The trim unit's length was then taken from 0.19 to 0.18 um on the drawn core, to spend range
+that the core held above the target (notes/sizing-energy-round.md). The confirming run's raw
+sigma, 7.26 mV over 30 samples, is above the sizer's 6.5 mV target (signoff/pending,
+sizing_targets). The first search, before the core was drawn, is sizing/size_first.log.
 
 ## 9. Commands
 
@@ -320,7 +324,7 @@ the cells cite the evaluation that set them. sizing/search.toml now carries the 
 
 `make` alone builds the calibration logic for ngspice's d_cosim into build/ (`ngspice vlnggen`,
 Verilator). `make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner, and `make
-layout` draws the core (build/layout/shutcal_core.gds). `make size` runs the sizer (hours, four
+layout` draws the core (build/layout/shutcal_core.gds). `make size` runs the sizer (hours, eight
 ngspice at once), `make crossings` the corner crossings, and `make offset200` the raw offset
 bench on 200 samples at typ and 1.08 V against the model (about 35 minutes of one core); none is
 part of CI. CI

@@ -29,3 +29,20 @@ the SR latch: a NOR input's capacitance depends on the state of the gate's other
 op and on are loaded unequally according to the previous decision. The case is kept as
 the history row at slow_cold, typ and fast_hot, and listed on signoff/pending until the
 cause is shown and mended.
+
+**Run with the energy round's sizes (2026-12-27).** `make crossings` on the working tree of
+commit 254982b (the sizes and drawn core of commit 0dcd0eb), extracted core, the other blocks
+from their SPICE, one nominal run each, 33.7 CPU-minutes on 3 cores. Every figure is inside its
+row's limit:
+
+| corner | tgsw_ron | delay | history | end_pos | end_neg |
+|---|---|---|---|---|---|
+| ff_hot_lv | 628 Ohm | 0.807 ns | 0.012 mV | code 126, 0.68 mV | code 2, 0.14 mV |
+| tt_pass_bcs | 557 Ohm | 0.807 ns | 0.004 mV | code 126, 0.57 mV | code 2, 0.18 mV |
+| tt_pass_wcs | 557 Ohm | 0.807 ns | 0.004 mV | code 126, 0.57 mV | code 2, 0.18 mV |
+| ss_pass_bcs | 1056 Ohm | 1.341 ns | 0.012 mV | code 126, 0.49 mV | code 2, 0.14 mV |
+| ff_pass_wcs | 323 Ohm | 0.519 ns | 0.004 mV | code 126, 0.37 mV | code 2, 0.45 mV |
+
+The history term that exceeded 0.1 mV at tt and at ff cold in the schematic run above is now
+at most 0.012 mV at every crossing. The end benches' drift moves run only at slow_cold and typ,
+so their drift rows print no value at the crossings.
