@@ -332,8 +332,9 @@ committed cells at the row's corner, unless the line names another run.
      - Four of the datasheet's five curves were made before the trim array was
        redrawn.
      - low
-     - Open: made again from the run that the table names.
-     - signoff/pending, datasheet_curves.
+     - Made again by doc/plots.py from the run that the datasheet's table names
+       (commit f106a67), the delay curve from the same netlists.
+     - README section 6.
    * - D6
      - The yield row cannot see a sensor's loss: 2000 draws resolve 500 ppm, while
        99 % of thousand-column sensors needs 10 ppm of columns beyond the range.

@@ -139,89 +139,104 @@ figure over the row's corners and samples, and where that figure comes from. "Ex
 means the drawn core simulated from its Magic extraction with wiring capacitance, and the
 blocks outside it (input switches, clock driver, output latch) from the hand-written SPICE of
 cells/ with the top's estimated wire loads. Mismatch is the kit's, on the devices of both.
-Every figure comes from one run: `.ci/run` on a clean clone of commit 3edf54d with an empty
-HOME (2026-12-26, from 22:40 UTC), that is `signoff run signoff/core.toml` and `signoff run
-signoff/shutcal.toml`, except the rows model_raw_sigma and range_tail and the ratio goal,
-which came later and are from the model runs of section 7.3.
+Every figure comes from one run: `.ci/run` on a clean clone of commit f106a67 with an empty
+HOME (2026-12-27, from 04:02 UTC), that is `signoff run signoff/core.toml` and `signoff run
+signoff/shutcal.toml`. Every row and goal of that run passed. Its fault check failed, because
+the trim-MSB fault's patch no longer applied to the re-sized trim array; the patch was remade
+afterwards (section 7.2).
 
 | row | limit | worst figure | where | met | source |
 |---|---|---|---|---|---|
-| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.429 ns | slow | yes | extracted core |
-| energy per decision at 250 MHz | at most 300 fJ | 331.0 fJ | typ | no (signoff/pending) | extracted core |
-| raw_offset_sigma | at most 8 mV | 6.27 mV | typ, 1.08 V, 30 samples | yes | extracted core |
-| trim_range_pos | at least 24 mV | 29.30 mV | slow_cold | yes | extracted core |
-| trim_range_neg | at least 24 mV | 29.66 mV | slow_cold | yes | extracted core |
-| trim_step | at most 1.5 mV | 1.029 mV | fast_hot | yes | extracted core |
-| residual | at most 1.5 mV | 0.566 mV | fast_hot sample 3 (10 samples at each of 5 corners) | yes | extracted core, logic acting |
+| delay_1mv, decision delay at 1 mV | at most 1.5 ns | 1.352 ns | slow_cold | yes | extracted core |
+| energy per decision at 250 MHz | at most 300 fJ | 283.0 fJ | typ | yes | extracted core |
+| raw_offset_sigma | at most 8 mV | 6.92 mV | typ, 1.08 V, 30 samples | yes | extracted core |
+| trim_range_pos | at least 24 mV | 27.28 mV | slow_cold | yes | extracted core |
+| trim_range_neg | at least 24 mV | 27.76 mV | slow_cold | yes | extracted core |
+| trim_step | at most 1.5 mV | 1.044 mV | fast_hot | yes | extracted core |
+| residual | at most 1.5 mV | 0.723 mV | fast_hot sample 3 (10 samples at each of 5 corners) | yes | extracted core, logic acting |
 | ready | at most 80 cycles | 50 cycles | every sample and corner | yes | extracted core, logic acting |
 | function_typ, function | 0 wrong decisions | 0 | every corner | yes | extracted core, logic acting |
 | yield | at least 99% | 100.00% | slow, 1.08 V, 2000 draws | yes | model, on the extracted core's parameters |
 | yield_samples | at least 2000 | 2000 | slow | yes | model |
-| model_agreement | within ±0.2 mV (mean) | 0.023 mV | slow, 10 samples, one model code one from the transistors' | yes | model against extracted core |
+| model_agreement | within ±0.2 mV (mean) | 0.008 mV | slow, 10 samples, every model code equal to the transistors' | yes | model against extracted core |
 | logic_bench | 0 failures | 0 | 443 calibrations | yes | logic in Icarus, model comparator |
 | logic_reset | 0 unknown outputs | 0 | 2 x 63 edges | yes | logic in Icarus |
 | flow_setup_slack | at least 0 ns | 1.406 ns | slow | yes | routed logic, OpenRCX |
 | flow_hold_slack | at least 0 ns | 0.111 ns | fast | yes | routed logic, OpenRCX |
 | flow_violations | 0 | 0 | routed logic | yes | routed logic |
-| noise (stretch) | at most 0.5 mV rms | 0.272 mV rms | slow | yes (an estimate from .noise) | extracted core |
+| noise (stretch) | at most 0.5 mV rms | 0.312 mV rms | slow | yes (an estimate from .noise) | extracted core |
 | low_supply (stretch) | 0 wrong decisions at 0.95 V | 0 | typ, 0.95 V | yes | extracted core, logic acting |
 | tgsw_ron (project) | at most 2000 Ohm | 1062 Ohm | slow_cold | yes | schematic |
-| trim_carry_step (project) | at most 1.5 mV | 0.891 mV | fast_hot sample 3, 10 samples | yes | extracted core |
+| trim_carry_step (project) | at most 1.5 mV | 0.672 mV | fast_hot sample 10, 10 samples | yes | extracted core |
 | history (project) | at most 0.1 mV | 0.020 mV | slow_cold | yes | extracted core |
-| recalibration_drift (project) | at most 1.5 mV | 0.356 mV | slow_cold sample 10, 10 samples, 4 K and 6 mV | yes | extracted core, logic acting |
-| recalibration_drift_end_pos, recalibration_drift_end_neg (project) | at most 1.5 mV | 0.949, 1.012 mV | typ (slow_cold: 0.777, 0.191 mV) | yes | extracted core, logic acting |
-| range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.137, 0.449 mV | slow_cold, 1 mV inside the trip of code 127 and 0 | yes | extracted core, logic acting |
+| recalibration_drift (project) | at most 1.5 mV | 0.816 mV | slow_cold sample 7, 10 samples, 4 K and 6 mV | yes | extracted core, logic acting |
+| recalibration_drift_end_pos, recalibration_drift_end_neg (project) | at most 1.5 mV | 1.207, 0.816 mV | typ (slow_cold: 0.895, 0.426 mV) | yes | extracted core, logic acting |
+| range_end_pos, range_end_neg (project) | at most 1.5 mV | 0.254, 0.215 mV | slow_cold, 1 mV inside the trip of code 127 and 0 | yes | extracted core, logic acting |
 | model_yield_all (project) | at least 99% | 100.00% | every corner | yes | model |
-| model_trim_step (project) | at most 1.5 mV | 0.997 mV | fast_hot | yes | model |
-| model_raw_sigma (project) | at most 8 mV | 6.18 mV | typ, 1.08 V (section 7.3's run) | yes | model |
-| model_raw_sigma_ratio (goal), model over raw_offset_sigma | 0.80 to 1.34 | 0.985 | typ, 1.08 V (section 7.3's run against this run's 6.27 mV) | yes | model against extracted core |
-| range_tail (project), columns beyond the trim range | at most 10 ppm | 0.13 ppm | slow_cold (section 7.3's run) | yes | model |
-| model_agreement_each (project) | at most 0.2 mV | 0.632 mV | slow sample 4 (model code one from the transistors'), the other nine at most 0.025 mV | no (signoff/pending) | model against extracted core |
+| model_trim_step (project) | at most 1.5 mV | 0.994 mV | fast_hot | yes | model |
+| model_raw_sigma (project) | at most 8 mV | 6.12 mV | typ, 1.08 V | yes | model |
+| model_raw_sigma_ratio (goal), model over raw_offset_sigma | 0.80 to 1.34 | 0.884 | typ, 1.08 V | yes | model against extracted core |
+| range_tail (project), columns beyond the trim range | at most 10 ppm | 1.05 ppm | slow_cold | yes | model |
+| model_agreement_each (project) | at most 0.2 mV | 0.056 mV | slow sample 5 | yes | model against extracted core |
 | core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout |
 | LU.b tie distance, wide-metal spacing | at most 20 um, none | 7.99 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
 
 The figures at each corner are in build/signoff/shutcal/spec/table.md and values.csv of a
-run. The delay at 1 mV is 0.89 ns at typ, 1.43 ns at slow, 1.40 ns at slow_cold, 0.59 ns at
-fast and 0.68 ns at fast_hot. The worst residual at each corner is 0.53 mV (typ and slow),
-0.33 mV (slow_cold and fast) and 0.57 mV (fast_hot). The trim range grows from ±29 mV at
-slow_cold to ±60 mV at fast_hot.
+run. The trim range grows from ±27 mV at slow_cold to ±59 mV at fast_hot. The end benches'
+drift at typ (1.207 mV) is the row with the least margin: the frozen end code's correction
+moves more per kelvin and per millivolt of supply with the wider stage-1 tail
+(notes/recalibration-drift.md gives the coefficients of the earlier sizes).
+
+The energy per decision is split by block in the table below, from the energy_split bench
+(one 0 V ammeter a block, the energy bench's stimulus, typ): `signoff sim
+signoff/shutcal.toml energy_split --corner typ` on the extracted core, and with `--schematic`
+for the split inside the core, which the extraction does not allow (working tree of commit
+254982b, the netlists of the run above).
+
+| block | extracted core (fJ) | schematic, no wiring (fJ) |
+|---|---|---|
+| clock driver | 62.6 | 58.0 |
+| input switches | 0.0 | 0.0 |
+| core: input stage | | 145.7 |
+| core: trim array | | 0.0 |
+| core: latch stage | | 39.0 |
+| core in all | 207.3 | 184.7 |
+| SR latch and output inverters | 13.1 | 12.9 |
+| total | 283.0 | 255.5 |
+
+The 27.5 fJ between the two totals is mostly the wiring of the drawn core, 11.7 fF on each of dip and
+din. The clock driver takes a fifth of the total, because the wide stage-1 tail loads ck.
 
 ## 6. Typical curves
 
 The curves are generated files, written by doc/plots.py from the runs named under each (the
-command is in section 9). The first four were made at commit 94fc928, before the trim array was
-redrawn, and were not made again for the redrawn core: its range at slow_cold is ±29 mV
-against the ±26 mV drawn here (section 5 has the redrawn core's figures).
+command is in section 9). build/plots/run_f106a67 is the signoff folder of section 5's run.
 
 ![trim transfer](doc/trim_transfer.png)
 
-Trim transfer T(code) at slow_cold, typ and fast_hot, extracted core, nominal devices
-(`signoff sim signoff/shutcal.toml trim --corner slow_cold,typ,fast_hot`, commit 94fc928 after
-`make layout`, build/plots/trim).
+Trim transfer T(code) at slow_cold, typ and fast_hot, extracted core, nominal devices (the trim
+bench of section 5's run).
 
 ![residual distribution](doc/residual_model.png)
 
-Residual after calibration at slow, 2000 model draws (`signoff sim signoff/shutcal.toml model`,
-commit 94fc928 after `make layout`, build/plots/model), with the ten transistor samples of
-`signoff sim signoff/shutcal.toml calibrate --corner slow --samples 10` (same commit,
-build/plots/cal_slow) marked.
+Residual after calibration at slow, 2000 model draws, with the ten transistor samples of the
+calibrate bench marked (both from section 5's run).
 
 ![delay against overdrive](doc/delay_overdrive.png)
 
 Decision delay against overdrive at typ and slow, code 64, extracted core (`signoff sim
-signoff/shutcal.toml delay_curve --corner typ,slow`, commit 94fc928 after `make layout`,
-build/plots/delay_curve).
+signoff/shutcal.toml delay_curve --corner typ,slow` on the working tree of commit 254982b,
+the netlists of section 5's run, build/plots/delay_curve).
 
 ![code during calibration](doc/calibration_code.png)
 
-Trim code against clock cycle during one calibration, slow sample 1 of build/plots/cal_slow
-(commit 94fc928; reset was then released after edge 8, now after edge 3).
+Trim code against clock cycle during one calibration, slow sample 1 of section 5's run.
 
 ![drawn core](doc/shutcal_core.png)
 
 The drawn core, 9.8 um wide, turned with its top to the right: the trim array of 2 x 128 unit
 devices in the middle, each row of units one poly line with its gate contact at the outer end
-(layout/render.py, commit 0a54433).
+(layout/render.py, regenerated with the redraw of the part below the array).
 
 ## 7. Verification
 
@@ -266,42 +281,42 @@ calibrate bench also replays each transistor sample through the model, from that
 measured trip points and its noise sequence.
 
 The table gives the model's raw offset sigma and the share of columns beyond the trim range
-at each corner (model, on the extracted core; `signoff sim signoff/shutcal.toml model` on the
-working tree of commit 90fc731 after `make layout`). The share is the normal tail of the raw
-offset, about the nominal trip point at code 64, past each end of the simulated range.
+at each corner (model, on the extracted core, from section 5's run). The share is the normal
+tail of the raw offset, about the nominal trip point at code 64, past each end of the range
+that the model bench simulates.
 
 | corner | raw sigma (mV) | range below / above code 64 (mV) | beyond the range (ppm) |
 |---|---|---|---|
-| typ | 6.01 | 45.4 / 44.2 | 1.1e-7 |
-| slow | 6.38 | 38.6 / 37.5 | 2.8e-3 |
-| slow_cold | 5.45 | 29.2 / 28.4 | 0.13 |
-| fast | 5.84 | 52.3 / 51.2 | 1.2e-12 |
-| fast_hot | 6.68 | 60.9 / 59.6 | 3.0e-13 |
+| typ | 6.00 | 43.8 / 42.7 | 6.0e-7 |
+| slow | 6.32 | 36.5 / 35.5 | 0.013 |
+| slow_cold | 5.52 | 27.3 / 26.6 | 1.05 |
+| fast | 6.00 | 51.0 / 50.1 | 4.3e-11 |
+| fast_hot | 6.74 | 59.2 / 58.3 | 3.1e-12 |
 
-At typ the latch input devices carry 4.24 mV, the input pair 3.68 mV and the PMOS cross pair
-2.15 mV; the tails, the precharge devices and the NMOS cross pair carry under 0.06 mV each
-(notes/model-raw-offset-terms.md). At typ and 1.08 V the model gives 6.18 mV, against the
-transistors' 6.27 mV over the raw offset row's 30 samples (ratio 0.985) and 6.06 mV over 200
-samples (extracted core, `make offset200`; notes/offset-200-samples.md). A goal holds that
-ratio between 0.80 and 1.34, the 95 % interval of a sigma over 30 samples.
+At typ the latch input devices carry the largest threshold terms (2.71 and 2.72 mV), then the
+input pair (2.59 and 2.58 mV) and the PMOS cross pair (1.43 and 1.39 mV); the latch inputs'
+current-factor terms come next (about 1 mV each), and the tails, the precharge devices and the
+NMOS cross pair carry little (notes/model-raw-offset-terms.md gives the terms of the earlier
+sizes). At typ and 1.08 V the model gives 6.12 mV, against the transistors' 6.92 mV over the
+raw offset row's 30 samples (ratio 0.884). A goal holds that ratio between 0.80 and 1.34, the
+95 % interval of a sigma over 30 samples. Before the energy round's sizes the model gave 6.18 mV
+against 6.27 mV over 30 samples and 6.06 mV over 200 (extracted core, `make offset200`;
+notes/offset-200-samples.md).
 
 ### 7.4 Open items
 
 signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
-The energy per decision is the open binding row: 331.0 fJ against 300 fJ on the extracted
-core, after five recorded attempts, the last a redraw of the trim array that took the wiring
-on each integration node from 23.3 to 14.95 fF and the energy from 361.2 fJ
-(notes/energy-attempts.md, notes/layout-dip-wiring-load.md). The project's row
-model_agreement_each is missed on one slow sample in ten (one to three in earlier runs), where
-the model's code is one from the transistors': a vote of the deciding bit that lies within
-about 0.02 mV of the trip is closer than a replay can place a trip (notes/model-replay.md). The
-whole CI took 107.5 CPU-minutes (19 min on 8 cores) in a run of the same decks as section 5's,
-within the 200 that a 2-core CI machine gives in its 120 minutes, against 345 in a run of
-commit a149d76. It follows the machine's speed: four runs of these decks took 107.5 to 247.0
-CPU-minutes, the one over 200 when a reference deck ran 2.5 times slower than in the fastest
-(notes/ci-time.md). The sizer's targets are not met by any legal point, one
-difference between two runs of the same deck is not explained, and the curves of section 6
-predate the redrawn array (signoff/pending).
+Every row of the specification and of this project is met in section 5's run. The energy per
+decision came to 283.0 fJ on the extracted core, within the project's aim of 285 fJ, after the
+part of the integration nodes' wiring below the trim array was redrawn and the sizer re-sized
+the stage-1 tail, the trim unit, the precharge and the latch stage
+(notes/energy-attempts.md, attempt 6). Still open: the layout's wiring budget on dip and din
+(11.7 fF against 10 fF a node), the sizer's raw sigma target (7.26 mV on its confirming run
+against 6.5 mV), two cores abutted at the column pitch (DRC at the shared edge and 5.1 fF between
+neighbours), and one difference between two runs of the same deck that is not explained. The
+whole CI took 143.9 CPU-minutes in section 5's run (24 min 51 s on 8 cores), within the 200
+that a 2-core CI machine gives in its 120 minutes; it follows the machine's speed, and five
+runs took 107.5 to 247.0 CPU-minutes (notes/ci-time.md).
 
 ## 8. Sizing
 
@@ -330,7 +345,7 @@ bench on 200 samples at typ and 1.08 V against the model (about 35 minutes of on
 part of CI. CI
 (`.ci/run`) installs what it uses and runs `make test`. The curves of section 6 are made by
 
-    python3 doc/plots.py --trim build/plots/trim --delay build/plots/delay_curve \
-        --model build/plots/model --calibrate build/plots/cal_slow
+    python3 doc/plots.py --trim build/plots/run_f106a67 --delay build/plots/delay_curve \
+        --model build/plots/run_f106a67 --calibrate build/plots/run_f106a67
 
 from the runs named in section 6; it needs matplotlib (not used by CI).

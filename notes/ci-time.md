@@ -609,3 +609,11 @@ The whole run follows the machine's speed, about 2.4 to 2.9 CPU-minutes for each
 reference deck. Three of the four runs are within the 200 CPU-minutes; the one that was not ran
 when the reference deck took 95 s, and a machine that slow would need the same again. ci_time
 leaves signoff/pending on the run of 5ed7f43.
+
+**Whole run of commit f106a67 (2026-12-27, the energy round's sizes).** `git clone` of main into
+/work/ci2, empty HOME, nproc 8, from 04:02:34 UTC, beside `make crossings` (3 cores) and two
+`signoff sim` runs for the datasheet: real 24 min 51 s, user 143.0 min, sys 0.9 min, so 143.9
+CPU-minutes. The reference deck took 47.8 s just before it (37.4 s at 01:40 UTC). The run added
+the model bench's device sensitivities at every corner and a sixth model run at typ and 1.08 V
+for the raw sigma goal (about 5 CPU-minutes with the planted fault's runs). Every row and goal
+passed; the fault check failed on a patch that no longer applied (remade in commit ffed90a).
