@@ -142,8 +142,9 @@ cells/ with the top's estimated wire loads. Mismatch is the kit's, on the device
 Every figure comes from one run: `.ci/run` on a clean clone of commit f106a67 with an empty
 HOME (2026-12-27, from 04:02 UTC), that is `signoff run signoff/core.toml` and `signoff run
 signoff/shutcal.toml`. Every row and goal of that run passed. Its fault check failed, because
-the trim-MSB fault's patch no longer applied to the re-sized trim array; the patch was remade
-afterwards (section 7.2).
+the trim-MSB fault's patch no longer applied to the re-sized trim array. With the patch remade,
+the run of commit 6fe8375 (from 04:36 UTC) gave the same values.csv and ended SIGNOFF PASS for
+both configurations.
 
 | row | limit | worst figure | where | met | source |
 |---|---|---|---|---|---|
@@ -299,9 +300,8 @@ current-factor terms come next (about 1 mV each), and the tails, the precharge d
 NMOS cross pair carry little (notes/model-raw-offset-terms.md gives the terms of the earlier
 sizes). At typ and 1.08 V the model gives 6.12 mV, against the transistors' 6.92 mV over the
 raw offset row's 30 samples (ratio 0.884). A goal holds that ratio between 0.80 and 1.34, the
-95 % interval of a sigma over 30 samples. Before the energy round's sizes the model gave 6.18 mV
-against 6.27 mV over 30 samples and 6.06 mV over 200 (extracted core, `make offset200`;
-notes/offset-200-samples.md).
+95 % interval of a sigma over 30 samples. Over 200 samples the transistors give 6.50 mV (ratio
+0.940; extracted core, `make offset200` at commit 6fe8375; notes/offset-200-samples.md).
 
 ### 7.4 Open items
 
@@ -314,9 +314,9 @@ the stage-1 tail, the trim unit, the precharge and the latch stage
 (11.7 fF against 10 fF a node), the sizer's raw sigma target (7.26 mV on its confirming run
 against 6.5 mV), two cores abutted at the column pitch (DRC at the shared edge and 5.1 fF between
 neighbours), and one difference between two runs of the same deck that is not explained. The
-whole CI took 143.9 CPU-minutes in section 5's run (24 min 51 s on 8 cores), within the 200
-that a 2-core CI machine gives in its 120 minutes; it follows the machine's speed, and five
-runs took 107.5 to 247.0 CPU-minutes (notes/ci-time.md).
+whole CI took 143.9 and 146.8 CPU-minutes in the runs of f106a67 and 6fe8375 (about 25 and 27
+minutes on 8 cores), within the 200 that a 2-core CI machine gives in its 120 minutes; it follows
+the machine's speed, and six runs took 107.5 to 247.0 CPU-minutes (notes/ci-time.md).
 
 ## 8. Sizing
 

@@ -617,3 +617,10 @@ CPU-minutes. The reference deck took 47.8 s just before it (37.4 s at 01:40 UTC)
 the model bench's device sensitivities at every corner and a sixth model run at typ and 1.08 V
 for the raw sigma goal (about 5 CPU-minutes with the planted fault's runs). Every row and goal
 passed; the fault check failed on a patch that no longer applied (remade in commit ffed90a).
+
+**Whole run of commit 6fe8375 (2026-12-27).** `git clone` of main into /work/ci3, empty HOME, nproc
+8, from 04:36:06 UTC, beside `make offset200` on 3 cores: real 27 min 18 s, user 145.9 min, sys
+0.9 min, so 146.8 CPU-minutes. The reference deck took 56.8 s before and 54.6 s after. Exit 0;
+core.toml and shutcal.toml both SIGNOFF PASS (faults 3 of 3 in 191 s), values.csv identical to
+the run of f106a67. About 2.6 to 3.0 CPU-minutes for each second of the reference deck, as
+before; at the slowest speed seen (95 s) this would be about 270.
