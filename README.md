@@ -180,7 +180,7 @@ both configurations.
 | range_tail (project), columns beyond the trim range | at most 10 ppm | 1.05 ppm | slow_cold | yes | model |
 | model_agreement_each (project) | at most 0.2 mV | 0.056 mV | slow sample 5 | yes | model against extracted core |
 | core_width (signoff/core.toml) | at most 10 um | 9.8 um | drawn core | yes | layout |
-| LU.b tie distance, wide-metal spacing | at most 20 um, none | 7.99 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
+| LU.b tie distance, wide-metal spacing | at most 20 um, none | 7.77 um, 0 | drawn core | yes | layout (layout/rule_check.py) |
 
 The figures at each corner are in build/signoff/shutcal/spec/table.md and values.csv of a
 run. The trim range grows from ±27 mV at slow_cold to ±59 mV at fast_hot. The end benches'
@@ -314,9 +314,10 @@ the stage-1 tail, the trim unit, the precharge and the latch stage
 (11.7 fF against 10 fF a node), the sizer's raw sigma target (7.26 mV on its confirming run
 against 6.5 mV), two cores abutted at the column pitch (DRC at the shared edge and 5.1 fF between
 neighbours), and one difference between two runs of the same deck that is not explained. The
-whole CI took 143.9 and 146.8 CPU-minutes in the runs of f106a67 and 6fe8375 (about 25 and 27
-minutes on 8 cores), within the 200 that a 2-core CI machine gives in its 120 minutes; it follows
-the machine's speed, and six runs took 107.5 to 247.0 CPU-minutes (notes/ci-time.md).
+whole CI took 143.9, 146.8 and 136.1 CPU-minutes in the runs of f106a67, 6fe8375 and a1f0395
+(21 to 27 minutes on 8 cores), within the 200 that a 2-core CI machine gives in its 120 minutes;
+it follows the machine's speed, and seven runs took 107.5 to 247.0 CPU-minutes
+(notes/ci-time.md).
 
 ## 8. Sizing
 

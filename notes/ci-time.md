@@ -624,3 +624,9 @@ passed; the fault check failed on a patch that no longer applied (remade in comm
 core.toml and shutcal.toml both SIGNOFF PASS (faults 3 of 3 in 191 s), values.csv identical to
 the run of f106a67. About 2.6 to 3.0 CPU-minutes for each second of the reference deck, as
 before; at the slowest speed seen (95 s) this would be about 270.
+
+**Whole run of commit a1f0395 (2026-12-27).** `git clone` of main into /work/ci4, empty HOME, nproc
+8, from 05:04:58 UTC, nothing else running: real 20 min 34 s, user 135.2 min, sys 0.9 min, so
+136.1 CPU-minutes; the reference deck took 55.3 s after it. Exit 0, core.toml and shutcal.toml
+both SIGNOFF PASS (faults 3 of 3 in 204 s), values.csv identical to the runs of f106a67 and
+6fe8375.
