@@ -343,3 +343,8 @@ committed cells at the row's corner, unless the line names another run.
        raw offset (nominal trip at code 64, sigma of every device term) beyond each
        end of the range that the model bench simulates, at most 10 ppm.
      - row range_tail at every corner.
+   * - D7
+     - The datasheet claimed the residual without its calibration condition.
+     - low
+     - Sections 1 and 5 name it; section 4.3 quotes section 5's figures.
+     - README sections 1, 4.3 and 5, read against the run of f106a67.

@@ -4,13 +4,15 @@
 
 shutcal is a comparator IP for the per-column 10-bit SAR converters of a CMOS image sensor on
 IHP SG13G2 (sg13_lv MOS, 1.08 to 1.32 V, -20 to 85 C). It is a double-tail dynamic comparator
-whose input-referred offset is cancelled at power-up by a 7-bit offset-binary array of switched
-MOS capacitors on its two integration nodes. During calibration the inputs are disconnected and
-the input pair sees the column's common-mode references. A successive-approximation search in
-SystemVerilog (rtl/shutcal_cal.sv) starts from code 64, takes a majority of five decisions for
-each bit, sets the code and raises `ready` 50 clock cycles after reset. The residual offset
-after calibration is at most 1.5 mV at every corner and on every mismatch sample that was
-simulated (section 5).
+whose input-referred offset is cancelled at power-up, and again at each recalibration, by a
+7-bit offset-binary array of switched MOS capacitors on its two integration nodes. During
+calibration the inputs are disconnected and the input pair sees the column's common-mode
+references. A successive-approximation search in SystemVerilog (rtl/shutcal_cal.sv) starts
+from code 64, takes a majority of five decisions for each bit, sets the code and raises
+`ready` 50 clock cycles after reset. The residual offset after calibration is at most 1.5 mV
+at every corner and on every mismatch sample that was simulated, at the temperature and supply
+of the last calibration (section 5). Section 4.3 gives when to recalibrate: a code held from
+power-up across the temperature or supply range does not keep 1.5 mV.
 
 ## 2. Block diagram
 
@@ -99,11 +101,15 @@ The temperature term comes from the thermal voltage and the threshold, and the s
 the pair's gate-source voltage, which moves by half the supply step. Both raise I/gm. The range
 grows with I/gm from slow_cold to fast_hot while the relative drift falls, so the ends drift by
 about the same amount at every corner. With the worst coefficients, a move of 4 K and 6 mV
-together shifts an end by at most 0.67 mV, which leaves at most 1.24 mV with the worst
-residual after calibration (0.566 mV, section 5). In the sign-off run, with the code frozen,
-the residual after the allowed moves is at most 1.012 mV at the range ends (rows
-recalibration_drift_end_pos and recalibration_drift_end_neg, slow_cold and typ) and 0.356 mV
-over ten mismatch samples at slow_cold (row recalibration_drift).
+together shifts an end by at most 0.67 mV, which leaves at most 1.39 mV with the worst
+residual after calibration (0.723 mV, section 5). In the sign-off run, with the code frozen,
+the residual after the allowed moves is at most 1.207 mV at the top end and 0.816 mV at the
+bottom end (rows recalibration_drift_end_pos and recalibration_drift_end_neg, both at typ) and
+0.816 mV over ten mismatch samples (row recalibration_drift, slow_cold sample 7). The table's
+coefficients are of the earlier sizes; with the present ones the top end at typ calibrated to
++0.566 mV and stood at +1.207 mV after +4 K and +6 mV, a drift of 0.641 mV, inside the
+0.67 mV above (`signoff sim signoff/shutcal.toml end_pos --corner typ`, commit 84446eb,
+extracted core).
 
 A calibration takes 50 cycles (200 ns at 250 MHz) and fits in the blanking of a frame. Because
 each bit is kept on a majority of five noisy decisions, two calibrations of one column can end
@@ -154,7 +160,7 @@ both configurations.
 | trim_range_pos | at least 24 mV | 27.28 mV | slow_cold | yes | extracted core |
 | trim_range_neg | at least 24 mV | 27.76 mV | slow_cold | yes | extracted core |
 | trim_step | at most 1.5 mV | 1.044 mV | fast_hot | yes | extracted core |
-| residual | at most 1.5 mV | 0.723 mV | fast_hot sample 3 (10 samples at each of 5 corners) | yes | extracted core, logic acting |
+| residual | at most 1.5 mV | 0.723 mV | fast_hot sample 3 (10 samples at each of 5 corners, each calibrated at that corner) | yes | extracted core, logic acting |
 | ready | at most 80 cycles | 50 cycles | every sample and corner | yes | extracted core, logic acting |
 | function_typ, function | 0 wrong decisions | 0 | every corner | yes | extracted core, logic acting |
 | yield | at least 99% | 100.00% | slow, 1.08 V, 2000 draws | yes | model, on the extracted core's parameters |
