@@ -160,7 +160,7 @@ both configurations.
 | trim_range_pos | at least 24 mV | 27.28 mV | slow_cold | yes | extracted core |
 | trim_range_neg | at least 24 mV | 27.76 mV | slow_cold | yes | extracted core |
 | trim_step | at most 1.5 mV | 1.044 mV | fast_hot | yes | extracted core |
-| residual | at most 1.5 mV | 0.723 mV | fast_hot sample 3 (10 samples at each of 5 corners, each calibrated at that corner) | yes | extracted core, logic acting |
+| residual | at most 1.5 mV | 0.723 mV | fast_hot samples 1 and 3 (10 samples at each of 5 corners, each calibrated at that corner) | yes | extracted core, logic acting |
 | ready | at most 80 cycles | 50 cycles | every sample and corner | yes | extracted core, logic acting |
 | function_typ, function | 0 wrong decisions | 0 | every corner | yes | extracted core, logic acting |
 | yield | at least 99% | 100.00% | slow, 1.08 V, 2000 draws | yes | model, on the extracted core's parameters |
