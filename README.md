@@ -107,9 +107,8 @@ the residual after the allowed moves is at most 1.207 mV at the top end and 0.81
 bottom end (rows recalibration_drift_end_pos and recalibration_drift_end_neg, both at typ) and
 0.816 mV over ten mismatch samples (row recalibration_drift, slow_cold sample 7). The table's
 coefficients are of the earlier sizes; with the present ones the top end at typ calibrated to
-+0.566 mV and stood at +1.207 mV after +4 K and +6 mV, a drift of 0.641 mV, inside the
-0.67 mV above (`signoff sim signoff/shutcal.toml end_pos --corner typ`, commit 84446eb,
-extracted core).
++0.566 mV, so its 1.207 mV is a drift of 0.641 mV, inside the 0.67 mV above (`signoff sim
+signoff/shutcal.toml end_pos --corner typ`, commit 84446eb, extracted core).
 
 A calibration takes 50 cycles (200 ns at 250 MHz) and fits in the blanking of a frame. Because
 each bit is kept on a majority of five noisy decisions, two calibrations of one column can end
